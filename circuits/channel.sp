@@ -1,0 +1,29 @@
+.subckt channel sensep sensen iref d0 d1 d2 d3 d4 strobe cmp_en cmp bpp bpn vdd vss
+
+* LOGIC BUFFERS
+xbuf0 code0 d0 vdd vss sg13g2_buf_1
+xbuf1 code1 d1 vdd vss sg13g2_buf_1
+xbuf2 code2 d2 vdd vss sg13g2_buf_1
+xbuf3 code3 d3 vdd vss sg13g2_buf_1
+xbuf4 code4 d4 vdd vss sg13g2_buf_1
+xbufs latch strobe vdd vss sg13g2_buf_1
+xbufe enable cmp_en vdd vss sg13g2_buf_1
+
+* BIAS
+xdac iref code0 code1 code2 code3 code4 ib ivcm icmp vdd vss dac
+
+* FILTER
+xcore ib ivcm bpp bpn ap an in_ib vcm vdd vss gyrator
+xinput sensep sensen bpp bpn in_ib vcm vdd vss input_ota
+
+* READOUT
+xcmp bpp bpn latch enable icmp decision vdd vss comparator
+xbufc cmp decision vdd vss sg13g2_buf_1
+
+* wire-load estimates
+cwib ib vss 20f
+cwvcm vcm vss 30f
+cwicmp icmp vss 20f
+cwinib in_ib vss 10f
+cwivcm ivcm vss 10f
+.ends
