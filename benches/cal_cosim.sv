@@ -2,7 +2,7 @@
 // Cosimulation shell around the calibration search, with its clock, tone and start.
 module cal_cosim (
   input  logic [0:0] from_analog,  // cmp
-  output logic [9:0] to_analog     // done busy tone cmp_en strobe code[4:0]
+  output logic [9:0] to_analog     // done busy tone cmp_en strobe code[4:0], MSB on the first pin
 );
 
   localparam int HALF_CLOCK_NS = 15625;  // 32 kHz
@@ -10,7 +10,7 @@ module cal_cosim (
   localparam int START_NS = 1_000_000;
 
   logic       clk = 1'b1;
-  logic       rst_n = 1'b0;
+  logic       rst_n = 1'b1;
   logic       start = 1'b0;
   logic       tone = 1'b0;
   logic [3:0] tone_count = 4'd0;
@@ -28,7 +28,9 @@ module cal_cosim (
     if (tone_count == 4'd0) tone <= ~tone;
   end
 
+  // rst_n falls at 1 ns, so the reset is an edge that every register sees
   initial begin
+    #1 rst_n = 1'b0;
     #RESET_NS rst_n = 1'b1;
     #(START_NS - RESET_NS) start = 1'b1;
     #(4 * HALF_CLOCK_NS) start = 1'b0;

@@ -7,8 +7,9 @@ vdd vdd 0 {vdd}
 vdda vdda 0 {vdd} $ dac supply alone, for its own current
 
 * REFERENCE SINK
-iref iref 0 50n
-rref iref 0 10g
+vpref iref irefb 0
+iref irefb 0 50n
+rref irefb 0 10g
 
 * CODE INPUTS THROUGH KIT BUFFERS
 vd0 p0 0 0
@@ -34,14 +35,17 @@ vpcmp icmp icmpl 0
 xncmp icmpl icmpl 0 0 sg13_lv_nmos w=0.5u l=20u $ stand-in for the comparator bias
 
 .control
-save v(vdd) v(c0) v(c1) v(c2) v(c3) v(c4) v(ibl) vpib#branch vpvcm#branch vpcmp#branch vdda#branch
+save v(vdd) v(c0) v(c1) v(c2) v(c3) v(c4) v(ibl) vpref#branch vpib#branch vpvcm#branch vpcmp#branch vdda#branch
 
-* vectors made before the first op live in the const plot and survive later ops
+* Make every result vector before the first op. Those live in the const plot and
+* survive the later ops, while a vector made after an op is lost with its plot.
 let vhigh = 0
 let ibv = vector(32)*0
 let vibv = vector(32)*0
 let iddv = vector(32)*0
+let leakv = vector(32)*0
 let bad = 0
+let seen = -1
 let code = 0
 op
 let vhigh = v(vdd)
@@ -63,8 +67,10 @@ while code < 32
   alter vd2 dc = x2
   alter vd3 dc = x3
   alter vd4 dc = x4
+  * Read the code back from the buffer outputs. A failed op leaves seen at -1 and the
+  * figures unprinted, where it would otherwise leave the last plot's values in place.
+  let seen = -1
   op
-  * read the code back from the buffer outputs, so a failed op cannot leave stale values
   let seen = (v(c0) gt vhigh/2) + 2*(v(c1) gt vhigh/2) + 4*(v(c2) gt vhigh/2) + 8*(v(c3) gt vhigh/2) + 16*(v(c4) gt vhigh/2)
   if seen ne code
     let bad = bad + 1
@@ -72,6 +78,7 @@ while code < 32
   let ibv[code] = i(vpib)
   let vibv[code] = v(ibl)
   let iddv[code] = -i(vdda) - i(vpib) - i(vpvcm) - i(vpcmp)
+  let leakv[code] = -i(vdda) - i(vpib) - i(vpvcm) - i(vpcmp) - i(vpref)
   let ivcmnow = i(vpvcm)
   let icmpnow = i(vpcmp)
   let code = code + 1
@@ -84,21 +91,21 @@ if bad eq 0
   let span_high_pct = (ibv[31] - ib16)/ib16*100
   let steps = abs(ibv[1,31] - ibv[0,30])
   let step_max_pct = vecmax(steps)/ib16*100
-  let step_min_pct = vecmin(steps)/ib16*100
   let ib16_na = ib16*1e9
   let ivcm_na = ivcmnow*1e9
   let icmp_na = icmpnow*1e9
   let idd_na = vecmax(iddv)*1e9
+  let leak_na = vecmax(leakv)*1e9
   let vib0_v = vibv[0]
   let vib31_v = vibv[31]
   print span_low_pct
   print span_high_pct
   print step_max_pct
-  print step_min_pct
   print ib16_na
   print ivcm_na
   print icmp_na
   print idd_na
+  print leak_na
   print vib0_v
   print vib31_v
 else

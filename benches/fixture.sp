@@ -9,3 +9,26 @@ clinep sensep 0 10p
 rlinen 0 sensen 100
 clinen sensen 0 10p
 .ends
+
+* REFERENCE
+* The bench sinks 50 nA from iref through a long NMOS mirror, which cannot
+* pull the pin below ground while the supply ramps.
+.subckt reference iref
+iset 0 gate 50n
+xmset gate gate 0 0 sg13_lv_nmos w=1u l=20u
+xmout iref gate 0 0 sg13_lv_nmos w=1u l=20u
+cgate gate 0 1p
+.ends
+
+* IDLE LOGIC
+* Code 16 with the comparator off, as the logic leaves the pins after a
+* search; d4 follows the supply, also while it ramps.
+.subckt idle_logic d0 d1 d2 d3 d4 strobe cmp_en vdd
+vd0 d0 0 0
+vd1 d1 0 0
+vd2 d2 0 0
+vd3 d3 0 0
+vd4 d4 vdd 0
+vstrobe strobe 0 0
+venable cmp_en 0 0
+.ends

@@ -142,15 +142,15 @@ xmcmp25 icmp iref scmp vdd sg13_lv_pmos w=5u l=20u $ unit, 100 um2 for 0.6% matc
 
 * SWITCH DRIVERS
 xmpinv0 g0 d0 vdd vdd sg13_lv_pmos w=0.15u l=1u $ static, long L against leakage
-xmninv0 g0 d0 vss vss sg13_lv_nmos w=0.15u l=1u $ static, long L against leakage
+xmninv0 g0 d0 vss vss sg13_lv_nmos w=0.15u l=0.13u $ halo makes minimum L the least leaky
 xmpinv1 g1 d1 vdd vdd sg13_lv_pmos w=0.15u l=1u $ static, long L against leakage
-xmninv1 g1 d1 vss vss sg13_lv_nmos w=0.15u l=1u $ static, long L against leakage
+xmninv1 g1 d1 vss vss sg13_lv_nmos w=0.15u l=0.13u $ halo makes minimum L the least leaky
 xmpinv2 g2 d2 vdd vdd sg13_lv_pmos w=0.15u l=1u $ static, long L against leakage
-xmninv2 g2 d2 vss vss sg13_lv_nmos w=0.15u l=1u $ static, long L against leakage
+xmninv2 g2 d2 vss vss sg13_lv_nmos w=0.15u l=0.13u $ halo makes minimum L the least leaky
 xmpinv3 g3 d3 vdd vdd sg13_lv_pmos w=0.15u l=1u $ static, long L against leakage
-xmninv3 g3 d3 vss vss sg13_lv_nmos w=0.15u l=1u $ static, long L against leakage
+xmninv3 g3 d3 vss vss sg13_lv_nmos w=0.15u l=0.13u $ halo makes minimum L the least leaky
 xmpinv4 g4 d4 vdd vdd sg13_lv_pmos w=0.15u l=1u $ static, long L against leakage
-xmninv4 g4 d4 vss vss sg13_lv_nmos w=0.15u l=1u $ static, long L against leakage
+xmninv4 g4 d4 vss vss sg13_lv_nmos w=0.15u l=0.13u $ halo makes minimum L the least leaky
 
 * WIRE LOAD ESTIMATES
 cwiref iref vss 30f $ gate line across 113 units

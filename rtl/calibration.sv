@@ -37,8 +37,9 @@ module calibration #(
   wire tone_fell = ~tone & tone_q;
 
   // The latch evaluates from the tone edge to the next rising clk edge, so the
-  // clock latency adds no phase to the read.
-  assign strobe = busy & (tone ^ tone_q);
+  // clock latency adds no phase to the read. Only the two read edges of a
+  // trial strobe, which keeps the latch's kickback off node B while it settles.
+  assign strobe = (state == READ_RISE && tone_rose) || (state == READ_FALL && tone_fell);
 
   assign cmp_en = busy;
   assign busy   = (state != IDLE) && (state != FINISHED);

@@ -1,0 +1,150 @@
+"""Calibration bench: the search in Icarus against the whole channel, then .ac at the code it found."""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import filter, table  # noqa: E402
+
+TONE_HZ = 1000.0
+FIRST_EDGE_S = 15.625e-6  # first tone edge of the cosimulation shell
+SEARCH_END_S = 96e-3      # one search and its recheck take 91.5 ms
+PINS = "done busy tone cmp_en strobe d4 d3 d2 d1 d0"
+
+# Icarus cannot step back when ngspice rejects a time step, and says so.
+# The logic reads cmp half a clock period after it settles, so a step back
+# inside that time changes nothing.
+BENIGN = re.compile(r"time reversal .* in Icarus Shim VPI")
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                   r"unable to open|undefined parameter|too (few|many) parameters", re.I)
+
+
+def environment():
+    try:
+        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist", "vdd", "corner")}
+    except KeyError as missing:
+        sys.exit(f"cal: {missing} is not set; run this bench from the sign-off tool")
+
+
+def circuit(settings):
+    """The channel with its shunt, supply and reference, shared by both decks."""
+    netlist = Path(settings["netlist"]).read_text()
+    stdcells = "" if re.search(r"(?im)^\.subckt\s+sg13g2_buf_1\b", netlist) else \
+        f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    return f"""
+.include {settings['header']}
+.include {settings['netlist']}
+.include {ROOT}/circuits/gyrator.sp
+.include {ROOT}/circuits/channel.sp
+.include {ROOT}/benches/fixture.sp
+{stdcells}
+
+vdd vdd 0 {{vdd}}
+xreference iref reference
+xshunt shunt sensep sensen shunt_model
+xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe cmp_en cmp bpp bpn vdd 0 channel
+"""
+
+
+def search_deck(settings):
+    vdd = float(settings["vdd"])
+    return f"""* calibration search at {settings['corner']}
+{circuit(settings)}
+* the tone leads the logic's tone reference by nothing
+iload 0 shunt dc 0 sin(0 0.1 {TONE_HZ:g} {FIRST_EDGE_S:g})
+
+* LOGIC
+.model search d_cosim simulation="ivlng" sim_args=["cal_cosim.vvp"]
+.model to_bits adc_bridge in_low={0.4 * vdd:g} in_high={0.6 * vdd:g}
+.model to_volts dac_bridge out_low=0 out_high={vdd:g} t_rise=1n t_fall=1n
+abits [cmp] [cmp_bit] to_bits
+alogic [cmp_bit] [done_bit busy_bit tone_bit enable_bit strobe_bit code4 code3 code2 code1 code0] search
+avolts [done_bit busy_bit tone_bit enable_bit strobe_bit code4 code3 code2 code1 code0] [{PINS}] to_volts
+
+.control
+save {PINS} bpp bpn
+tran 5u {SEARCH_END_S:g} 0 20u
+meas tran done_s when v(done)={vdd / 2:g} rise=1
+{chr(10).join(f"meas tran final_{pin} find v({pin}) at={SEARCH_END_S * 0.999:g}" for pin in PINS.split())}
+.endc
+.end
+"""
+
+
+def ac_deck(settings, code):
+    vdd = float(settings["vdd"])
+    sources = "\n".join(f"vd{bit} d{bit} 0 {vdd if code >> bit & 1 else 0:g}" for bit in range(5))
+    return f"""* band-pass response at code {code}, calibration idle, at {settings['corner']}
+{circuit(settings)}
+iload 0 shunt dc 0 ac 0.1
+{sources}
+vstrobe strobe 0 0
+venable cmp_en 0 0
+
+.control
+save bpp bpn shunt
+ac dec 400 300 3k
+let gain = abs((v(bpp) - v(bpn)) / v(shunt))
+set wr_singlescale
+set wr_vecnames
+wrdata ac.txt gain
+.endc
+.end
+"""
+
+
+def simulate(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if ERROR.search(line) and not BENIGN.search(line)]
+    if done.returncode or errors:
+        sys.exit(f"cal: ngspice failed in {name}: {(errors or [f'exit code {done.returncode}'])[0]}")
+    return log
+
+
+def value(log, name):
+    found = re.findall(rf"(?im)^{name}\s*=\s*(\S+)", log)
+    if not found:
+        sys.exit(f"cal: the log holds no {name}")
+    return float(found[-1])
+
+
+def main():
+    settings = environment()
+    folder = Path(settings["dir"])
+    vdd = float(settings["vdd"])
+
+    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "cal_cosim.vvp"),
+                    str(ROOT / "benches/cal_cosim.sv"), str(ROOT / "rtl/calibration.sv")], check=True)
+
+    clock = time.monotonic()
+    log = simulate(folder, "search", search_deck(settings))
+    seconds = time.monotonic() - clock
+
+    levels = {pin: value(log, f"final_{pin}") for pin in PINS.split()}
+    if any(0.1 * vdd < level < 0.9 * vdd for level in levels.values()):
+        sys.exit(f"cal: a logic output ends between the rails: {levels}")
+    if levels["done"] < vdd / 2 or levels["cmp_en"] > vdd / 2:
+        sys.exit("cal: the search did not finish")
+    code = sum(1 << bit for bit in range(5) if levels[f"d{bit}"] > vdd / 2)
+
+    simulate(folder, "response", ac_deck(settings, code))
+    columns = table.read_table(folder / "ac.txt", ["frequency", "gain"])
+    centre, _ = filter.peak(columns["frequency"], columns["gain"])
+    tone_gain = filter.gain_at(columns["frequency"], columns["gain"], TONE_HZ)
+
+    table.report(f0_error_pct=100 * (centre / TONE_HZ - 1), code=code, f0_hz=centre,
+                 tone_gain_db=20 * filter.np.log10(tone_gain), search_ms=1e3 * value(log, "done_s"),
+                 search_run_s=seconds)
+
+
+if __name__ == "__main__":
+    main()

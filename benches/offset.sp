@@ -1,0 +1,90 @@
+input-referred offset bench
+.include circuits/comparator.sp
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param vcm=0.65
+
+* The latch nodes hold only a few fC, under the default chgtol, so a time step
+* could flip a held latch without failing the truncation check.
+.option chgtol=1e-16
+
+vdd vdd 0 {vdd}
+
+* COMPARATOR
+iref dacref 0 50n
+xmdacref dacref dacref vdd vdd sg13_lv_pmos w=5u l=20u ng=5
+xmdacout ib dacref vdd vdd sg13_lv_pmos w=5u l=20u ng=5
+
+* Half the trial input sits on each of vpos and vneg.
+vcm cm 0 {vcm}
+vpos srcp cm dc 0
+vneg cm srcn dc 0
+rsrcp srcp inp 10meg
+rsrcn srcn inn 10meg
+cnodeb inp inn 15p
+cnodep inp 0 5p
+cnoden inn 0 5p
+
+ven enin 0 {vdd}
+vclk clkin 0 pulse(0 {vdd} 20u 20n 20n 15u 100u)
+xbufen en enin vdd 0 sg13g2_buf_1
+xbufclk clk clkin vdd 0 sg13g2_buf_1
+xcmp inp inn clk en ib out vdd 0 comparator
+xbufout outbuf out vdd 0 sg13g2_buf_1
+
+.control
+save out vdd
+
+* Each trial is a fresh transient from the operating point, so the inputs
+* start settled and no earlier decision is remembered. Only source values are
+* altered, which keeps the mismatch draw of the run.
+let range = 5m
+let low = 0 - range
+let high = range
+let bracketed = 1
+let trial = 0
+while trial < 16
+  if trial eq 0
+    let input = low
+  end
+  if trial eq 1
+    let input = high
+  end
+  if trial > 1
+    let input = (low + high) / 2
+  end
+  let half_input = input / 2
+  alter vpos dc = $&half_input
+  alter vneg dc = $&half_input
+  tran 0.1u 40u
+  let threshold = v(vdd)[0] / 2
+  meas tran decision find v(out) at=38u
+  if trial eq 0
+    if decision > threshold
+      let bracketed = 0
+    end
+  end
+  if trial eq 1
+    if decision < threshold
+      let bracketed = 0
+    end
+  end
+  if trial > 1
+    if decision > threshold
+      let high = input
+    else
+      let low = input
+    end
+  end
+  echo trial $&trial input $&input decision $&decision low $&low high $&high
+  let trial = trial + 1
+end
+
+if bracketed eq 1
+  let comparator_offset_mv = (low + high) / 2 * 1e3
+  print comparator_offset_mv
+else
+  echo "comparator offset outside +/-5 mV, no figure"
+end
+.endc
+.end

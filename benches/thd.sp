@@ -1,0 +1,49 @@
+nonexcess distortion at f0, 1 mV and 2 mV peak
+.include benches/channel_includes.sp
+.param load_a=0
+.param tone_a=0.1
+.param tone_hz=1k
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+xreference iref reference
+
+* SHUNT
+iload 0 shunt dc {load_a} ac 0.1 sin({load_a} {tone_a} {tone_hz})
+xshunt shunt sensep sensen shunt_model
+
+* CODE 16, CALIBRATION IDLE
+xidle d0 d1 d2 d3 d4 strobe cmp_en vdd idle_logic
+
+xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe cmp_en cmp bpp bpn vdd 0 channel
+xlogic logic_in cmp vdd 0 sg13g2_buf_1
+
+.control
+save bpp bpn shunt
+set wr_singlescale
+set wr_vecnames
+
+* centre from the -0.01 dB points of the peak
+ac dec 400 500 2k
+let gain = abs((v(bpp) - v(bpn)) / v(shunt))
+meas ac top max gain
+meas ac low when gain=top*0.9989 rise=1
+meas ac high when gain=top*0.9989 fall=1
+let hz = sqrt(low * high)
+print hz
+
+* 30 ms to settle, 10 periods to analyse
+alterparam tone_hz = $&hz
+reset
+tran 2u 40m 0 2u
+let out = v(bpp) - v(bpn)
+let tone_hz = 0 * time + $&hz
+wrdata tran1mv.txt out tone_hz
+
+alterparam tone_a = 0.2
+reset
+tran 2u 40m 0 2u
+let out = v(bpp) - v(bpn)
+let tone_hz = 0 * time + $&hz
+wrdata tran2mv.txt out tone_hz
+.endc

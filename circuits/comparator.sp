@@ -1,0 +1,82 @@
+.subckt comparator inp inn clk en ib out vdd vss
+
+* ENABLE AND STROBE GATING
+* Logic gates use L = 0.5 um, because minimum-length devices leak tens of nA
+* at ff_hot while calibration is idle.
+xmeninvp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ logic inverter
+xmeninvn enb en vss vss sg13_lv_nmos w=0.3u l=0.5u $ logic inverter
+xmnandp1 clkn clk vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ logic nand
+xmnandp2 clkn en vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ logic nand
+xmnandn1 clkn clk nandmid vss sg13_lv_nmos w=0.6u l=0.5u $ logic nand, stacked
+xmnandn2 nandmid en vss vss sg13_lv_nmos w=0.6u l=0.5u $ logic nand, stacked
+xmclkp clki clkn vdd vdd sg13_lv_pmos w=2u l=0.5u $ drives latch tail and four resets
+xmclkn clki clkn vss vss sg13_lv_nmos w=1u l=0.5u $ drives latch tail and four resets
+
+* BIAS
+* The series switch opens the DAC branch when en is low, so its 50 nA stops
+* instead of flowing to vss while calibration is idle.
+xmbsw ib en nb vss sg13_lv_nmos w=0.5u l=2u $ long against leakage at ff_hot
+xmbdio nb nb vss vss sg13_lv_nmos w=0.5u l=20u $ long and narrow, out of deep weak inversion
+xmboff nb enb vss vss sg13_lv_nmos w=0.3u l=1u $ holds the mirror off
+xmbmir pb nb vss vss sg13_lv_nmos w=0.5u l=20u $ 1:1 copy, long against drain bias
+xmbpdio pb pb vdd vdd sg13_lv_pmos w=2u l=2u $ tail mirror unit
+xmbpoff pb en vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ holds the tail off
+
+* PREAMPLIFIER
+xmtail tail pb vdd vdd sg13_lv_pmos w=40u l=2u ng=20 $ 20 units, 1 uA
+xmin1 pre_n inp tail tail sg13_lv_pmos w=160u l=2.6u ng=16 $ deep weak inversion, 416 um2 for offset
+xmin2 pre_p inn tail tail sg13_lv_pmos w=160u l=2.6u ng=16 $ deep weak inversion, 416 um2 for offset
+
+* Each input also sees the in-phase output through the overlap of a dummy of
+* half the pair width, which cancels the Miller part of the pair's drain overlap
+* at any gain and turns a differential kick from the latch into common mode.
+xmneut1 pre_p inp pre_p vdd sg13_lv_pmos w=80u l=0.13u ng=8 $ overlap equals half the pair's, channel off
+xmneut2 pre_n inn pre_n vdd sg13_lv_pmos w=80u l=0.13u ng=8 $ overlap equals half the pair's, channel off
+xrload1 pre_n vss vss rppd w=0.5u l=2400u $ 1.25 MOhm, gain 20 at 0.55 uA, 1200 um2 for match
+xrload2 pre_p vss vss rppd w=0.5u l=2400u $ 1.25 MOhm, gain 20 at 0.55 uA, 1200 um2 for match
+
+* STRONGARM LATCH
+xmltail ltail clki vss vss sg13_lv_nmos w=1u l=1u $ long against leakage while idle
+xmlin1 dp pre_p ltail vss sg13_lv_nmos w=24u l=2u ng=8 $ 48 um2, offset under preamplifier gain
+xmlin2 dn pre_n ltail vss sg13_lv_nmos w=24u l=2u ng=8 $ 48 um2, offset under preamplifier gain
+xmlxn1 sa sb dp vss sg13_lv_nmos w=8u l=1u ng=4 $ cross pair, 8 um2 for match
+xmlxn2 sb sa dn vss sg13_lv_nmos w=8u l=1u ng=4 $ cross pair, 8 um2 for match
+xmlxp1 sa sb vdd vdd sg13_lv_pmos w=8u l=1u ng=4 $ cross pair, 8 um2 for match
+xmlxp2 sb sa vdd vdd sg13_lv_pmos w=8u l=1u ng=4 $ cross pair, 8 um2 for match
+xmlrs1 sa clki vdd vdd sg13_lv_pmos w=1u l=0.13u $ reset
+xmlrs2 sb clki vdd vdd sg13_lv_pmos w=1u l=0.13u $ reset
+xmlrd1 dp clki vdd vdd sg13_lv_pmos w=1u l=0.13u $ reset
+xmlrd2 dn clki vdd vdd sg13_lv_pmos w=1u l=0.13u $ reset
+
+* SR LATCH
+* Inverters keep the loads on sa and sb equal whatever the latch holds. A
+* gate of the latch itself loads them by its state, which gave 0.5 mV of
+* offset that followed the last decision.
+xmsip sai sa vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ logic inverter
+xmsin sai sa vss vss sg13_lv_nmos w=0.3u l=0.5u $ logic inverter
+xmsjp sbi sb vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ logic inverter
+xmsjn sbi sb vss vss sg13_lv_nmos w=0.3u l=0.5u $ logic inverter
+xmsrp1 srm1 sbi vdd vdd sg13_lv_pmos w=1u l=0.5u $ logic nor, stacked
+xmsrp2 out outb srm1 vdd sg13_lv_pmos w=1u l=0.5u $ logic nor, stacked
+xmsrn1 out sbi vss vss sg13_lv_nmos w=0.3u l=0.5u $ logic nor
+xmsrn2 out outb vss vss sg13_lv_nmos w=0.3u l=0.5u $ logic nor
+xmsrp3 srm2 sai vdd vdd sg13_lv_pmos w=1u l=0.5u $ logic nor, stacked
+xmsrp4 outb out srm2 vdd sg13_lv_pmos w=1u l=0.5u $ logic nor, stacked
+xmsrn3 outb sai vss vss sg13_lv_nmos w=0.3u l=0.5u $ logic nor
+xmsrn4 outb out vss vss sg13_lv_nmos w=0.3u l=0.5u $ logic nor
+
+* wire-load estimates
+cwpre_p pre_p vss 5f
+cwpre_n pre_n vss 5f
+cwtail tail vss 5f
+cwdp dp vss 2f
+cwdn dn vss 2f
+cwsa sa vss 3f
+cwsb sb vss 3f
+cwclki clki vss 5f
+cwsai sai vss 2f
+cwsbi sbi vss 2f
+cwoutb outb vss 2f
+cwpb pb vss 3f
+cwnb nb vss 3f
+.ends

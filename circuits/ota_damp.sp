@@ -1,0 +1,36 @@
+.subckt ota_damp inp inn outp outn ib vcm vdd vss
+
+* TAIL MIRROR
+xmpb ib ib vdd vdd sg13_lv_pmos w=4u l=4u ng=2 $ two 2/4 units, 1:1 with the tail
+xmpt tail ib vdd vdd sg13_lv_pmos w=4u l=4u ng=2 $ long L, so the tail matches the diode at 6 UT of Vsd
+
+* INPUT PAIR
+xmp1 foldn inp tail tail sg13_lv_pmos w=6u l=4u ng=2 $ weak inversion
+xmp2 foldp inn tail tail sg13_lv_pmos w=6u l=4u ng=2 $ weak inversion
+
+* FOLDING SINKS BY REPLICA
+xmpr nbias ib vdd vdd sg13_lv_pmos w=2.5u l=4u $ 5/8 of the tail, one sink's current
+xmnr nbias nbias vss vss sg13_lv_nmos w=0.15u l=160u $ one sink, reference density of the loop OTA
+xmfp foldp nbias vss vss sg13_lv_nmos w=0.15u l=160u $ 1.25 x Itail/2
+xmfn foldn nbias vss vss sg13_lv_nmos w=0.15u l=160u $ 1.25 x Itail/2
+
+* CASCODE BIAS
+xmpc ncas ib vdd vdd sg13_lv_pmos w=0.5u l=4u $ Itail/8
+xmnc2 ncas ncas ncasl vss sg13_lv_nmos w=0.25u l=2.5u $ ten times the cascode density, lifts the fold node
+xmnc1 ncasl ncasl vss vss sg13_lv_nmos w=0.15u l=200u $ sink replica at a lower density
+
+* CASCODES AND LOADS
+xmcp outp ncas foldp vss sg13_lv_nmos w=0.5u l=0.5u $ cascode density of the loop OTA
+xmcn outn ncas foldn vss sg13_lv_nmos w=0.5u l=0.5u $ cascode density of the loop OTA
+xmkp outp vcm loadp loadp sg13_lv_pmos w=1.5u l=1u $ cascode density of the loop OTA
+xmkn outn vcm loadn loadn sg13_lv_pmos w=1.5u l=1u $ cascode density of the loop OTA
+xmlp loadp ib vdd vdd sg13_lv_pmos w=0.5u l=4u $ Itail/8
+xmln loadn ib vdd vdd sg13_lv_pmos w=0.5u l=4u $ Itail/8
+
+* WIRE LOADS (ESTIMATES)
+cwfp foldp vss 2f
+cwfn foldn vss 2f
+cwlp loadp vss 1f
+cwln loadn vss 1f
+cwt tail vss 1f
+.ends ota_damp

@@ -1,0 +1,45 @@
+"""Figures from the files that a bench wrote in its run folder (SIGNOFF_DIR)."""
+
+import os
+import sys
+from pathlib import Path
+
+from . import filter, loop, table
+
+
+def ac(folder):
+    columns = table.read_table(folder / "ac.txt", ["frequency", "gain"])
+    centre, top = filter.peak(columns["frequency"], columns["gain"])
+    table.report(f0_hz=centre, q=filter.q_factor(columns["frequency"], columns["gain"]), peak_gain_db=20 * filter.np.log10(top))
+
+
+def thd(folder):
+    figures = {}
+    for name, file in (("thd_dbc", "tran1mv.txt"), ("thd_2mv_dbc", "tran2mv.txt")):
+        columns = table.read_table(folder / file, ["time", "out"])
+        tone = table.read_table(folder / "tone.txt", ["tone_hz", "hz"])["hz"][0]
+        figures[name] = filter.thd_dbc(columns["time"], columns["out"], tone, periods=10)
+    table.report(**figures)
+
+
+def stab(folder):
+    parts = ["v_forward", "v_return", "i_forward", "i_return"]
+    margins = {}
+    for node in ("node_a", "node_b"):
+        columns = table.read_table(folder / f"{node}.txt", ["frequency"] + [f"{part}_{side}" for part in parts for side in ("re", "im")])
+        gain = loop.double_injection(*(columns[f"{part}_re"] + 1j * columns[f"{part}_im"] for part in parts))
+        margins[node], crossing = loop.phase_margin(columns["frequency"], gain)
+        table.report(**{f"{node}_margin_deg": margins[node], f"{node}_crossing_hz": crossing})
+    table.report(cm_phase_margin_deg=loop.weakest(margins)[1])
+
+
+def main(argv):
+    benches = {"ac": ac, "thd": thd, "stab": stab}
+    if len(argv) != 2 or argv[1] not in benches:
+        sys.exit(f"usage: python3 -m measure {{{','.join(benches)}}}, with SIGNOFF_DIR set")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    benches[argv[1]](folder)
+
+
+if __name__ == "__main__":
+    main(sys.argv)
