@@ -37,7 +37,9 @@ cnodep inp 0 5p
 cnoden inn 0 5p
 
 * CONTROL BUFFERS
-ven enin 0 pwl(0 {vdd} 16.2m {vdd} 16.21m 0)
+* en falls in 20 ns like a logic output. A slow ramp let one long time step
+* settle the held output latch at its metastable point.
+ven enin 0 pwl(0 {vdd} 16.2m {vdd} 16.20002m 0)
 vclk clkin 0 pulse(0 {vdd} 1.6m 20n 20n 15u 2m)
 xbufen en enin vdd 0 sg13g2_buf_1
 xbufclk clk clkin vdd 0 sg13g2_buf_1

@@ -11,13 +11,17 @@ clinen sensen 0 10p
 .ends
 
 * REFERENCE
-* The bench sinks 50 nA from iref through a long NMOS mirror, which cannot
-* pull the pin below ground while the supply ramps.
+* The bench sinks 50 nA from iref through a cascoded NMOS mirror, which holds
+* the ratio at any pin voltage and cannot pull the pin below ground while the
+* supply ramps.
 .subckt reference iref
-iset 0 gate 50n
-xmset gate gate 0 0 sg13_lv_nmos w=1u l=20u
-xmout iref gate 0 0 sg13_lv_nmos w=1u l=20u
+iset 0 top 50n
+xmdiode gate gate 0 0 sg13_lv_nmos w=1u l=20u
+xmstack top top gate 0 sg13_lv_nmos w=1u l=20u
+xmout drain gate 0 0 sg13_lv_nmos w=1u l=20u
+xmcascode iref top drain 0 sg13_lv_nmos w=1u l=20u
 cgate gate 0 1p
+ctop top 0 1p
 .ends
 
 * IDLE LOGIC

@@ -16,7 +16,7 @@ xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe cmp_en cmp bpp bpn vdd 0 chann
 xlogic logic_in cmp vdd 0 sg13g2_buf_1
 
 .control
-save bpp bpn
+
 noise v(bpp, bpn) iload dec 200 900 1100
 setplot noise2
 * the input source is the shunt current, so 10 mOhm turns it into volts

@@ -76,7 +76,6 @@ while trial < 16
       let low = input
     end
   end
-  echo trial $&trial input $&input decision $&decision low $&low high $&high
   let trial = trial + 1
 end
 

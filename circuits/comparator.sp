@@ -23,7 +23,7 @@ xmbpdio pb pb vdd vdd sg13_lv_pmos w=2u l=2u $ tail mirror unit
 xmbpoff pb en vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ holds the tail off
 
 * PREAMPLIFIER
-xmtail tail pb vdd vdd sg13_lv_pmos w=40u l=2u ng=20 $ 20 units, 1 uA
+xmtail tail pb vdd vdd sg13_lv_pmos w=40u l=2u ng=20 $ 20 units, 1.1 uA
 xmin1 pre_n inp tail tail sg13_lv_pmos w=160u l=2.6u ng=16 $ deep weak inversion, 416 um2 for offset
 xmin2 pre_p inn tail tail sg13_lv_pmos w=160u l=2.6u ng=16 $ deep weak inversion, 416 um2 for offset
 
@@ -76,6 +76,7 @@ cwsb sb vss 3f
 cwclki clki vss 5f
 cwsai sai vss 2f
 cwsbi sbi vss 2f
+cwout out vss 2f
 cwoutb outb vss 2f
 cwpb pb vss 3f
 cwnb nb vss 3f

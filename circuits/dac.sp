@@ -62,23 +62,23 @@ xmbase29 ib iref sbase vdd sg13_lv_pmos w=5u l=20u $ unit, 100 um2 for 0.6% matc
 xmbase30 ib iref sbase vdd sg13_lv_pmos w=5u l=20u $ unit, 100 um2 for 0.6% match
 
 * BIT 0, 1 UNIT
-xmsw0 s0 g0 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 $ one finger per unit keeps the drop per unit equal
+xmsw0 s0 g0 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 $ a finger per unit for equal drop, long L against off leakage
 xmbit0_1 ib iref s0 vdd sg13_lv_pmos w=5u l=20u $ unit, 100 um2 for 0.6% match
 
 * BIT 1, 2 UNITS
-xmsw1 s1 g1 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=2 $ one finger per unit keeps the drop per unit equal
+xmsw1 s1 g1 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=2 $ a finger per unit for equal drop, long L against off leakage
 xmbit1_1 ib iref s1 vdd sg13_lv_pmos w=5u l=20u $ unit, 100 um2 for 0.6% match
 xmbit1_2 ib iref s1 vdd sg13_lv_pmos w=5u l=20u $ unit, 100 um2 for 0.6% match
 
 * BIT 2, 4 UNITS
-xmsw2 s2 g2 vdd vdd sg13_lv_pmos w=0.6u l=2u ng=4 $ one finger per unit keeps the drop per unit equal
+xmsw2 s2 g2 vdd vdd sg13_lv_pmos w=0.6u l=2u ng=4 $ a finger per unit for equal drop, long L against off leakage
 xmbit2_1 ib iref s2 vdd sg13_lv_pmos w=5u l=20u $ unit, 100 um2 for 0.6% match
 xmbit2_2 ib iref s2 vdd sg13_lv_pmos w=5u l=20u $ unit, 100 um2 for 0.6% match
 xmbit2_3 ib iref s2 vdd sg13_lv_pmos w=5u l=20u $ unit, 100 um2 for 0.6% match
 xmbit2_4 ib iref s2 vdd sg13_lv_pmos w=5u l=20u $ unit, 100 um2 for 0.6% match
 
 * BIT 3, 8 UNITS
-xmsw3 s3 g3 vdd vdd sg13_lv_pmos w=1.2u l=2u ng=8 $ one finger per unit keeps the drop per unit equal
+xmsw3 s3 g3 vdd vdd sg13_lv_pmos w=1.2u l=2u ng=8 $ a finger per unit for equal drop, long L against off leakage
 xmbit3_1 ib iref s3 vdd sg13_lv_pmos w=5u l=20u $ unit, 100 um2 for 0.6% match
 xmbit3_2 ib iref s3 vdd sg13_lv_pmos w=5u l=20u $ unit, 100 um2 for 0.6% match
 xmbit3_3 ib iref s3 vdd sg13_lv_pmos w=5u l=20u $ unit, 100 um2 for 0.6% match
@@ -89,7 +89,7 @@ xmbit3_7 ib iref s3 vdd sg13_lv_pmos w=5u l=20u $ unit, 100 um2 for 0.6% match
 xmbit3_8 ib iref s3 vdd sg13_lv_pmos w=5u l=20u $ unit, 100 um2 for 0.6% match
 
 * BIT 4, 16 UNITS
-xmsw4 s4 g4 vdd vdd sg13_lv_pmos w=2.4u l=2u ng=16 $ one finger per unit keeps the drop per unit equal
+xmsw4 s4 g4 vdd vdd sg13_lv_pmos w=2.4u l=2u ng=16 $ a finger per unit for equal drop, long L against off leakage
 xmbit4_1 ib iref s4 vdd sg13_lv_pmos w=5u l=20u $ unit, 100 um2 for 0.6% match
 xmbit4_2 ib iref s4 vdd sg13_lv_pmos w=5u l=20u $ unit, 100 um2 for 0.6% match
 xmbit4_3 ib iref s4 vdd sg13_lv_pmos w=5u l=20u $ unit, 100 um2 for 0.6% match

@@ -16,9 +16,8 @@ def ac(folder):
 def thd(folder):
     figures = {}
     for name, file in (("thd_dbc", "tran1mv.txt"), ("thd_2mv_dbc", "tran2mv.txt")):
-        columns = table.read_table(folder / file, ["time", "out"])
-        tone = table.read_table(folder / "tone.txt", ["tone_hz", "hz"])["hz"][0]
-        figures[name] = filter.thd_dbc(columns["time"], columns["out"], tone, periods=10)
+        columns = table.read_table(folder / file, ["time", "out", "tone_hz"])
+        figures[name] = filter.thd_dbc(columns["time"], columns["out"], columns["tone_hz"][0], periods=10)
     table.report(**figures)
 
 

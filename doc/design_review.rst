@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before design by reading and hand arithmetic, and a
+second reading of the plan and the specification added three cases. Every
+finding below has a fix in the design or a reason for none, and a test or run
+that covers it. Where that test needs a part that is not built yet, the row
+says so and the part stands in the pending list under a key with no colon.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 1
+     - The shunt's DC drop puts (gin/gm2) Vdc on node A, and gm2's second
+       harmonic fails the THD row at 0 C under a 10 mV drop.
+     - high
+     - gm1 and gm2 tails are 4 and 16 units with C_A = C_B, which halves
+       node A's DC and tone.
+     - Locked rows thd, q and peak_gain at load_a = -1, 0 and +1 A at every
+       corner (thd and ac benches).
+   * - 2
+     - The offset budget counted only the input pairs, and the real 3 sigma
+       offset at node B keeps the MSB wrongly at the fast crossing.
+     - high
+     - The whole offset at node B (gm1 and the comparator) is held under
+       1.5 mV at 3 sigma, with folding sinks at most 1.25 times the pair
+       current. Case 1 below adds a gating row.
+     - offset bench over 30 seeds, gated by the project row
+       node_b_offset. The model's calibration record at the fast crossing
+       waits for the model (pending key model). The cal bench at that
+       crossing with the worst seed has not been run.
+   * - 3
+     - With its n-well on its source, input_ota needs an inversion
+       coefficient near 0.23 for headroom, and peak gain falls to 18.3 dB.
+     - high
+     - input_ota's n-well is on vdd. The pair runs at an inversion
+       coefficient of 0.01 to 0.03 with at least 4.4 UT of Vsd at ff_hot.
+     - ac bench peak_gain_db at every corner. The inversion coefficient
+       and sink Vds at ff_hot come from an operating point of the core
+       outside CI (doc/failures/input_pair_headroom.md).
+   * - 4
+     - A model from gm, go and MIM capacitance alone misses the transistors
+       by 2.1 dB near f0.
+     - high
+     - The model is to take the total node capacitance and each
+       integrator's phase from block benches at the same corner.
+     - Not built yet: the model bench (pending key model).
+   * - 5
+     - Three CMFB loops on node B add up, so each OTA's own margin says
+       nothing about the core.
+     - medium
+     - One CMFB per node, in gm1 for node A and in gm2 for node B. gm3 and
+       input_ota set their loads by replica.
+     - stab bench, both loops broken in the whole channel by double
+       injection at every corner (locked row cmfb_stability).
+   * - 6
+     - Device capacitance and the kit's slope factor move typical f0 at
+       code 16 by -9 to +22%, so the DAC misses a crossing.
+     - medium
+     - C_float is set from measured n and device capacitance so that
+       typical f0 is 1 kHz at code 14.
+     - ac bench f0_hz at code 16 at every corner. The cal bench at the
+       crossings outside CI has not been run.
+   * - 7
+     - vcm from a fixed current moves 30 to 150 mV over the corners and
+       starves the loop OTA tails, so peak gain rises past 21.5 dB.
+     - medium
+     - vcm comes from vdd through a replica of the loop OTA's pair and tail.
+     - core_ac bench prints vcm_v and tail_vsd_min_mv at every corner, and
+       the startup bench prints vcm_v.
+   * - 8
+     - The calibration error left out the preamplifier's Miller capacitance
+       leaving node B and a later load change.
+     - medium
+     - f0 is judged with cmp_en low, and both steps are in the error budget.
+     - cal bench, .ac at the found code with cmp_en low. The load step after
+       calibration waits for the model (pending key review_load_step).
+   * - 9
+     - The 10 kHz channel does not follow from smaller capacitors.
+     - low
+     - It gets its own sizing, centre budget and review.
+     - Not built yet (pending key channel_10khz).
+   * - 10
+     - A 32 kHz analog clock puts about 5,000 breakpoints into the cal run.
+     - low
+     - The clock and the tone reference are digital sources inside the
+       cosimulation shell. The latch strobes only at the two read edges of
+       each trial.
+     - cal bench run time at each corner, in the table below.
+   * - C1
+     - No row holds the offset at node B that the search depends on, so a
+       2.5 mV offset could end a search at code 31 with every row passing.
+     - high
+     - Project row node_b_offset: 3 sigma of gm1's offset less the
+       comparator's, over 30 seeds, within 0.9 mV (tighter than the plan's
+       1.5 mV, for case C3).
+     - offset bench. The model's calibration error at the fast and slow
+       crossings with that offset in both signs waits for the model
+       (pending key review_crossings).
+   * - C2
+     - A 1 A load step before a read makes node B ring at f0, both reads of
+       a trial flip together, and the search ends 16% low with done set.
+     - medium
+     - After the last bit the search reads the result and the code above
+       it again. A clear lead at the result or a clear lag above it
+       restarts the search, at most three searches in all.
+     - tb/search_tb.sv in the pytest suite (test_search_recovers_from_a_load_step).
+       Load steps in the model's calibration runs wait for the model
+       (pending key review_load_step).
+   * - C3
+     - With the plan's 1.5 mV offset, the first trial at the fast crossing
+       has 0.6 mV of margin, 2 sigma of node B noise.
+     - medium
+     - The project row node_b_offset holds the offset at 0.9 mV (3 sigma),
+       which leaves about 4 sigma.
+     - offset bench. Node B noise in the model's calibration runs waits for
+       the model (pending key review_noise).
+
+Cal bench run time
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Search transient
+     - Run
+   * - tt
+     - (filled from the sign-off run)
+     -
