@@ -1,14 +1,14 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: sim test logic pytest signoff crossings clean
+.PHONY: sim test logic netlists pytest signoff crossings clean
 
 # whole channel with calibration at the typical corner
 sim: logic
 	signoff sim signoff/nonexcess.toml cal --corner tt
 
 # what CI runs
-test: logic pytest signoff
+test: netlists logic pytest signoff
 
 logic: build/cal_cosim.vvp
 
@@ -37,3 +37,8 @@ crossings:
 
 clean:
 	rm -rf build spec
+
+# regular netlists typed out by their scripts
+netlists:
+	$(PYTHON) circuits/dac.py
+	$(PYTHON) circuits/gyrator.py

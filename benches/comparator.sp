@@ -55,6 +55,7 @@ let h = (v(xcmp.pre_p) - v(xcmp.pre_n)) / (v(inp) - v(inn))
 let hdb = db(h)
 let hrel = hdb - hdb[0]
 let hph = cph(h) * 180 / pi
+
 meas ac gain_low find hdb at=10
 meas ac f3db when hrel=-3
 meas ac ph1k find hph at=1k
@@ -76,20 +77,22 @@ meas tran ioff avg supply from=17.0m to=17.5m
 let i_on_na = ion * 1e9
 let i_off_na = ioff * 1e9
 
-* one sample after every strobe, against the sign of the input
+print decide_ns i_on_na i_off_na
+
+* one sample after every strobe, on the 1 us grid of the transient
+linearize out vdd
+let threshold = v(vdd)[0] / 2
 compose expect values 1 0 1 0 0 1 0 1 1
 let errors = 0
 let k = 0
 while k < 9
-  let tsample = 1.7m + k * 2m
-  meas tran sample find v(out) at=$&tsample
-  let got = sample gt half
+  let index = 1700 + k * 2000
+  let got = v(out)[index] gt threshold
   if got ne expect[k]
     let errors = errors + 1
   end
   let k = k + 1
 end
-
-print decide_ns errors i_on_na i_off_na
+print errors
 .endc
 .end

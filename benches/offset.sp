@@ -1,8 +1,9 @@
 input-referred offset bench
 .include circuits/comparator.sp
+.include circuits/ota.sp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param vcm=0.65
+.param vcm=0.82
 
 * The latch nodes hold only a few fC, under the default chgtol, so a time step
 * could flip a held latch without failing the truncation check.
@@ -32,18 +33,27 @@ xbufclk clk clkin vdd 0 sg13g2_buf_1
 xcmp inp inn clk en ib out vdd 0 comparator
 xbufout outbuf out vdd 0 sg13g2_buf_1
 
+* GM1
+* The outputs feed the inputs crossed, so the pair settles at the input
+* offset, where node B sits in the core. The tail takes gm1's 4 units.
+igm1 ibgm1 0 8n
+xgm1 gm1n gm1p gm1p gm1n ibgm1 cm vdd 0 ota
+
 .control
-save out vdd
+save out vdd gm1p gm1n
+
 
 * Each trial is a fresh transient from the operating point, so the inputs
 * start settled and no earlier decision is remembered. Only source values are
-* altered, which keeps the mismatch draw of the run.
+* altered, which keeps the mismatch draw of the run. The 20 ns step limit
+* avoids a time step collapse at the strobe edge seen with seed 28, and a
+* trial that stops early voids the figure.
 let range = 5m
 let low = 0 - range
 let high = range
 let bracketed = 1
 let trial = 0
-while trial < 16
+while trial < 12
   if trial eq 0
     let input = low
   end
@@ -56,9 +66,12 @@ while trial < 16
   let half_input = input / 2
   alter vpos dc = $&half_input
   alter vneg dc = $&half_input
-  tran 0.1u 40u
+  tran 0.1u 40u 0 20n
   let threshold = v(vdd)[0] / 2
-  meas tran decision find v(out) at=38u
+  let decision = v(out)[length(v(out)) - 1]
+  if time[length(time) - 1] lt 39.9u
+    let bracketed = 0
+  end
   if trial eq 0
     if decision > threshold
       let bracketed = 0
@@ -79,11 +92,21 @@ while trial < 16
   let trial = trial + 1
 end
 
+* the variable keeps the figure across plots
+op
+let gm1_offset_mv = (v(gm1n) - v(gm1p)) * 1e3
+print gm1_offset_mv
+set gm1_offset = "$&gm1_offset_mv"
+
 if bracketed eq 1
   let comparator_offset_mv = (low + high) / 2 * 1e3
   print comparator_offset_mv
+
+* The comparator reads node B's signal plus gm1's offset against its own.
+  let node_b_offset_mv = comparator_offset_mv - $gm1_offset
+  print node_b_offset_mv
 else
-  echo "comparator offset outside +/-5 mV, no figure"
+  echo "no comparator figure: offset outside +/-5 mV or a trial stopped early"
 end
 .endc
 .end

@@ -31,19 +31,20 @@ meas ac low when gain=top*0.9989 rise=1
 meas ac high when gain=top*0.9989 fall=1
 let hz = sqrt(low * high)
 print hz
+set tone = "$&hz"
 
 * 30 ms to settle, 10 periods to analyse
-alterparam tone_hz = $&hz
+alterparam tone_hz = $tone
 reset
 tran 2u 40m 0 2u
 let out = v(bpp) - v(bpn)
-let tone_hz = 0 * time + $&hz
+let tone_hz = 0 * time + $tone
 wrdata tran1mv.txt out tone_hz
 
 alterparam tone_a = 0.2
 reset
 tran 2u 40m 0 2u
 let out = v(bpp) - v(bpn)
-let tone_hz = 0 * time + $&hz
+let tone_hz = 0 * time + $tone
 wrdata tran2mv.txt out tone_hz
 .endc
