@@ -22,7 +22,7 @@ vbias dacout ib 0 $ probe, bias current
 * NODE B MODEL
 * Half the differential input sits on each of vpos and vneg. The pattern is
 * +1, -1, +0.3, -0.3, -1, +1, -0.3, +0.3 mV, one value every 2 ms, then -1 mV
-* with en low, where out must hold.
+* with en low, where out must read 0 because the idle comparator clears it.
 vcm cm 0 {vcm}
 vpos srcp cm ac 0.5 pwl(0 0.5m 2m 0.5m 2.01m -0.5m 4m -0.5m 4.01m 0.15m 6m 0.15m 6.01m -0.15m
 + 8m -0.15m 8.01m -0.5m 10m -0.5m 10.01m 0.5m 12m 0.5m 12.01m -0.15m 14m -0.15m 14.01m 0.15m
@@ -82,7 +82,7 @@ print decide_ns i_on_na i_off_na
 * one sample after every strobe, on the 1 us grid of the transient
 linearize out vdd
 let threshold = v(vdd)[0] / 2
-compose expect values 1 0 1 0 0 1 0 1 1
+compose expect values 1 0 1 0 0 1 0 1 0
 let errors = 0
 let k = 0
 while k < 9

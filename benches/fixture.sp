@@ -13,8 +13,9 @@ clinen sensen 0 10p
 * REFERENCE
 * The bench sinks 50 nA from iref through a cascoded NMOS mirror, which holds
 * the ratio at any pin voltage and cannot pull the pin below ground while the
-* supply ramps. Its 10 pF hold the mirror gates still when the latch fires,
-* which a bare gate node did not (timestep too small at a strobe).
+* supply ramps. An ideal source here left the operating point of the whole
+* channel unsolved at ss_cold and ff_hot. The 10 pF hold the mirror's inner
+* nodes still when the latch fires.
 .subckt reference iref
 iset 0 top 50n
 xmdiode gate gate 0 0 sg13_lv_nmos w=1u l=20u
@@ -23,6 +24,7 @@ xmout drain gate 0 0 sg13_lv_nmos w=1u l=20u
 xmcascode iref top drain 0 sg13_lv_nmos w=1u l=20u
 cgate gate 0 10p
 ctop top 0 10p
+cdrain drain 0 10p
 .ends
 
 * IDLE LOGIC

@@ -16,6 +16,7 @@ xmclkn clki clkn vss vss sg13_lv_nmos w=1u l=0.5u $ drives latch tail and four r
 * The series switch opens the DAC branch when en is low, so its 50 nA stops
 * instead of flowing to vss while calibration is idle.
 xmbsw ib en nb vss sg13_lv_nmos w=0.5u l=2u $ long against leakage at ff_hot
+xmbpu ib en vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ parks the open branch at vdd, so the DAC output sits at zero Vds instead of floating
 xmbdio nb nb vss vss sg13_lv_nmos w=0.5u l=20u $ long and narrow, out of deep weak inversion
 xmboff nb enb vss vss sg13_lv_nmos w=0.3u l=1u $ holds the mirror off
 xmbmir pb nb vss vss sg13_lv_nmos w=0.5u l=20u $ 1:1 copy, long against drain bias
@@ -24,6 +25,7 @@ xmbpoff pb en vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ holds the tail off
 
 * PREAMPLIFIER
 xmtail tail pb vdd vdd sg13_lv_pmos w=40u l=2u ng=20 $ 20 units, 1.1 uA
+xmtailoff tail enb vss vss sg13_lv_nmos w=0.3u l=0.5u $ holds the pair sources at vss while idle, which keeps the pair off and no node floating
 xmin1 pre_n inp tail tail sg13_lv_pmos w=160u l=2.6u ng=16 $ deep weak inversion, 416 um2 for offset
 xmin2 pre_p inn tail tail sg13_lv_pmos w=160u l=2.6u ng=16 $ deep weak inversion, 416 um2 for offset
 
@@ -37,6 +39,7 @@ xrload2 pre_p vss vss rppd w=0.5u l=2400u $ 1.25 MOhm, gain 20 at 0.55 uA, 1200 
 
 * STRONGARM LATCH
 xmltail ltail clki vss vss sg13_lv_nmos w=1u l=1u $ long against leakage while idle
+xmltailoff ltail enb vss vss sg13_lv_nmos w=0.3u l=1u $ holds the latch tail at vss while idle
 xmlin1 dp pre_p ltail vss sg13_lv_nmos w=24u l=2u ng=8 $ 48 um2, offset under preamplifier gain
 xmlin2 dn pre_n ltail vss sg13_lv_nmos w=24u l=2u ng=8 $ 48 um2, offset under preamplifier gain
 xmlxn1 sa sb dp vss sg13_lv_nmos w=8u l=1u ng=4 $ cross pair, 8 um2 for match
@@ -60,6 +63,7 @@ xmsrp1 srm1 sbi vdd vdd sg13_lv_pmos w=1u l=0.5u $ logic nor, stacked
 xmsrp2 out outb srm1 vdd sg13_lv_pmos w=1u l=0.5u $ logic nor, stacked
 xmsrn1 out sbi vss vss sg13_lv_nmos w=0.3u l=0.5u $ logic nor
 xmsrn2 out outb vss vss sg13_lv_nmos w=0.3u l=0.5u $ logic nor
+xmsrclr out enb vss vss sg13_lv_nmos w=0.3u l=0.5u $ clears out while idle, so the latch has one state at the operating point
 xmsrp3 srm2 sai vdd vdd sg13_lv_pmos w=1u l=0.5u $ logic nor, stacked
 xmsrp4 outb out srm2 vdd sg13_lv_pmos w=1u l=0.5u $ logic nor, stacked
 xmsrn3 outb sai vss vss sg13_lv_nmos w=0.3u l=0.5u $ logic nor

@@ -43,7 +43,7 @@ says so and the part stands in the pending list under a key with no colon.
        coefficient of 0.01 to 0.03 with at least 4.4 UT of Vsd at ff_hot.
      - ac bench peak_gain_db at every corner. The inversion coefficient
        and sink Vds at ff_hot come from an operating point of the core
-       outside CI (doc/failures/input_pair_headroom.md).
+       outside CI (the design note on the input pair crushed at ff_hot).
    * - 4
      - A model from gm, go and MIM capacitance alone misses the transistors
        by 2.1 dB near f0.
