@@ -59,10 +59,6 @@ def search_deck(settings):
 * the tone leads the logic's tone reference by nothing
 iload 0 shunt dc 0 sin(0 0.1 {TONE_HZ:g} {FIRST_EDGE_S:g})
 
-* The latch holds a few fC, under the default chgtol, and a step could
-* flip it without failing the truncation check.
-.option chgtol=1e-16
-
 * LOGIC
 .model search d_cosim simulation="ivlng" sim_args=["cal_cosim.vvp"]
 .model to_bits adc_bridge in_low={0.4 * vdd:g} in_high={0.6 * vdd:g}

@@ -25,7 +25,6 @@ xmbpoff pb en vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ holds the tail off
 
 * PREAMPLIFIER
 xmtail tail pb vdd vdd sg13_lv_pmos w=40u l=2u ng=20 $ 20 units, 1.1 uA
-xmtailoff tail enb vss vss sg13_lv_nmos w=0.3u l=0.5u $ holds the pair sources at vss while idle, which keeps the pair off and no node floating
 xmin1 pre_n inp tail tail sg13_lv_pmos w=160u l=2.6u ng=16 $ deep weak inversion, 416 um2 for offset
 xmin2 pre_p inn tail tail sg13_lv_pmos w=160u l=2.6u ng=16 $ deep weak inversion, 416 um2 for offset
 
