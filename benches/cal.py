@@ -69,7 +69,7 @@ avolts [done_bit busy_bit tone_bit enable_bit strobe_bit code4 code3 code2 code1
 
 .control
 save {PINS} bpp bpn
-tran 5u {SEARCH_END_S:g} 0 20u
+tran 5u {SEARCH_END_S:g} 0 10u
 meas tran done_s when v(done)={vdd / 2:g} rise=1
 {chr(10).join(f"meas tran final_{pin} find v({pin}) at={SEARCH_END_S * 0.999:g}" for pin in PINS.split())}
 .endc
