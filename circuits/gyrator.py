@@ -35,14 +35,14 @@ x2 ap an bpn bpp ib2 vcm vdd vss ota
 x3 bpp bpn bpn bpp ib3 vcm vdd vss ota_damp
 
 * NODE A
-xcaf1 ap an cap_cmim w=77.2u l=77.2u $ half of the floating part
-xcaf2 an ap cap_cmim w=77.2u l=77.2u $ other half, plates swapped for symmetry
+xcaf1 ap an cap_cmim w=77.75u l=77.75u $ half of the floating part
+xcaf2 an ap cap_cmim w=77.75u l=77.75u $ other half, plates swapped for symmetry
 xcagp ap vss cap_cmim w=44.72u l=44.72u $ grounded part, common-mode pole
 xcagn an vss cap_cmim w=44.72u l=44.72u $ grounded part, common-mode pole
 
 * NODE B
-xcbf1 bpp bpn cap_cmim w=77.2u l=77.2u $ half of the floating part
-xcbf2 bpn bpp cap_cmim w=77.2u l=77.2u $ other half, plates swapped for symmetry
+xcbf1 bpp bpn cap_cmim w=77.75u l=77.75u $ half of the floating part
+xcbf2 bpn bpp cap_cmim w=77.75u l=77.75u $ other half, plates swapped for symmetry
 xcbgp bpp vss cap_cmim w=44.72u l=44.72u $ grounded part, common-mode pole
 xcbgn bpn vss cap_cmim w=44.72u l=44.72u $ grounded part, common-mode pole
 

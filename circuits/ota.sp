@@ -5,18 +5,16 @@ xmpb ib ib vdd vdd sg13_lv_pmos w=16u l=4u ng=8 $ eight 2/4 units, 1:1 with the 
 xmpt tail ib vdd vdd sg13_lv_pmos w=16u l=4u ng=8 $ long L, so the tail matches the diode at 6 UT of Vsd
 
 * INPUT PAIR
-xmp1 foldn inp tail tail sg13_lv_pmos w=24u l=8u ng=4 $ weak inversion, area for offset grown in L to keep the fold node small
-xmp2 foldp inn tail tail sg13_lv_pmos w=24u l=8u ng=4 $ weak inversion, area for offset grown in L to keep the fold node small
+xmp1 foldn inp tail tail sg13_lv_pmos w=24u l=4u ng=4 $ weak inversion, gate area for offset
+xmp2 foldp inn tail tail sg13_lv_pmos w=24u l=4u ng=4 $ weak inversion, gate area for offset
 
 * FOLDING SINKS
-* The kit draws a fixed 4 nm sigma on the total W, so sink and trim widths are kept
-* well above the minimum. Their current error would otherwise dominate the offset.
 * The reference runs at Itail/4 rather than Itail/8. Gate leakage of the long sinks
 * took up to a quarter of an Itail/8 reference at ff_hot.
 xmpr nbias ib vdd vdd sg13_lv_pmos w=4u l=4u ng=2 $ two units, Itail/4
-xmnr nbias nbias vss vss sg13_lv_nmos w=0.45u l=100u ng=3 $ long and narrow so Vgs stays above 3 UT at ff_hot
-xmfp foldp nbias vss vss sg13_lv_nmos w=0.9u l=100u ng=6 $ two reference units, Itail/2
-xmfn foldn nbias vss vss sg13_lv_nmos w=0.9u l=100u ng=6 $ two reference units, Itail/2
+xmnr nbias nbias vss vss sg13_lv_nmos w=0.15u l=100u $ long and narrow so Vgs stays above 3 UT at ff_hot
+xmfp foldp nbias vss vss sg13_lv_nmos w=0.3u l=100u ng=2 $ two reference units, Itail/2
+xmfn foldn nbias vss vss sg13_lv_nmos w=0.3u l=100u ng=2 $ two reference units, Itail/2
 
 * CASCODE BIAS
 * The stack puts the fold node about one sink Vgs above vss, which the long sinks
@@ -30,8 +28,8 @@ xmcp outp ncas foldp vss sg13_lv_nmos w=2u l=0.5u $ wide, weak inversion for the
 xmcn outn ncas foldn vss sg13_lv_nmos w=2u l=0.5u $ wide, weak inversion for the fold pole
 xmkp outp vcm loadp loadp sg13_lv_pmos w=6u l=1u $ gate on vcm hands the load the tail's headroom
 xmkn outn vcm loadn loadn sg13_lv_pmos w=6u l=1u $ gate on vcm hands the load the tail's headroom
-xmlp loadp ib vdd vdd sg13_lv_pmos w=4u l=8u ng=2 $ unit W/L for Itail/8, four unit areas for offset
-xmln loadn ib vdd vdd sg13_lv_pmos w=4u l=8u ng=2 $ unit W/L for Itail/8, four unit areas for offset
+xmlp loadp ib vdd vdd sg13_lv_pmos w=2u l=4u $ one unit, Itail/8
+xmln loadn ib vdd vdd sg13_lv_pmos w=2u l=4u $ one unit, Itail/8
 
 * COMMON-MODE FEEDBACK
 xmsp sensep ib vdd vdd sg13_lv_pmos w=2u l=4u $ one unit, Itail/8
@@ -43,9 +41,9 @@ xmsn2 ysense vcm sensen sensen sg13_lv_pmos w=4u l=4u $ same current density as 
 * Tian probe of the common-mode loop: a 0 V source in series and a 0 A source into the diode side
 vcmprobe ysense ntrim dc 0
 icmprobe vss ntrim dc 0
-xmnt ntrim ntrim vss vss sg13_lv_nmos w=0.3u l=200u ng=2 $ Itail/8, half the reference density
-xmtp foldp ntrim vss vss sg13_lv_nmos w=0.3u l=200u ng=2 $ trim sink, 1:1 with the diode
-xmtn foldn ntrim vss vss sg13_lv_nmos w=0.3u l=200u ng=2 $ trim sink, 1:1 with the diode
+xmnt ntrim ntrim vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, half the reference density
+xmtp foldp ntrim vss vss sg13_lv_nmos w=0.15u l=100u $ trim sink, 1:1 with the diode
+xmtn foldn ntrim vss vss sg13_lv_nmos w=0.15u l=100u $ trim sink, 1:1 with the diode
 
 * WIRE LOADS (ESTIMATES)
 cwfp foldp vss 2f

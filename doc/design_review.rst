@@ -31,8 +31,9 @@ says so and the part stands in the pending list under a key with no colon.
      - The whole offset at node B (gm1 and the comparator) is held under
        1.5 mV at 3 sigma, with folding sinks at most 1.25 times the pair
        current. Case 1 below adds a gating row.
-     - offset bench over 30 seeds, gated by the project row
-       node_b_offset. The model's calibration record at the fast crossing
+     - offset bench over 30 seeds, gated by the project rows
+       node_b_offset and node_b_offset_noise, both still open at 1.55 mV
+       (3 sigma). The model's calibration record at the fast crossing
        waits for the model (pending key model). The cal bench at that
        crossing with the worst seed has not been run.
    * - 3
@@ -97,9 +98,10 @@ says so and the part stands in the pending list under a key with no colon.
      - No row holds the offset at node B that the search depends on, so a
        2.5 mV offset could end a search at code 31 with every row passing.
      - high
-     - Project row node_b_offset: 3 sigma of gm1's offset less the
-       comparator's, over 30 seeds, within 0.9 mV (tighter than the plan's
-       1.5 mV, for case C3).
+     - Project row node_b_offset: 3 sigma of the comparator's offset less
+       gm1's, over 30 seeds, within the plan's 1.5 mV. gm1's folding sinks
+       and pair were enlarged twice (2.86 to 1.55 mV), and the row is still
+       open.
      - offset bench. The model's calibration error at the fast and slow
        crossings with that offset in both signs waits for the model
        (pending key review_crossings).
@@ -117,8 +119,10 @@ says so and the part stands in the pending list under a key with no colon.
      - With the plan's 1.5 mV offset, the first trial at the fast crossing
        has 0.6 mV of margin, 2 sigma of node B noise.
      - medium
-     - The project row node_b_offset holds the offset at 0.9 mV (3 sigma),
-       which leaves about 4 sigma.
+     - Project row node_b_offset_noise holds the same offset at 0.9 mV
+       (3 sigma), which leaves about 4 sigma. It is open at 1.55 mV, so
+       the case is not fixed. Voting over several edge pairs was not
+       built.
      - offset bench. Node B noise in the model's calibration runs waits for
        the model (pending key review_noise).
 
