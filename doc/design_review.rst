@@ -129,12 +129,16 @@ says so and the part stands in the pending list under a key with no colon.
 Cal bench run time
 ------------------
 
+The search transient of the cal bench, one thread, in the last sign-off run of this landing (times printed by the bench as search_run_s):
+
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Search transient
-     - Run
    * - tt
-     - (filled from the sign-off run)
-     -
+     - 103 s
+   * - ff_hot
+     - 100 s
+   * - ss_cold
+     - no run, the operating point of the search deck failed

@@ -11,7 +11,29 @@ nonexcess is the 1 kHz band-pass current-sense channel of a battery fuel gauge i
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), in the sign-off run `signoff run signoff/nonexcess.toml` of this landing, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). Rows that are still open are in signoff/pending.
+
+| figure | specification | result | source |
+|---|---|---|---|
+| f0 after calibration, whole channel, tt | within 4% | -0.67% (code 14) | cal bench, schematic |
+| f0 after calibration, ff_hot | within 4% | -1.37% (code 13) | cal bench, schematic |
+| f0 after calibration, ss_cold | within 4% | open: no operating point | cal bench |
+| f0 before calibration, code 16 | reported | 1025 to 1047 Hz | ac bench, schematic |
+| pole Q, load -1, 0, +1 A | 6 to 11 | 7.71 to 8.22 (ss_cold at 0 A open) | ac bench, schematic |
+| pole Q under mismatch, 30 seeds | 6 to 11 | 7.65 to 8.67 | ac bench, schematic |
+| peak gain, load -1, 0, +1 A | 18.5 to 21.5 dB | 19.34 to 20.44 dB (ss_cold at 0 A open) | ac bench, schematic |
+| THD, 1 mV peak at f0 | at most -40 dBc | -45.8 dBc worst (ss_cold at 0 A open) | thd bench, schematic |
+| THD, 2 mV peak at f0 (stretch) | at most -40 dBc | -28.4 dBc worst | thd bench, schematic |
+| input noise, 900 to 1100 Hz, tt | at most 40 uVrms | 12.97 uVrms | noise bench (.noise), schematic |
+| supply power, calibration idle, tt | at most 1.8 uW (stretch 0.9) | 0.417 uW | power bench, schematic |
+| DAC span below code 16 | at least 30% | 33.8% | dac bench, schematic |
+| DAC span above code 16 | at least 30% | 31.6% | dac bench, schematic |
+| DAC largest step | at most 2.5% | 2.20%, 2.34% under mismatch | dac bench, schematic |
+| CMFB phase margin, weaker loop | at least 45 deg | 82.5 deg (ss_cold open) | stab bench, schematic |
+| common mode 10 ms after a supply ramp | at most 50 mV | 15.6 mV | startup bench, schematic |
+| offset at node B, 3 sigma, 30 seeds (own row) | 1.5 mV, and 0.9 mV for noise room | 2.86 mV, open | offset bench, schematic |
+
+The THD at 2 mV is limited by the folding branch of gm1 and gm3, which carries an eighth of the tail current, because the folding sinks are held at 1.25 times the pair current for offset. The model, the drawn core and the logic's flow are not built yet, and their rows are open.
 
 ## Blocks
 

@@ -12,3 +12,5 @@ Two tries were dropped on the way:
 
 - Pulling the idle pair's sources to vdd turned the pair on and drew 40 uA through the latch (comparator bench, idle current).
 - Pulling them to vss put the pair's n-well (on its sources) at 0 V under gates at vcm. The accumulated gates added so much capacitance to node B that f0 fell 2% whenever cmp_en fell, and the cal bench at tt ended 2.6% low. With the sources floating, f0 moves 0.07% between cmp_en high and low at code 15 (ac deck at tt).
+
+Still open: at ss_cold with no load current the operating point fails on the iref line with every option tried (itl1, gminsteps, srcsteps, gmin, klu, noopiter, optran ramps and nodesets on iref, bpp and bpn), while the runs at +1 A and -1 A converge. The rows that need it stay on the pending list.

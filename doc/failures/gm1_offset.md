@@ -8,4 +8,4 @@ Changes and what they cost:
 - Sinks 0.9 um by 100 um in six fingers: 1.55 mV. The internal pole of gm1 fell from 257 to 228 kHz at tt.
 - Sinks 0.6 um by 200 um pulled the sink reference down by gate leakage and took the pole to 190 kHz. Sinks or trim devices at a lower current density than the cascode-bias replica collapsed the DC gain at ff_hot to 25 to 33 dB. A 24 um by 16 um pair took the pole under 200 kHz.
 
-The second sizing stands. The row is still open, and the next step is more current in the folding node or two trim units in series.
+The last sizing then failed the start-up row in the whole channel: node A's common mode sat 68 mV below vcm at ff_hot, from the operating point and after 10 ms alike, against 50 mV. The first sizing, which holds node A within 10 mV there, stands, and the offset rows stay open. The next step is more current in the folding node, or two trim units in series, with the CMFB range checked at ff_hot.
