@@ -31,9 +31,10 @@ Every figure below comes from the schematic (no layout is drawn yet), in the sig
 | DAC largest step | at most 2.5% | 2.20%, 2.34% under mismatch | dac bench, schematic |
 | CMFB phase margin, weaker loop | at least 45 deg | 82.5 deg (ss_cold open) | stab bench, schematic |
 | common mode 10 ms after a supply ramp | at most 50 mV | 15.6 mV | startup bench, schematic |
+| search outputs unknown after reset | 0 | 0 | logic bench, Icarus |
 | offset at node B, 3 sigma, 30 seeds (own row) | 1.5 mV, and 0.9 mV for noise room | 2.86 mV, open | offset bench, schematic |
 
-The THD at 2 mV is limited by the folding branch of gm1 and gm3, which carries an eighth of the tail current, because the folding sinks are held at 1.25 times the pair current for offset. The model, the drawn core and the logic's flow are not built yet, and their rows are open.
+The THD at 2 mV is limited by the folding branch of gm1 and gm3, which carries an eighth of the tail current, because the folding sinks are held at 1.25 times the pair current for offset. The model, the drawn core, the logic's self-checking bench around the model and the logic's flow are not built yet, and their rows are open.
 
 ## Blocks
 
@@ -100,7 +101,7 @@ Python measurements need numpy, scipy and pytest. .ci/run installs them in build
 | rtl/ | the calibration search |
 | benches/ | ngspice decks, the cal command bench and the cosimulation shell |
 | measure/ | Python measurements used by the benches |
-| tb/ | a directed bench of the search |
+| tb/ | a directed bench and the reset test of the search |
 | tests/ | pytest suite, test cases and planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review and notes on design failures |
