@@ -17,8 +17,7 @@ build/cal_cosim.vvp: benches/cal_cosim.sv rtl/calibration.sv
 	iverilog -g2012 -Wall -o $@ $^
 
 pytest:
-	$(PYTHON) -m pytest -q tests; status=$$?; \
-	if [ $$status -ne 0 ]; then echo "pytest failed with status $$status"; exit $$status; fi
+	$(PYTHON) -m pytest -q tests
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \

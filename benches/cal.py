@@ -7,6 +7,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -68,7 +70,7 @@ alogic [cmp_bit] [done_bit busy_bit tone_bit enable_bit strobe_bit code4 code3 c
 avolts [done_bit busy_bit tone_bit enable_bit strobe_bit code4 code3 code2 code1 code0] [{PINS}] to_volts
 
 .control
-save {PINS} bpp bpn
+save {PINS}
 tran 5u {SEARCH_END_S:g} 0 10u
 meas tran done_s when v(done)={vdd / 2:g} rise=1
 {chr(10).join(f"meas tran final_{pin} find v({pin}) at={SEARCH_END_S * 0.999:g}" for pin in PINS.split())}
@@ -142,7 +144,7 @@ def main():
     tone_gain = filter.gain_at(columns["frequency"], columns["gain"], TONE_HZ)
 
     table.report(f0_error_pct=100 * (centre / TONE_HZ - 1), code=code, f0_hz=centre,
-                 tone_gain_db=20 * filter.np.log10(tone_gain), search_ms=1e3 * value(log, "done_s"),
+                 tone_gain_db=20 * np.log10(tone_gain), search_ms=1e3 * value(log, "done_s"),
                  search_run_s=seconds)
 
 

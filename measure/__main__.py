@@ -4,13 +4,15 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import filter, loop, table
 
 
 def ac(folder):
     columns = table.read_table(folder / "ac.txt", ["frequency", "gain"])
     centre, top = filter.peak(columns["frequency"], columns["gain"])
-    table.report(f0_hz=centre, q=filter.q_factor(columns["frequency"], columns["gain"]), peak_gain_db=20 * filter.np.log10(top))
+    table.report(f0_hz=centre, q=filter.q_factor(columns["frequency"], columns["gain"]), peak_gain_db=20 * np.log10(top))
 
 
 def thd(folder):

@@ -124,22 +124,22 @@ def test_table_reads_named_columns(tmp_path):
     assert list(columns["mag"]) == [1.0, 2.0, 3.5]
 
 
-def test_table_refuses_missing_and_garbled_files(tmp_path):
+def test_table_refuses_a_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         table.read_table(tmp_path / "none.txt", ["frequency"])
+
+
+@pytest.mark.parametrize("text, names", [
+    ("frequency mag\n1.0e+02 1.0\n2.0e+02 nan\n3.0e+02 3.0\n", ["frequency", "mag"]),
+    ("frequency mag\n1.0e+02 1.0\n2.0e+02\n3.0e+02 3.0\n", ["frequency", "mag"]),
+    ("frequency mag\n1.0e+02 1.0\n2.0e+02 x1\n3.0e+02 3.0\n", ["frequency", "mag"]),
+    ("frequency mag\n1 1\n2 2\n3 3\n", ["frequency", "phase"]),
+])
+def test_table_refuses_a_garbled_file(tmp_path, text, names):
     path = tmp_path / "bad.txt"
-    path.write_text("frequency mag\n1.0e+02 1.0\n2.0e+02 nan\n3.0e+02 3.0\n")
+    path.write_text(text)
     with pytest.raises(ValueError):
-        table.read_table(path, ["frequency", "mag"])
-    path.write_text("frequency mag\n1.0e+02 1.0\n2.0e+02\n3.0e+02 3.0\n")
-    with pytest.raises(ValueError):
-        table.read_table(path, ["frequency", "mag"])
-    path.write_text("frequency mag\n1.0e+02 1.0\n2.0e+02 x1\n3.0e+02 3.0\n")
-    with pytest.raises(ValueError):
-        table.read_table(path, ["frequency", "mag"])
-    path.write_text("frequency mag\n1 1\n2 2\n3 3\n")
-    with pytest.raises(ValueError):
-        table.read_table(path, ["frequency", "phase"])
+        table.read_table(path, names)
 
 
 def test_report_refuses_a_non_number(capsys):
