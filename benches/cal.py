@@ -15,16 +15,15 @@ sys.path.insert(0, str(ROOT))
 from measure import filter, table  # noqa: E402
 
 TONE_HZ = 1000.0
+HALF_CLOCK_S = 15.625e-6  # 32 kHz system clock
 FIRST_EDGE_S = 15.625e-6  # first tone edge of the cosimulation shell
 SEARCH_END_S = 96e-3      # one search and its recheck take 91.5 ms
 PINS = "done busy tone cmp_en strobe d4 d3 d2 d1 d0"
 
-# Icarus cannot step back when ngspice rejects a time step, and says so.
-# The logic reads cmp half a clock period after it settles, so a step back
-# inside that time changes nothing.
-BENIGN = re.compile(r"time reversal .* in Icarus Shim VPI")
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
-                   r"unable to open|undefined parameter|too (few|many) parameters", re.I)
+# Icarus cannot step back when ngspice rejects a time step, so a time
+# reversal in its shim is an error like any other.
+ERROR = re.compile(r"^\s*(error|fatal)\b|time reversal|simulation\(s\) aborted|timestep too small|"
+                   r"no such vector|unable to open|undefined parameter|too (few|many) parameters", re.I)
 
 
 def environment():
@@ -60,6 +59,14 @@ def search_deck(settings):
 {circuit(settings)}
 * the tone leads the logic's tone reference by nothing
 iload 0 shunt dc 0 sin(0 0.1 {TONE_HZ:g} {FIRST_EDGE_S:g})
+
+* LOGIC EVENTS
+* The logic's outputs change only at a tone edge (tone, strobe rising), at
+* the next rising clk (strobe falling) and at the rising clk after that
+* (code, cmp_en). The corners of this pulse put a time point exactly on each,
+* so ngspice never steps across a logic event and the shim never steps back.
+vevents events 0 pulse(0 1 {FIRST_EDGE_S:g} {HALF_CLOCK_S:g} 1n {2 * HALF_CLOCK_S:g} {0.5 / TONE_HZ:g})
+revents events 0 1meg
 
 * LOGIC
 .model search d_cosim simulation="ivlng" sim_args=["cal_cosim.vvp"]
@@ -106,7 +113,7 @@ def simulate(folder, name, text):
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if ERROR.search(line) and not BENIGN.search(line)]
+    errors = [line for line in log.splitlines() if ERROR.search(line)]
     if done.returncode or errors:
         sys.exit(f"cal: ngspice failed in {name}: {(errors or [f'exit code {done.returncode}'])[0]}")
     return log

@@ -6,4 +6,3 @@
 .include ../circuits/comparator.sp
 .include ../circuits/channel.sp
 .include fixture.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

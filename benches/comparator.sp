@@ -1,6 +1,5 @@
 comparator block bench
 .include circuits/comparator.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vcm=0.65
 

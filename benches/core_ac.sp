@@ -22,7 +22,7 @@ csn sensen 0 10p
 
 * CORE
 xin sensep sensen bpp bpn in_ib vcm vdd vss input_ota
-xcore ib ivcm bpp bpn ap an in_ib vcm vdd vss gyrator
+xcore ib ivcm bpp bpn ap an in_ib vcm cma cma cmb cmb vdd vss gyrator
 
 * COMPARATOR INPUT ESTIMATE
 ccmpp bpp 0 0.3p

@@ -1,6 +1,5 @@
 dac testbench, dc over all 32 codes
 .include circuits/dac.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}

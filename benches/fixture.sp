@@ -39,3 +39,21 @@ vd4 d4 vdd 0
 vstrobe strobe 0 0
 venable cmp_en 0 0
 .ends
+
+* BENCH SUPPORT
+* Reference, shunt, code 16 with calibration idle, and the logic input that
+* loads cmp. The stab bench wires its own channel copy to this.
+.subckt bench_support shunt sensep sensen iref d0 d1 d2 d3 d4 strobe cmp_en cmp vdd
+xreference iref reference
+xshunt shunt sensep sensen shunt_model
+xidle d0 d1 d2 d3 d4 strobe cmp_en vdd idle_logic
+xlogic logic_in cmp vdd 0 sg13g2_buf_1
+.ends
+
+* CHANNEL FIXTURE
+* The deck drives the battery current into shunt and supplies vdd. Inner
+* nets are reached as xfixture.xchannel.NET.
+.subckt fixture shunt bpp bpn vdd
+xsupport shunt sensep sensen iref d0 d1 d2 d3 d4 strobe cmp_en cmp vdd bench_support
+xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe cmp_en cmp bpp bpn vdd 0 channel
+.ends

@@ -1,7 +1,6 @@
 input-referred offset bench
 .include circuits/comparator.sp
 .include circuits/ota.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vcm=0.82
 
@@ -37,7 +36,7 @@ xbufout outbuf out vdd 0 sg13g2_buf_1
 * The outputs feed the inputs crossed, so the pair settles at the input
 * offset, where node B sits in the core. The tail takes gm1's 4 units.
 igm1 ibgm1 0 8n
-xgm1 gm1n gm1p gm1p gm1n ibgm1 cm vdd 0 ota
+xgm1 gm1n gm1p gm1p gm1n ibgm1 cm cmgm1 cmgm1 vdd 0 ota
 
 .control
 save out vdd gm1p gm1n

@@ -20,14 +20,14 @@ vinp inp vcm dc 0 ac 0.5
 vinn inn vcm dc 0 ac 0.5 180
 
 * OPEN OUTPUT ON NODE A CAPACITANCE
-xopen inp inn outp outn ibo vcm vdd vss ota
+xopen inp inn outp outn ibo vcm cmopen cmopen vdd vss ota
 xcf1 outp outn cap_cmim w=77.75u l=77.75u $ node A capacitors of the core
 xcf2 outn outp cap_cmim w=77.75u l=77.75u
 xcgp outp vss cap_cmim w=44.72u l=44.72u
 xcgn outn vss cap_cmim w=44.72u l=44.72u
 
 * SHORTED OUTPUT FOR GM
-xshort inp inn shortp shortn ibs vcm vdd vss ota
+xshort inp inn shortp shortn ibs vcm cmshort cmshort vdd vss ota
 vshp shortp vcm dc 0
 vshn shortn vcm dc 0
 

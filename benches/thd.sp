@@ -4,19 +4,14 @@ nonexcess distortion at f0, 1 mV and 2 mV peak
 .param tone_a=0.1
 .param tone_hz=1k
 
-* SUPPLY AND REFERENCE
+* SUPPLY
 vdd vdd 0 {vdd}
-xreference iref reference
 
 * SHUNT
 iload 0 shunt dc {load_a} ac 0.1 sin({load_a} {tone_a} {tone_hz})
-xshunt shunt sensep sensen shunt_model
 
-* CODE 16, CALIBRATION IDLE
-xidle d0 d1 d2 d3 d4 strobe cmp_en vdd idle_logic
-
-xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe cmp_en cmp bpp bpn vdd 0 channel
-xlogic logic_in cmp vdd 0 sg13g2_buf_1
+* CHANNEL, CODE 16, CALIBRATION IDLE
+xfixture shunt bpp bpn vdd fixture
 
 .control
 save bpp bpn shunt

@@ -13,7 +13,7 @@ xbufe enable cmp_en vdd vss sg13g2_buf_1
 xdac iref code0 code1 code2 code3 code4 ib ivcm icmp vdd vss dac
 
 * FILTER
-xcore ib ivcm bpp bpn ap an in_ib vcm vdd vss gyrator
+xcore ib ivcm bpp bpn ap an in_ib vcm cma cma cmb cmb vdd vss gyrator
 xinput sensep sensen bpp bpn in_ib vcm vdd vss input_ota
 
 * READOUT

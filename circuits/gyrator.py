@@ -12,7 +12,7 @@ BRANCHES = [  # output node, units, label
 PREFIXES = "abci"
 
 TOP = """\
-.subckt gyrator ib ivcm bpp bpn ap an in_ib vcm vdd vss
+.subckt gyrator ib ivcm bpp bpn ap an in_ib vcm cma_sense cma_trim cmb_sense cmb_trim vdd vss
 
 * MIRROR BANK
 * 46 diode units take the DAC current, 2 nA each at code 16. Every unit is its own instance
@@ -27,30 +27,30 @@ xmvd ivcm ivcm vss vss sg13_lv_nmos w=0.3u l=100u ng=2 $ two bank units, 4 nA
 xmvs vcm ivcm vss vss sg13_lv_nmos w=0.3u l=100u ng=2 $ two bank units, 4 nA
 xmvp vcm vcm vtail vtail sg13_lv_pmos w=6u l=4u $ gm2 pair density at 4 nA
 xmvt vtail vcm vdd vdd sg13_lv_pmos w=0.3u l=20u $ weak device, sets the tail headroom
-cwv vtail vss 1f
 
 * LOOP OTAS
-x1 bpp bpn ap an ib1 vcm vdd vss ota
-x2 ap an bpn bpp ib2 vcm vdd vss ota
+x1 bpp bpn ap an ib1 vcm cma_sense cma_trim vdd vss ota
+x2 ap an bpn bpp ib2 vcm cmb_sense cmb_trim vdd vss ota
 x3 bpp bpn bpn bpp ib3 vcm vdd vss ota_damp
 
 * NODE A
-xcaf1 ap an cap_cmim w=77.75u l=77.75u $ half of the floating part
-xcaf2 an ap cap_cmim w=77.75u l=77.75u $ other half, plates swapped for symmetry
+* Each floating half is two units of 54.98 um, the area of one 77.75 um plate, because
+* the largest cap_cmim PCell holds 8 pF.
+xcaf1a ap an cap_cmim w=54.98u l=54.98u $ half of the floating part
+xcaf1b ap an cap_cmim w=54.98u l=54.98u
+xcaf2a an ap cap_cmim w=54.98u l=54.98u $ other half, plates swapped for symmetry
+xcaf2b an ap cap_cmim w=54.98u l=54.98u
 xcagp ap vss cap_cmim w=44.72u l=44.72u $ grounded part, common-mode pole
 xcagn an vss cap_cmim w=44.72u l=44.72u $ grounded part, common-mode pole
 
 * NODE B
-xcbf1 bpp bpn cap_cmim w=77.75u l=77.75u $ half of the floating part
-xcbf2 bpn bpp cap_cmim w=77.75u l=77.75u $ other half, plates swapped for symmetry
+xcbf1a bpp bpn cap_cmim w=54.98u l=54.98u $ half of the floating part
+xcbf1b bpp bpn cap_cmim w=54.98u l=54.98u
+xcbf2a bpn bpp cap_cmim w=54.98u l=54.98u $ other half, plates swapped for symmetry
+xcbf2b bpn bpp cap_cmim w=54.98u l=54.98u
 xcbgp bpp vss cap_cmim w=44.72u l=44.72u $ grounded part, common-mode pole
 xcbgn bpn vss cap_cmim w=44.72u l=44.72u $ grounded part, common-mode pole
 
-* WIRE LOADS (ESTIMATES)
-cwap ap vss 5f
-cwan an vss 5f
-cwbp bpp vss 5f
-cwbn bpn vss 5f
 .ends gyrator
 """
 

@@ -1,4 +1,4 @@
-.subckt ota inp inn outp outn ib vcm vdd vss
+.subckt ota inp inn outp outn ib vcm sense trim vdd vss
 
 * TAIL MIRROR
 xmpb ib ib vdd vdd sg13_lv_pmos w=16u l=4u ng=8 $ eight 2/4 units, 1:1 with the tail
@@ -35,21 +35,13 @@ xmln loadn ib vdd vdd sg13_lv_pmos w=2u l=4u $ one unit, Itail/8
 xmsp sensep ib vdd vdd sg13_lv_pmos w=2u l=4u $ one unit, Itail/8
 xmsn sensen ib vdd vdd sg13_lv_pmos w=2u l=4u $ one unit, Itail/8
 xmsp1 vss outp sensep sensep sg13_lv_pmos w=4u l=4u $ same current density as the pair
-xmsp2 ysense vcm sensep sensep sg13_lv_pmos w=4u l=4u $ same current density as the pair
+xmsp2 sense vcm sensep sensep sg13_lv_pmos w=4u l=4u $ same current density as the pair
 xmsn1 vss outn sensen sensen sg13_lv_pmos w=4u l=4u $ same current density as the pair
-xmsn2 ysense vcm sensen sensen sg13_lv_pmos w=4u l=4u $ same current density as the pair
-* Tian probe of the common-mode loop: a 0 V source in series and a 0 A source into the diode side
-vcmprobe ysense ntrim dc 0
-icmprobe vss ntrim dc 0
-xmnt ntrim ntrim vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, half the reference density
-xmtp foldp ntrim vss vss sg13_lv_nmos w=0.15u l=100u $ trim sink, 1:1 with the diode
-xmtn foldn ntrim vss vss sg13_lv_nmos w=0.15u l=100u $ trim sink, 1:1 with the diode
+xmsn2 sense vcm sensen sensen sg13_lv_pmos w=4u l=4u $ same current density as the pair
+* The loop leaves the cell as sense and trim, which the level above joins, so
+* a bench can break it with no probe inside the drawn core.
+xmnt trim trim vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, half the reference density
+xmtp foldp trim vss vss sg13_lv_nmos w=0.15u l=100u $ trim sink, 1:1 with the diode
+xmtn foldn trim vss vss sg13_lv_nmos w=0.15u l=100u $ trim sink, 1:1 with the diode
 
-* WIRE LOADS (ESTIMATES)
-cwfp foldp vss 2f
-cwfn foldn vss 2f
-cwlp loadp vss 1f
-cwln loadn vss 1f
-cwt tail vss 2f
-cwnt ntrim vss 2f
 .ends ota

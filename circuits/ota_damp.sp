@@ -27,10 +27,4 @@ xmkn outn vcm loadn loadn sg13_lv_pmos w=1.5u l=1u $ cascode density of the loop
 xmlp loadp ib vdd vdd sg13_lv_pmos w=0.5u l=4u $ Itail/8
 xmln loadn ib vdd vdd sg13_lv_pmos w=0.5u l=4u $ Itail/8
 
-* WIRE LOADS (ESTIMATES)
-cwfp foldp vss 2f
-cwfn foldn vss 2f
-cwlp loadp vss 1f
-cwln loadn vss 1f
-cwt tail vss 1f
 .ends ota_damp
