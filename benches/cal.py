@@ -35,16 +35,11 @@ def environment():
 
 def circuit(settings):
     """The channel with its shunt, supply and reference, shared by both decks."""
-    netlist = Path(settings["netlist"]).read_text()
-    stdcells = "" if re.search(r"(?im)^\.subckt\s+sg13g2_buf_1\b", netlist) else \
-        f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     return f"""
 .include {settings['header']}
 .include {settings['netlist']}
-.include {ROOT}/circuits/gyrator.sp
 .include {ROOT}/circuits/channel.sp
 .include {ROOT}/benches/fixture.sp
-{stdcells}
 
 vdd vdd 0 {{vdd}}
 xreference iref reference
