@@ -14,9 +14,9 @@ sys.path.insert(0, str(ROOT / "circuits"))
 from gyrator import BRANCHES, UNIT, netlist  # noqa: E402
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
-          "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+          "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
           "TopMetal1": (126, 0), "NWell": (31, 0), "Metal4.label": (50, 25)}
-METALS = [None, "Metal1", "Metal2", "Metal3", "Metal4"]
+METALS = [None, "Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
 PITCH = 0.6       # Metal3 tracks and Metal4 spines
 CAP_PITCH = 1.5   # tracks under the capacitor via stacks
@@ -25,28 +25,27 @@ TIE_EVERY = 10    # stack units between substrate ties, about 10 um against LU.b
 GAP = 3.0         # between groups, over the 1.8 um NWell space of unlike nets
 SPACE = 2.0       # between a part and a channel
 
-# ROW PLAN
-# Columns from left to right, each (body, lower row, upper row) at one x. A tuple is a pair in
-# common centroid, its halves ABBA in the upper row over BAAB in the lower one with a dummy at
-# each end; a list is placed in order. Body None is an NMOS group on the substrate.
-# The sinks of each OTA stand in a stack of their own under its input pair, so the folding nodes
-# stay short: gm1's cascode runs at 1 nA, and 100 fF of wiring there cost more than half of the Q margin.
+# FLOOR PLAN
+# Row groups from left to right, each (body, lower row, upper row) at one x. A tuple is a pair in common
+# centroid, ABBA in the upper row over BAAB in the lower one with a dummy at each end, and body None is an
+# NMOS group on the substrate. Each OTA's sinks stand under its input pair to keep the folding nodes short,
+# paired sinks in two columns with the drains between and a two-finger pair as a quad (AB over BA).
 INPUT, SENSE_P, SENSE_N = ("xmp1", "xmp2"), ("xmsp1", "xmsp2"), ("xmsn1", "xmsn2")
-OTA = {
-    "rows": [("tail", INPUT, INPUT), (None, ["xmcp", "xmcn", "xmnc2"], []), ("sensep", SENSE_P, SENSE_P),
-             ("sensen", SENSE_N, SENSE_N), ("vdd", ["xmpr", "xmpc", "xmlp", "xmln", "xmsp", "xmsn"], ["xmpb", "xmpt"]),
-             ("loadp", ["xmkp"], []), ("loadn", ["xmkn"], [])],
-    "sinks": [("xmfp", "xmfn"), "xmtp", "xmtn", "xmnr", "xmnt"],
-    "bias": ["xmnc1"],
-}
-OTA_DAMP = {
-    "rows": [("tail", INPUT, INPUT), (None, ["xmcp", "xmcn", "xmnc2"], []),
-             ("vdd", ["xmpr", "xmpc", "xmlp", "xmln"], ["xmpb", "xmpt"]), ("loadp", ["xmkp"], []), ("loadn", ["xmkn"], [])],
-    "sinks": ["xmfp", "xmfn", "xmnr"],
-    "bias": ["xmnc1"],
-}
-REPLICA = {"rows": [("vtail", ["xmvp"], []), ("vdd", ["xmvt"], [])], "sinks": [], "bias": ["xmvd", "xmvs"]}
-PLAN = (("x1", OTA), ("x2", OTA), ("x3", OTA_DAMP), ("", REPLICA))
+OTA = {"rows": [("vdd", ["xmpr"], ["xmsp", "xmsn"]), ("sensep", SENSE_P, SENSE_P), ("sensen", SENSE_N, SENSE_N),
+                ("tail", INPUT, INPUT), (None, ["xmcp", "xmcn", "xmnc2"], []),
+                ("vdd", ["xmpc", "xmpb"], ["xmpt", "xmlp", "xmln"]), ("loadp", ["xmkp"], []), ("loadn", ["xmkn"], [])],
+       "sinks": [("xmfp", "xmfn"), ("xmtp", "xmtn"), ("xmnr", "xmnt")]}
+OTA_DAMP = {"rows": [("tail", INPUT, INPUT), (None, ["xmcp", "xmcn", "xmnc2"], []),
+                     ("vdd", ["xmpr", "xmpc", "xmlp", "xmln"], ["xmpb", "xmpt"]), ("loadp", ["xmkp"], []),
+                     ("loadn", ["xmkn"], [])],
+            "sinks": ["xmfp", "xmfn", "xmnr"]}
+REPLICA = {"rows": [("vtail", ["xmvp"], []), ("vdd", ["xmvt"], [])], "sinks": ["xmvd", "xmvs"]}
+PLAN = {"x1": OTA, "x2": OTA, "x3": OTA_DAMP, "": REPLICA}
+BIAS = "xmnc1"  # of each OTA, 200 um long
+# Bank and vcm replica at the left, bias stack and OTAs at the right, node B below and node A above
+COLUMNS = [["bank", ("",)], ["bias", ("x2",), ("x3",), ("x1",)]]
+SPINES = ["vdd", "ap", "an", "vss", "bpp", "bpn", "ib"]  # node A and node B apart, each between quiet nets
+SLOW = {"foldp", "foldn", "ncas", "loadp", "loadn"}  # internal nodes of the cascodes at 1 nA
 ARRAY = ["gp", "f1a", "f2a", "f2b", "f1b", "gn"]  # after xca for node A and xcb for node B
 
 
@@ -67,8 +66,7 @@ def subcircuits(text):
         if not words or words[0].startswith("*"):
             continue
         if words[0].lower() == ".subckt":
-            name = words[1]
-            found[name] = (words[2:], {})
+            name, found[words[1]] = words[1], (words[2:], {})
         elif words[0].lower() == ".ends":
             name = None
         elif name:
@@ -87,9 +85,8 @@ PORTS, GYRATOR = CIRCUITS["gyrator"]
 def transistors(instance):
     """The MOS of one instance, nets named from the top: {name: (d, g, s, b, model, w, l, ng)}, and its renaming."""
     if instance:
-        nets, model, _ = GYRATOR[instance]
-        ports, elements = CIRCUITS[model]
-        rename = dict(zip(ports, nets))
+        ports, elements = CIRCUITS[GYRATOR[instance][1]]
+        rename = dict(zip(ports, GYRATOR[instance][0]))
     else:
         elements, rename = GYRATOR, {net: net for net in PORTS}
     found = {}
@@ -136,10 +133,6 @@ def vertical(cell, metal, x, y1, y2, width=0.2):
     box(cell, metal, x - width / 2, min(y1, y2) - 0.145, x + width / 2, max(y1, y2) + 0.145)
 
 
-def horizontal(cell, metal, x1, x2, y, width=0.3):
-    box(cell, metal, min(x1, x2) - 0.2, y - width / 2, max(x1, x2) + 0.2, y + width / 2)
-
-
 def place(parent, part, trans):
     """Places a part and dissolves it, leaving its PCells as instances in the parent."""
     parent.insert(db.DCellInstArray(part.cell_index(), trans)).flatten(1)
@@ -148,8 +141,7 @@ def place(parent, part, trans):
 
 # TRANSISTOR ROWS
 def mos(cell, device, x, w, ng):
-    """One PCell on the base line, its fingers joined by poly above the channel. Returns its right edge
-    and its terminals (x, y, net), each a Via1 landing on Metal1."""
+    """One PCell, fingers joined by poly above the channel. Returns its right edge, terminals (x, y, net) and top."""
     d, g, s, _body, model, _w, l, _ng = device
     made = pcell(cell, "pmos" if "pmos" in model else "nmos", db.DTrans(x, 0.0), w=w, l=l, ng=ng)
     columns = sorted({(left, right): top_ for left, _, right, top_ in boxes(made, "Metal1")}.items())
@@ -198,16 +190,13 @@ def group(cell, found, rename, body, names, x, half):
     return right, terminals
 
 
-def rows():
-    """The lower and upper rows, the OTAs side by side, each one's pair above its mirror image.
-    Returns the cells, their terminals and where each OTA starts."""
+def rows(instances):
+    """The lower and upper rows of one block, its OTAs side by side. Returns the cells and their terminals."""
     cells = {half: layout.create_cell(f"row_{half}") for half in ("lower", "upper")}
-    terminals = {half: [] for half in cells}
-    starts, x = {}, 0.0
-    for instance, plan in PLAN:
+    terminals, x = {half: [] for half in cells}, 0.0
+    for instance in instances:
         found, rename = transistors(instance)
-        starts[instance] = x
-        for body, *halves in plan["rows"]:
+        for body, *halves in PLAN[instance]["rows"]:
             right = x
             for (half, cell), names in zip(cells.items(), halves):
                 if names:
@@ -220,21 +209,19 @@ def rows():
         pcell(cell, "ptap1", db.DTrans(-1.5, -4.0), w=x + 1.5, l=0.5)
         box(cell, "Metal1", -1.43, -3.9, x - 0.07, -3.6)
         terminals[half].append((-1.0, -3.75, "vss"))
-    return cells, terminals, starts
+    return cells, terminals
 
 
 # LONG NMOS STACKS
 def stack(cell, units, x, y):
-    """Long narrow units one above the other from (x, y): sources on a Metal1 strap at the left, gates on
-    Metal2 straps across the stack, drains on Metal2 buses at the right. units: (d, g, w, l); a dummy has
-    no drain. Returns the terminals (x, lowest y, net) of the Metal2 lines."""
+    """Units (d, g, w, l) one above the other, sources on a Metal1 strap at the left, gates on Metal2 straps
+    across, drains on Metal2 buses at the right; a dummy has no drain. Returns (x, lowest y, net) of each line."""
     gates = sorted({g for d, g, _, _ in units if d})
     drains = sorted({d for d, _, _, _ in units if d})
     longest = max(l for *_, l in units)
     at_gate = {net: x + 10 + 8 * index for index, net in enumerate(gates)}
-    at_drain = {net: x + longest + 2.0 + PITCH * index for index, net in enumerate(drains)}
-    lowest = {}
-    bottom = y
+    at_drain = {net: x + longest + 2.0 + 2 * PITCH * index for index, net in enumerate(drains)}
+    lowest, bottom = {}, y
     for index, (d, g, w, l) in enumerate(units):
         assert w <= 0.16, "the gate contacts sit above a channel narrower than the source and drain contacts"
         if index % TIE_EVERY == 0:
@@ -261,10 +248,6 @@ def stack(cell, units, x, y):
     return [(at, low, net) for (at, net), low in lowest.items()]
 
 
-def stack_height(units):
-    return len(units) * STACK + ((len(units) - 1) // TIE_EVERY + 1) * 1.2
-
-
 def bank_units():
     """The mirror bank in common centroid about its middle: the odd unit at the centre, a dummy at each end."""
     w, l = (microns(word.split("=")[1]) for word in UNIT.split()[1:])
@@ -279,40 +262,27 @@ def bank_units():
 
 
 def units(found, names):
-    """Stack units of the named devices, one per finger; a pair goes ABBA."""
-    listed = []
-    for entry in names:
-        split = [[found[name][:2] + (found[name][5] / found[name][7], found[name][6])] * found[name][7]
-                 for name in (entry if isinstance(entry, tuple) else (entry,))]
-        if len(split) == 2:
-            (a1, a2), (b1, b2) = split
-            listed += [a1, b1, b2, a2]
-        else:
-            listed += split[0]
-    return listed
+    """Stack units of the named devices, one per finger."""
+    return [found[name][:2] + (found[name][5] / found[name][7], found[name][6])
+            for name in names for _ in range(found[name][7])]
 
 
-def stacks(starts):
-    """The bank with the long bias devices beside it, and each OTA's sinks mirrored under its input pair,
-    drains to the left. Returns the two cells and their terminals."""
-    bank = layout.create_cell("bank")
-    bias = []
-    for instance, plan in PLAN:
-        bias += units(transistors(instance)[0], plan["bias"])
-    mirrors = bank_units()
-    terminals = stack(bank, mirrors, 0.0, 0.0)
-    terminals += stack(bank, bias, bank.dbbox().right + GAP, stack_height(mirrors) - stack_height(bias))
-    sinks, found_sinks, right = layout.create_cell("sinks"), [], -GAP
-    for instance, plan in PLAN:
-        if not plan["sinks"]:
+def sinks(instance):
+    """One OTA's sinks, drains toward its pair: a mirrored column, or two columns with the drains between."""
+    cell, found, columns = layout.create_cell(f"sinks_{instance}"), transistors(instance)[0], ([], [])
+    for entry in PLAN[instance]["sinks"]:
+        if isinstance(entry, str):
+            columns[1].extend(units(found, [entry]))
             continue
-        part = layout.create_cell(f"sinks_{instance}")
-        found = stack(part, units(transistors(instance)[0], plan["sinks"]), 0.0, 0.0)
-        left = max(starts[instance], right + GAP)
-        right = left + part.dbbox().right
-        place(sinks, part, db.DTrans(db.DTrans.M90, right, 0.0))
-        found_sinks += [(right - x, y, net) for x, y, net in found]
-    return bank, terminals, sinks, found_sinks
+        for index, pair in enumerate(zip(*(units(found, [name]) for name in entry))):
+            columns[0].append(pair[index % 2])
+            columns[1].append(pair[1 - index % 2])
+    terminals = stack(cell, columns[0], 0.0, 0.0) if columns[0] else []
+    part = layout.create_cell("part")
+    more = stack(part, columns[1], 0.0, 0.0)
+    x = (cell.dbbox().right + GAP if columns[0] else 0.0) + part.dbbox().right
+    place(cell, part, db.DTrans(db.DTrans.M90, x, 0.0))
+    return cell, terminals + [(x - at, y, net) for at, y, net in more]
 
 
 # CAPACITOR ARRAYS
@@ -331,34 +301,37 @@ def array(node):
 
 # CHANNELS
 def tracks(terminals, reach):
-    """Left-edge packing of each net's span, out to its spine or riser, onto Metal3 tracks: {net: (left, right, track)}."""
+    """Left-edge packing of spans out to spine or riser: {net: (left, right, track)}, slow nodes first and apart."""
     spans = {}
-    for x, _, net, _ in terminals:
+    for x, _, net, *_ in terminals:
         left, right = spans.get(net, (reach.get(net, x), reach.get(net, x)))
         spans[net] = (min(left, x), max(right, x))
     ends, found = [], {}
-    for net, (left, right) in sorted(spans.items(), key=lambda item: item[1]):
-        index = next((at for at, end in enumerate(ends) if end + 1.0 < left), len(ends))
-        ends[index:index + 1] = [right]
-        found[net] = (left, right, index)
+    for net, (left, right) in sorted(spans.items(), key=lambda item: (item[0].split(".")[-1] not in SLOW, item[1])):
+        size = 3 if net.split(".")[-1] in SLOW else 1
+        index = next(at for at in range(len(ends) + 1) if all(end + 1.0 < left for end in ends[at:at + size]))
+        ends += [-1e9] * (index + size - len(ends))
+        ends[index:index + size] = [right] * size
+        found[net] = (left, right, index + size // 2)
     return found
 
 
-def route(y, terminals, found, pitch):
-    """One channel from y up: Metal3 tracks, reached by Metal2 from below, Metal4 from above and via
-    stacks from the plate straps. Returns the tracks' heights {net: y}."""
+def route(y, terminals, found, pitch, band=None):
+    """One channel from y up: Metal3 tracks, reached by Metal2 from below, Metal4 from above and via stacks
+    from the plate straps, and on Metal5 past band. Returns the tracks' heights {net: y}."""
     at = {net: y + 0.5 + pitch * index for net, (_, _, index) in found.items()}
     for net, (left, right, _) in found.items():
-        horizontal(top, "Metal3", left, right, at[net])
+        if band and right > band:
+            box(top, "Metal5", band - 0.2, at[net] - 0.15, right + 0.2, at[net] + 0.15)
+            via(top, band, at[net], 3, 5, pad=0.38)
+            right = band
+        box(top, "Metal3", left - 0.2, at[net] - 0.15, right + 0.2, at[net] + 0.15)
     for x, start, net, kind in terminals:
-        if kind == "up":
-            via(top, x, start, 1, 2)
-            vertical(top, "Metal2", x, start, at[net])
-            via(top, x, at[net], 2, 3)
-        elif kind == "down":
-            via(top, x, start, 1, 4, pad=0.38)
-            vertical(top, "Metal4", x, start, at[net])
-            via(top, x, at[net], 3, 4)
+        if kind in ("up", "down"):
+            metal = 2 if kind == "up" else 4
+            via(top, x, start, 1, metal, pad=0.38)
+            vertical(top, METALS[metal], x, start, at[net])
+            via(top, x, at[net], min(metal, 3), max(metal, 3))
         else:
             width = 2.0 if kind == "TopMetal1" else 1.0
             box(top, kind, x - width / 2, min(start, at[net]), x + width / 2, max(start, at[net]))
@@ -366,88 +339,114 @@ def route(y, terminals, found, pitch):
     return at
 
 
-def risers(parts):
-    """Nets that join only the sink stacks to the rows rise on Metal4 beside their drain bus, clear of the
-    upper row's Metal4, rather than going round by a spine: {net: x}."""
-    found, taken = {}, [x for x, _, _, kind in parts["row"] if kind == "down"]
-    channels = {}
-    for name, terminals in parts.items():
-        for _, _, net, _ in terminals:
-            channels.setdefault(net, set()).add(name)
-    for x, _, net, _ in sorted(parts["stack"]):
-        if channels[net] == {"stack", "row"} and net not in found:
-            while any(abs(x - other) < 0.8 for other in taken):
-                x += 0.2
-            found[net] = grid(x)
-            taken.append(x)
-    return found, channels
-
-
 # ASSEMBLY
+def levels(blocks):
+    """One column from bottom to top: (name, cell, terminals, side), side telling which channel they face."""
+    found = []
+    for entry in blocks:
+        if isinstance(entry, str):
+            chosen = bank_units() if entry == "bank" else \
+                sum((units(transistors(name)[0], [BIAS]) for name in PLAN if name), [])
+            cell = layout.create_cell(entry)
+            found.append((entry, cell, stack(cell, chosen, 0.0, 0.0), "up"))
+            continue
+        name, (row, terminals) = entry[0], rows(entry)
+        found += [(f"{name} sinks", *sinks(name), "up"), (f"{name} lower", row["lower"], terminals["lower"], "up"),
+                  (f"{name} upper", row["upper"], terminals["upper"], "down")]
+    return found
+
+
+def risers(parts, channels):
+    """Nets that join only a sink stack to the rows above it rise on Metal4 beside their drain bus: {net: x}."""
+    found = {}
+    for name in [name for name in parts if name.endswith("sinks")]:
+        row = name.replace("sinks", "lower")
+        taken = [x for x, _, _, kind, _ in parts.get(row, []) if kind == "down"]
+        for x, _, net, *_ in sorted(parts[name]):
+            if channels[net] == {name, row} and net not in found and net not in PORTS:
+                while any(abs(x - other) < 0.8 for other in taken):
+                    x += 0.2
+                found[net] = grid(x)
+                taken.append(x)
+    return found
+
+
 def build(path):
-    row, row_terminals, starts = rows()
-    bank, bank_terminals, sinks, sink_terminals = stacks(starts)
+    columns = [levels(blocks) for blocks in COLUMNS]
     arrays = {node: array(node) for node in "ab"}
 
-    # Terminals in their parts' own frames: a mirrored part is flipped in y when it is placed.
-    parts = {"b": arrays["b"][1],
-             "bank": [(x, y, net, "up") for x, y, net in bank_terminals],
-             "stack": [(x, y, net, "up") for x, y, net in sink_terminals],
-             "row": [(x, y, net, "up") for x, y, net in row_terminals["lower"]] +
-                    [(x, y, net, "down") for x, y, net in row_terminals["upper"]],
-             "a": arrays["a"][1]}
-    rising, channels = risers(parts)
-    shared = sorted(net for net, names in channels.items() if (len(names) > 1 or net in PORTS) and net not in rising)
-    spine = {net: -2.0 - PITCH * index for index, net in enumerate(shared)}
-    pitch = {name: CAP_PITCH if name in "ab" else PITCH for name in parts}
+    # CHANNELS
+    # Each channel is named after the level below it and holds the terminals (x, y, net, kind, level) facing it.
+    parts = {"array b": [(*one, "array b") for one in arrays["b"][1]]}
+    for column in columns:
+        for (name, _, terminals, side), above in zip(column, column[1:] + [("", None, [], "")]):
+            facing = [(*one, "up", name) for one in terminals if side == "up"]
+            facing += [(*one, "down", above[0]) for one in above[2] if above[3] == "down"]
+            if facing:
+                parts[name] = facing
+    parts["array a"] = [(*one, "array a") for one in arrays["a"][1]]
+    nets = {one[2] for terminals in parts.values() for one in terminals}
+    channels = {net: {name for name, terminals in parts.items() if any(one[2] == net for one in terminals)}
+                for net in nets}
+
+    # SPINES BETWEEN THE COLUMNS
+    # The arrays are centred, then moved until no plate stack lands on a spine.
+    local = risers(parts, channels)
+    shared = sorted((net for net, names in channels.items() if (len(names) > 1 or net in PORTS) and net not in local),
+                    key=lambda net: (SPINES.index(net) if net in SPINES else len(SPINES), net))
+    edges = [(min(level[1].dbbox().left for level in column), max(level[1].dbbox().right for level in column))
+             for column in columns]
+    spine = {net: edges[0][1] - edges[0][0] + SPACE + PITCH * index for index, net in enumerate(shared)}
+    first, last = min(spine.values()), max(spine.values())
+    shift = {level[0]: -edges[index][0] + (last + SPACE if index else 0.0)
+             for index, column in enumerate(columns) for level in column}
+    straps = [x for node in "ab" for x, *_ in arrays[node][1]]
+    middle = grid((last + SPACE + edges[1][1] - edges[1][0] - max(straps) - min(straps)) / 2)
+    while any(first - 2.0 < x + middle < last + 2.0 for x in straps):
+        middle += 0.5
+    shift["array a"] = shift["array b"] = middle
+    parts = {name: [(x + shift[level], *rest, level) for x, *rest, level in terminals]
+             for name, terminals in parts.items()}
+    rising = risers(parts, channels)
+    # The left column's tracks cross the spines on Metal5, clear of the right column's Metal3.
+    band = {level[0]: first - 1.0 for level in columns[0]}
+    pitch = {name: CAP_PITCH if name.startswith("array") else PITCH for name in parts}
     found = {name: tracks(terminals, spine | rising) for name, terminals in parts.items()}
     height = {name: 1.0 + pitch[name] * max(index for _, _, index in found[name].values()) for name in parts}
 
     # BOTTOM TO TOP
-    # Array B and the upper row are mirrored, so their terminals face the channel below them.
-    mirror = db.DTrans.M0
-    y_b = 0.0
-    channel_b = y_b + 0.6 + SPACE
-    y_bank = channel_b + height["b"] + SPACE
-    channel_bank = y_bank + bank.dbbox().top + SPACE
-    y_sinks = channel_bank + height["bank"] + SPACE
-    channel_stack = y_sinks + sinks.dbbox().top + SPACE
-    y_lower = channel_stack + height["stack"] + SPACE - row["lower"].dbbox().bottom
-    channel_row = y_lower + row["lower"].dbbox().top + SPACE
-    y_upper = channel_row + height["row"] + SPACE + row["upper"].dbbox().top
-    channel_a = y_upper - row["upper"].dbbox().bottom + SPACE
-    y_a = channel_a + height["a"] + SPACE + 0.6
+    placed, bottom = {}, {}
 
-    place(top, arrays["b"][0], db.DTrans(mirror, 0.0, y_b))
-    place(top, bank, db.DTrans(0.0, y_bank))
-    place(top, sinks, db.DTrans(0.0, y_sinks))
-    place(top, row["lower"], db.DTrans(0.0, y_lower))
-    place(top, row["upper"], db.DTrans(mirror, 0.0, y_upper))
-    place(top, arrays["a"][0], db.DTrans(0.0, y_a))
-    frames = {"b": (y_b, -1), "bank": (y_bank, 1), "stack": (y_sinks, 1), "a": (y_a, 1)}
+    def put(name, cell, mirror, base):
+        placed[name] = (cell, mirror, base + cell.dbbox().top if mirror else base - cell.dbbox().bottom)
+        bottom[name] = base + cell.dbbox().height() + SPACE
+        return bottom[name] + (height[name] + SPACE if name in parts else 0.0)
+
+    ends = [put("array b", arrays["b"][0], True, 0.0)] * len(columns)
+    for index, column in enumerate(columns):
+        for name, cell, _, side in column:
+            ends[index] = put(name, cell, side == "down", ends[index])
+    put("array a", arrays["a"][0], False, max(ends) + height["array a"] + SPACE)
+    bottom["array a"] = max(ends)
+
     at = {}
-    for name, y in (("b", channel_b), ("bank", channel_bank), ("stack", channel_stack), ("row", channel_row),
-                    ("a", channel_a)):
-        terminals = []
-        for x, start, net, kind in parts[name]:
-            origin, sign = frames.get(name) or ((y_upper, -1) if kind == "down" else (y_lower, 1))
-            terminals.append((x, origin + sign * start, net, kind))
-        at[name] = route(y, terminals, found[name], pitch[name])
+    for name, (cell, mirror, y) in placed.items():
+        place(top, cell, db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, shift[name], y))
+    for name, terminals in parts.items():
+        moved = [(x, placed[level][2] + (-y if placed[level][1] else y), net, kind)
+                 for x, y, net, kind, level in terminals]
+        at[name] = route(bottom[name], moved, found[name], pitch[name], band.get(name))
 
     # RISERS, SPINES AND PORTS
-    for net, x in rising.items():
-        vertical(top, "Metal4", x, at["stack"][net], at["row"][net])
-        via(top, x, at["stack"][net], 3, 4)
-        via(top, x, at["row"][net], 3, 4)
-    for net, x in spine.items():
+    for net, x in (rising | spine).items():
         heights = [tracks_[net] for tracks_ in at.values() if net in tracks_]
-        vertical(top, "Metal4", x, min(heights), max(heights + [min(heights) + 0.5]), width=0.3)
-        for y in heights:
-            via(top, x, y, 3, 4)
+        vertical(top, "Metal4", x, min(heights), max(heights + [min(heights) + 0.5]), 0.3 if net in spine else 0.2)
+        for name in (name for name in at if net in at[name]):
+            via(top, x, at[name][net], *((4, 5) if name in band and net in spine else (3, 4)))
         if net in PORTS:
-            middle = (min(heights) + max(heights)) / 2
-            top.shapes(layer["Metal4.label"]).insert(db.DText(net, x, middle))
+            top.shapes(layer["Metal4.label"]).insert(db.DText(net, x, (min(heights) + max(heights)) / 2))
     layout.write(str(path))
+
 
 if __name__ == "__main__":
     build(sys.argv[1])
