@@ -9,6 +9,7 @@ xmnandp1 clkn clk vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ logic nand
 xmnandp2 clkn en vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ logic nand
 xmnandn1 clkn clk nandmid vss sg13_lv_nmos w=0.6u l=0.5u $ logic nand, stacked
 xmnandn2 nandmid en vss vss sg13_lv_nmos w=0.6u l=0.5u $ logic nand, stacked
+xmnandkeep nandmid en vdd vdd sg13_lv_pmos w=0.3u l=0.5u $ holds the stack node at vdd while idle
 xmclkp clki clkn vdd vdd sg13_lv_pmos w=2u l=0.5u $ drives latch tail and four resets
 xmclkn clki clkn vss vss sg13_lv_nmos w=1u l=0.5u $ drives latch tail and four resets
 
@@ -24,7 +25,12 @@ xmbpdio pb pb vdd vdd sg13_lv_pmos w=2u l=2u $ tail mirror unit
 xmbpoff pb en vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ holds the tail off
 
 * PREAMPLIFIER
+* While idle a diode trickles 0.5 nA (tt, in the channel) into the tail. It
+* holds the tail a little above node B, with the pair in weak inversion as when
+* active. A tail pulled to vss accumulated the gates and moved f0 by 2%, and a
+* floating tail left the operating point to leakage.
 xmtail tail pb vdd vdd sg13_lv_pmos w=40u l=2u ng=20 $ 20 units, 1.1 uA
+xmtrickle tail tail vdd vdd sg13_lv_pmos w=0.15u l=40u $ long and narrow, 27 nA at most at ff_hot
 xmin1 pre_n inp tail tail sg13_lv_pmos w=160u l=2.6u ng=16 $ deep weak inversion, 416 um2 for offset
 xmin2 pre_p inn tail tail sg13_lv_pmos w=160u l=2.6u ng=16 $ deep weak inversion, 416 um2 for offset
 
@@ -38,7 +44,7 @@ xrload2 pre_p vss vss rppd w=0.5u l=2400u $ 1.25 MOhm, gain 20 at 0.55 uA, 1200 
 
 * STRONGARM LATCH
 xmltail ltail clki vss vss sg13_lv_nmos w=1u l=1u $ long against leakage while idle
-xmltailoff ltail enb vss vss sg13_lv_nmos w=0.3u l=1u $ holds the latch tail at vss while idle
+xmltailoff ltail en vdd vdd sg13_lv_pmos w=0.3u l=1u $ holds the latch tail at vdd while idle, at vss the input pair leaked 290 nA at ff_hot
 xmlin1 dp pre_p ltail vss sg13_lv_nmos w=24u l=2u ng=8 $ 48 um2, offset under preamplifier gain
 xmlin2 dn pre_n ltail vss sg13_lv_nmos w=24u l=2u ng=8 $ 48 um2, offset under preamplifier gain
 xmlxn1 sa sb dp vss sg13_lv_nmos w=8u l=1u ng=4 $ cross pair, 8 um2 for match
@@ -54,15 +60,22 @@ xmlrd2 dn clki vdd vdd sg13_lv_pmos w=1u l=0.13u $ reset
 * Inverters keep the loads on sa and sb equal whatever the latch holds. A
 * gate of the latch itself loads them by its state, which gave 0.5 mV of
 * offset that followed the last decision.
+* While idle the nand on sb holds sbi high, which clears out through the nor's
+* own input, so the latch has exactly one state. A clear device that fought
+* the nor's pull-up left a second one. The dummies copy the nand on sa.
 xmsip sai sa vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ logic inverter
-xmsin sai sa vss vss sg13_lv_nmos w=0.3u l=0.5u $ logic inverter
-xmsjp sbi sb vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ logic inverter
-xmsjn sbi sb vss vss sg13_lv_nmos w=0.3u l=0.5u $ logic inverter
+xmsipd sai vdd vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ dummy of the nand's enable device, off
+xmsind sai vdd sam vss sg13_lv_nmos w=0.3u l=0.5u $ dummy of the nand's enable device, on
+xmsin sam sa vss vss sg13_lv_nmos w=0.3u l=0.5u $ logic inverter
+xmsjp sbi sb vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ logic nand
+xmsjpe sbi en vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ logic nand
+xmsjne sbi en sbm vss sg13_lv_nmos w=0.3u l=0.5u $ logic nand, stacked
+xmsjn sbm sb vss vss sg13_lv_nmos w=0.3u l=0.5u $ logic nand, stacked
 xmsrp1 srm1 sbi vdd vdd sg13_lv_pmos w=1u l=0.5u $ logic nor, stacked
 xmsrp2 out outb srm1 vdd sg13_lv_pmos w=1u l=0.5u $ logic nor, stacked
 xmsrn1 out sbi vss vss sg13_lv_nmos w=0.3u l=0.5u $ logic nor
 xmsrn2 out outb vss vss sg13_lv_nmos w=0.3u l=0.5u $ logic nor
-xmsrclr out enb vss vss sg13_lv_nmos w=0.3u l=0.5u $ clears out while idle, so the latch has one state at the operating point
+xmsrkeep srm1 enb vss vss sg13_lv_nmos w=0.3u l=0.5u $ holds the stack node at vss while idle
 xmsrp3 srm2 sai vdd vdd sg13_lv_pmos w=1u l=0.5u $ logic nor, stacked
 xmsrp4 outb out srm2 vdd sg13_lv_pmos w=1u l=0.5u $ logic nor, stacked
 xmsrn3 outb sai vss vss sg13_lv_nmos w=0.3u l=0.5u $ logic nor

@@ -1,4 +1,4 @@
-"""Types out circuits/dac.sp, whose mirror is 113 equal PMOS units."""
+"""Types out circuits/dac.sp, whose mirror is 89 equal PMOS units and a comparator branch."""
 
 from pathlib import Path
 
@@ -27,7 +27,20 @@ for bit in range(5):
     lines.append(f"xmsw{bit} s{bit} g{bit} vdd vdd sg13_lv_pmos w={n*SWITCH_WIDTH:g}u l=2u ng={n} $ a finger per unit for equal drop, long L against off leakage")
     lines += [f"xmbit{bit}_{k} ib iref s{bit} vdd sg13_lv_pmos {UNIT} {UNIT_REASON}" for k in range(1, n + 1)]
 lines += fixed_group("VCM REPLICA BIAS", "vcm", "ivcm", 2)
-lines += fixed_group("COMPARATOR BIAS", "cmp", "icmp", 25)
+lines.append("")
+lines.append("* COMPARATOR BIAS")
+lines.append("* The comparator opens this branch while idle, so its output swings by 0.9 V at")
+lines.append("* every enable edge. Twenty-five units here put 3 mV on iref at each edge, mostly")
+lines.append("* from the channel charge they take up and give back. One short device holds a")
+lines.append("* small part of that charge, and a cascode keeps its drain 0.15 V under vdd.")
+lines.append(f"xmscmp scmp vss vdd vdd sg13_lv_pmos w={25*SWITCH_WIDTH:g}u l=2u ng=25 $ always-on copy of the branch switch")
+lines.append("xmcmp ccmp iref scmp vdd sg13_lv_pmos w=14.4u l=2u ng=3 $ 50 nA, short for little channel charge, matching not needed")
+lines.append("xmccas icmp vcas ccmp vdd sg13_lv_pmos w=5u l=0.5u $ cascode")
+lines += fixed_group("CASCODE BIAS", "cas", "ncas", 1)
+lines.append("xmcasdio ncas ncas vss vss sg13_lv_nmos w=0.5u l=20u $ long against drain bias, like the comparator's mirror")
+lines.append("xmcasmir vcas ncas vss vss sg13_lv_nmos w=0.5u l=20u $ 1:1 copy")
+lines.append("xmcasref vcas vcas vdd vdd sg13_lv_pmos w=0.15u l=40u $ 0.15 V more Vsg than the cascode at 50 nA")
+lines.append("xccas vcas vdd cap_cmim w=18u l=18u $ 0.5 pF against the cascode's overlap when icmp swings")
 lines.append("")
 lines.append("* SWITCH DRIVERS")
 for bit in range(5):
@@ -35,8 +48,8 @@ for bit in range(5):
     lines.append(f"xmninv{bit} g{bit} d{bit} vss vss sg13_lv_nmos w=0.15u l=0.13u $ halo makes minimum L the least leaky")
 lines.append("")
 lines.append("* WIRE LOAD ESTIMATES")
-lines.append("cwiref iref vss 30f $ gate line across 113 units")
-for n in ["sref", "sbase", "s0", "s1", "s2", "s3", "s4", "svcm", "scmp"]:
+lines.append("cwiref iref vss 30f $ gate line across 89 units and the comparator branch")
+for n in ["sref", "sbase", "s0", "s1", "s2", "s3", "s4", "svcm", "scmp", "scas"]:
     lines.append(f"cw{n} {n} vss 3f")
 for bit in range(5):
     lines.append(f"cwg{bit} g{bit} vss 3f")
