@@ -18,6 +18,7 @@ TONE_HZ = 1000.0
 HALF_CLOCK_S = 15.625e-6  # 32 kHz system clock
 FIRST_EDGE_S = 15.625e-6  # first tone edge of the cosimulation shell
 SEARCH_END_S = 96e-3      # one search and its recheck take 91.5 ms
+RAMP_S = 100e-6           # supply ramp at power-up
 PINS = "done busy tone cmp_en strobe d4 d3 d2 d1 d0"
 
 # Icarus cannot step back when ngspice rejects a time step, so a time
@@ -33,7 +34,7 @@ def environment():
         sys.exit(f"cal: {missing} is not set; run this bench from the sign-off tool")
 
 
-def circuit(settings):
+def circuit(settings, supply):
     """The channel with its shunt, supply and reference, shared by both decks."""
     return f"""
 .include {settings['header']}
@@ -41,7 +42,7 @@ def circuit(settings):
 .include {ROOT}/circuits/channel.sp
 .include {ROOT}/benches/fixture.sp
 
-vdd vdd 0 {{vdd}}
+vdd vdd 0 {supply}
 xreference iref reference
 xshunt shunt sensep sensen shunt_model
 xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe cmp_en cmp bpp bpn vdd 0 channel
@@ -51,7 +52,11 @@ xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe cmp_en cmp bpp bpn vdd 0 chann
 def search_deck(settings):
     vdd = float(settings["vdd"])
     return f"""* calibration search at {settings['corner']}
-{circuit(settings)}
+{circuit(settings, f"pwl(0 0 {RAMP_S:g} {vdd:g})")}
+* The run starts at power-up, from zero with the supply ramping, because with
+* any XSPICE device in the deck ngspice's gmin and source stepping fail at
+* ss_cold, where the same channel without them converges by gmin stepping.
+
 * the tone leads the logic's tone reference by nothing
 iload 0 shunt dc 0 sin(0 0.1 {TONE_HZ:g} {FIRST_EDGE_S:g})
 
@@ -66,14 +71,14 @@ revents events 0 1meg
 * LOGIC
 .model search d_cosim simulation="ivlng" sim_args=["cal_cosim.vvp"]
 .model to_bits adc_bridge in_low={0.4 * vdd:g} in_high={0.6 * vdd:g}
-.model to_volts dac_bridge out_low=0 out_high={vdd:g} t_rise=1n t_fall=1n
+.model to_volts dac_bridge out_low=0 out_high={vdd:g} out_undef=0 t_rise=1n t_fall=1n
 abits [cmp] [cmp_bit] to_bits
 alogic [cmp_bit] [done_bit busy_bit tone_bit enable_bit strobe_bit code4 code3 code2 code1 code0] search
 avolts [done_bit busy_bit tone_bit enable_bit strobe_bit code4 code3 code2 code1 code0] [{PINS}] to_volts
 
 .control
 save {PINS}
-tran 5u {SEARCH_END_S:g} 0 10u
+tran 5u {SEARCH_END_S:g} 0 10u uic
 meas tran done_s when v(done)={vdd / 2:g} rise=1
 {chr(10).join(f"meas tran final_{pin} find v({pin}) at={SEARCH_END_S * 0.999:g}" for pin in PINS.split())}
 .endc
@@ -85,7 +90,7 @@ def ac_deck(settings, code):
     vdd = float(settings["vdd"])
     sources = "\n".join(f"vd{bit} d{bit} 0 {vdd if code >> bit & 1 else 0:g}" for bit in range(5))
     return f"""* band-pass response at code {code}, calibration idle, at {settings['corner']}
-{circuit(settings)}
+{circuit(settings, f"{vdd:g}")}
 iload 0 shunt dc 0 ac 0.1
 {sources}
 vstrobe strobe 0 0
