@@ -15,9 +15,12 @@ xmfp foldp nbias vss vss sg13_lv_nmos w=0.15u l=160u $ 1.25 x Itail/2
 xmfn foldn nbias vss vss sg13_lv_nmos w=0.15u l=160u $ 1.25 x Itail/2
 
 * CASCODE BIAS
-xmpc ncas ib vdd vdd sg13_lv_pmos w=0.5u l=4u $ Itail/8
-xmnc2 ncas ncas ncasl vss sg13_lv_nmos w=0.25u l=2.5u $ ten times the cascode density, lifts the fold node
-xmnc1 ncasl ncasl vss vss sg13_lv_nmos w=0.15u l=200u $ sink replica at a lower density
+* The stack runs at Itail/2, so the sink replica sits at the sinks' own density. At Itail/8
+* it put the fold node under the sinks' saturation voltage at fs and ff hot, and the sinks'
+* output conductance took up to 15% of gm3.
+xmpc ncas ib vdd vdd sg13_lv_pmos w=2u l=4u $ one unit, Itail/2
+xmnc2 ncas ncas ncasl vss sg13_lv_nmos w=0.25u l=2.5u $ 40 times the cascode density, lifts the fold node
+xmnc1 ncasl ncasl vss vss sg13_lv_nmos w=0.15u l=200u $ sink replica at the sinks' density
 
 * CASCODES AND LOADS
 xmcp outp ncas foldp vss sg13_lv_nmos w=0.5u l=0.5u $ cascode density of the loop OTA
