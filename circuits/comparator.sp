@@ -39,8 +39,13 @@ xmin2 pre_p inn tail tail sg13_lv_pmos w=160u l=2.6u ng=16 $ deep weak inversion
 * at any gain and turns a differential kick from the latch into common mode.
 xmneut1 pre_p inp pre_p vdd sg13_lv_pmos w=80u l=0.13u ng=8 $ overlap equals half the pair's, channel off
 xmneut2 pre_n inn pre_n vdd sg13_lv_pmos w=80u l=0.13u ng=8 $ overlap equals half the pair's, channel off
-xrload1 pre_n vss vss rppd w=0.5u l=2400u $ 1.25 MOhm, gain 20 at 0.55 uA, 1200 um2 for match
-xrload2 pre_p vss vss rppd w=0.5u l=2400u $ 1.25 MOhm, gain 20 at 0.55 uA, 1200 um2 for match
+
+* In weak inversion the gain is the load drop over n Ut, so the drop cannot
+* shrink without the gain. The outputs sit 0.22 V under the tail at ff, 70 C
+* with wcs rppd and node B at 0.65 V. At 1.25 MOhm the pair went into triode
+* there and the gain fell to 10.7 dB.
+xrload1 pre_n vss vss rppd w=0.65u l=2400u $ 0.95 MOhm, gain 16 at 0.55 uA, 1560 um2 for match
+xrload2 pre_p vss vss rppd w=0.65u l=2400u $ 0.95 MOhm, gain 16 at 0.55 uA, 1560 um2 for match
 
 * STRONGARM LATCH
 xmltail ltail clki vss vss sg13_lv_nmos w=1u l=1u $ long against leakage while idle
