@@ -35,14 +35,14 @@ xmtrickle tail tail vdd vdd sg13_lv_pmos w=0.15u l=40u $ long and narrow, 27 nA 
 * 416 um2 a side they leaked 0.47 nA each to the grounded drains at ff_hot
 * while idle, which took gm2's trim current and left the whole channel's
 * operating point to source or transient stepping there and at ss_cold.
-xmin1 pre_n inp tail tail sg13_lv_pmos w=80u l=2.6u ng=8 $ weak inversion, 208 um2 against offset and gate leakage
-xmin2 pre_p inn tail tail sg13_lv_pmos w=80u l=2.6u ng=8 $ weak inversion, 208 um2 against offset and gate leakage
+xmin1 pre_n inp tail tail sg13_lv_pmos w=40u l=2.6u ng=4 $ weak inversion, 104 um2 against offset and gate leakage
+xmin2 pre_p inn tail tail sg13_lv_pmos w=40u l=2.6u ng=4 $ weak inversion, 104 um2 against offset and gate leakage
 
 * Each input also sees the in-phase output through the overlap of a dummy of
 * half the pair width, which cancels the Miller part of the pair's drain overlap
 * at any gain and turns a differential kick from the latch into common mode.
-xmneut1 pre_p inp pre_p vdd sg13_lv_pmos w=40u l=0.13u ng=4 $ overlap equals half the pair's, channel off
-xmneut2 pre_n inn pre_n vdd sg13_lv_pmos w=40u l=0.13u ng=4 $ overlap equals half the pair's, channel off
+xmneut1 pre_p inp pre_p vdd sg13_lv_pmos w=20u l=0.13u ng=2 $ overlap equals half the pair's, channel off
+xmneut2 pre_n inn pre_n vdd sg13_lv_pmos w=20u l=0.13u ng=2 $ overlap equals half the pair's, channel off
 
 * In weak inversion the gain is the load drop over n Ut, so the drop cannot
 * shrink without the gain. The outputs sit 0.22 V under the tail at ff, 70 C

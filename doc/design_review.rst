@@ -2,10 +2,17 @@ Design review
 =============
 
 The plan was reviewed before design by reading and hand arithmetic, and a
-second reading of the plan and the specification added three cases. Every
-finding below has a fix in the design or a reason for none, and a test or run
-that covers it. Where that test needs a part that is not built yet, the row
-says so and the part stands in the pending list under a key with no colon.
+second reading of the plan and the specification added three cases (C1 to C3).
+A later review of the plan's additions after the first cut ran (idle nodes,
+input_ota's headroom, breakpoints, the drawn core, the model, the logic's bench)
+added findings 11 to 16. Every finding below has a fix in the design or a
+reason for none, and a test or run that covers it. Where that test needs a part
+that is not built yet, the row says so and the part stands in the pending list
+under a key with no colon.
+
+Figures name their run. "The sign-off run" is `signoff run
+signoff/nonexcess.toml` of this landing, on the extracted core where the core
+is in the bench (listed in the README's table of results).
 
 .. list-table::
    :header-rows: 1
@@ -32,19 +39,24 @@ says so and the part stands in the pending list under a key with no colon.
        1.5 mV at 3 sigma, with folding sinks at most 1.25 times the pair
        current. Case 1 below adds a gating row.
      - offset bench over 30 seeds, gated by the project rows
-       node_b_offset and node_b_offset_noise, both still open at 1.55 mV
-       (3 sigma). The model's calibration record at the fast crossing
-       waits for the model (pending key model). The cal bench at that
-       crossing with the worst seed has not been run.
+       node_b_offset and node_b_offset_noise, both still open at
+       @OFFSET@ mV (3 sigma, the sign-off run). The model's calibration
+       record at the fast crossing waits for the model (pending key
+       model). The cal bench at that crossing with the worst seed has not
+       been run.
    * - 3
      - With its n-well on its source, input_ota needs an inversion
        coefficient near 0.23 for headroom, and peak gain falls to 18.3 dB.
      - high
-     - input_ota's n-well is on vdd. The pair runs at an inversion
-       coefficient of 0.01 to 0.03 with at least 4.4 UT of Vsd at ff_hot.
-     - ac bench peak_gain_db at every corner. The inversion coefficient
-       and sink Vds at ff_hot come from an operating point of the core
-       outside CI (the design note on the input pair crushed at ff_hot).
+     - input_ota's n-well is on vdd. Its cascode bias now follows the
+       sinks' saturation voltage, its cascodes carry Itail/4, and the pair
+       runs at an inversion coefficient of 0.048 at worst (ff, 1.08 V,
+       70 C, -1 A, operating point outside CI, design note on input_ota's
+       headroom).
+     - ac bench peak_gain_db at every corner, and the project row
+       peak_gain_low_supply (ff_hot at 1.08 V, at least 19 dB at -1, 0 and
+       +1 A), @LOWGAIN@ dB at worst in the sign-off run. The crossings are
+       in doc/crossings.rst.
    * - 4
      - A model from gm, go and MIM capacitance alone misses the transistors
        by 2.1 dB near f0.
@@ -66,8 +78,8 @@ says so and the part stands in the pending list under a key with no colon.
      - medium
      - C_float is set from measured n and device capacitance so that
        typical f0 is 1 kHz at code 14.
-     - ac bench f0_hz at code 16 at every corner. The cal bench at the
-       crossings outside CI has not been run.
+     - ac bench f0_hz at code 16 at every corner, and the cal bench at the
+       crossings outside CI (doc/crossings.rst).
    * - 7
      - vcm from a fixed current moves 30 to 150 mV over the corners and
        starves the loop OTA tails, so peak gain rises past 21.5 dB.
@@ -120,11 +132,69 @@ says so and the part stands in the pending list under a key with no colon.
        has 0.6 mV of margin, 2 sigma of node B noise.
      - medium
      - Project row node_b_offset_noise holds the same offset at 0.9 mV
-       (3 sigma), which leaves about 4 sigma. It is open at 1.55 mV, so
-       the case is not fixed. Voting over several edge pairs was not
+       (3 sigma), which leaves about 4 sigma. It is open at @OFFSET@ mV
+       (the sign-off run), so the case is not fixed. Voting over several edge pairs was not
        built.
      - offset bench. Node B noise in the model's calibration runs waits for
        the model (pending key review_noise).
+   * - 11
+     - The idle comparator keeps more than one DC solution (an SR latch
+       that holds with both inputs low, a floating preamplifier tail), so
+       the whole channel has no operating point at ss_cold.
+     - high
+     - While cmp_en is low the nand on sb clears the SR latch through the
+       nor's own input, stack nodes have keepers, the latch tail is held at
+       vdd, and a long diode trickles into the preamplifier tail. The
+       preamplifier pair was halved, because its gate leakage on node B
+       still left two runs to the transient fallback. The cal search starts
+       from power-up, because any XSPICE device breaks ngspice's stepping
+       at ss_cold (design notes on the comparator's idle state, its gate
+       leakage and the cal search's operating point).
+     - Every channel row at ss_cold with load_a = 0 in the sign-off run,
+       with no nodeset and no transient-fallback note.
+   * - 12
+     - A flat extracted netlist gives the stab bench no place to break a
+       CMFB loop, and LVS refuses probe sources.
+     - high
+     - Each CMFB loop leaves the core as two ports (cma_sense, cma_trim,
+       cmb_sense, cmb_trim), the same in gyrator.sp and the layout.
+       channel.sp joins them, and the stab bench wires its own channel
+       copy with a probe between them.
+     - Locked row cmfb_stability on the extracted core at every corner,
+       @STAB@ degrees at worst in the sign-off run.
+   * - 13
+     - The model's node capacitance and time step would miss the
+       transistors by up to 1.8 dB.
+     - high
+     - C_A and C_B are to be the extracted capacitors plus each block's
+       device capacitance, never fitted, with a trapezoidal or exact step.
+     - Not built yet: the model bench (pending key model).
+   * - 14
+     - A core wired on Metal1 and Metal2 leaves the cap_cmim top plates
+       open, and a via over a bottom plate shorts it.
+     - high
+     - Plates are strapped on Metal5 and TopMetal1 and reach the OTAs
+       through via stacks at the array edge. Each floating half is drawn in
+       the orientation of its own netlist instances.
+     - lvs of `signoff run signoff/gyrator.toml`, and its planted layout
+       fault bank_centre_unit.
+   * - 15
+     - A logic bench against one best code fails a correct search, since
+       a tie keeps its bit.
+     - high
+     - The bench is to check each trial's action against the decision
+       table and the found code's f0 within 4% of the tone.
+     - Not built yet: the logic bench around the model (pending key
+       logic_bench).
+   * - 16
+     - A breakpoint at every clock edge brings back the clock's cost.
+     - low
+     - A pulse source in the cal deck puts a time point at each tone edge
+       and at the two rising clock edges after it, where the logic's
+       outputs change. A time reversal in the cosimulation is an error in
+       benches/cal.py.
+     - cal bench run time at each corner (table below), with no time
+       reversal in its logs.
 
 Cal bench run time
 ------------------

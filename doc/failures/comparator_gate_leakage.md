@@ -13,4 +13,6 @@ We ran the failing decks by hand with only the pair's width changed (operating p
 | 40 um | dynamic gmin stepping | dynamic gmin stepping |
 | 16 um | dynamic gmin stepping | not run |
 
-Fix: the pair is 80/2.6 um a side (208 um2), and the neutralizing dummies are halved with it. The pair's share of the comparator's offset rises by about 1.4 times, which the offset bench shows in node_b_offset.
+With 80 um the next sign-off run still fell back to the transient operating point in the thd bench at ff_hot, +1 A. That deck's first operating point needed source stepping with the comparator in and took dynamic gmin stepping with it out, with the tail trickle device out, or with a 40 um pair.
+
+Fix: the pair is 40/2.6 um a side (104 um2), and the neutralizing dummies shrink with it. The pair's share of the comparator's offset doubles, which the offset bench shows in node_b_offset.
