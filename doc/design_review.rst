@@ -40,7 +40,7 @@ is in the bench (listed in the README's table of results).
        current. Case 1 below adds a gating row.
      - offset bench over 30 seeds, gated by the project rows
        node_b_offset and node_b_offset_noise, both still open at
-       @OFFSET@ mV (3 sigma, the sign-off run). The model's calibration
+       2.24 mV (3 sigma, the sign-off run). The model's calibration
        record at the fast crossing waits for the model (pending key
        model). The cal bench at that crossing with the worst seed has not
        been run.
@@ -55,7 +55,7 @@ is in the bench (listed in the README's table of results).
        headroom).
      - ac bench peak_gain_db at every corner, and the project row
        peak_gain_low_supply (ff_hot at 1.08 V, at least 19 dB at -1, 0 and
-       +1 A), @LOWGAIN@ dB at worst in the sign-off run. The crossings are
+       +1 A), 19.76 dB at worst in the sign-off run. The crossings are
        in doc/crossings.rst.
    * - 4
      - A model from gm, go and MIM capacitance alone misses the transistors
@@ -132,7 +132,7 @@ is in the bench (listed in the README's table of results).
        has 0.6 mV of margin, 2 sigma of node B noise.
      - medium
      - Project row node_b_offset_noise holds the same offset at 0.9 mV
-       (3 sigma), which leaves about 4 sigma. It is open at @OFFSET@ mV
+       (3 sigma), which leaves about 4 sigma. It is open at 2.24 mV
        (the sign-off run), so the case is not fixed. Voting over several edge pairs was not
        built.
      - offset bench. Node B noise in the model's calibration runs waits for
@@ -161,7 +161,7 @@ is in the bench (listed in the README's table of results).
        channel.sp joins them, and the stab bench wires its own channel
        copy with a probe between them.
      - Locked row cmfb_stability on the extracted core at every corner,
-       @STAB@ degrees at worst in the sign-off run.
+       80.6 degrees at worst in the sign-off run.
    * - 13
      - The model's node capacitance and time step would miss the
        transistors by up to 1.8 dB.
@@ -199,16 +199,22 @@ is in the bench (listed in the README's table of results).
 Cal bench run time
 ------------------
 
-The search transient of the cal bench, one thread, in the last sign-off run of this landing (times printed by the bench as search_run_s):
+The search transient of the cal bench, one thread per run, in the sign-off run
+of this landing with five runs side by side (times printed by the bench as
+search_run_s, on the extracted core). No search log holds a time reversal.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Search transient
+     - Found code, f0 error
    * - tt
-     - 103 s
-   * - ff_hot
-     - 100 s
+     - 265 s
+     - 14, -0.44%
    * - ss_cold
-     - no run, the operating point of the search deck failed
+     - 267 s
+     - 14, -0.99%
+   * - ff_hot
+     - 258 s
+     - 13, -0.81%

@@ -11,30 +11,36 @@ nonexcess is the 1 kHz band-pass current-sense channel of a battery fuel gauge i
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), in the sign-off run `signoff run signoff/nonexcess.toml` of this landing, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). Rows that are still open are in signoff/pending.
+The figures below come from the sign-off run `signoff run signoff/nonexcess.toml` of this landing (run with -j 5, 19 minutes on this machine), at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). Every channel bench simulates the gyrator core from its extracted layout and the other blocks (input_ota, DAC, comparator, kit buffers) from their schematics. Rows that are still open are in signoff/pending. The crossings of the ranges beyond these three corners are in doc/crossings.rst.
 
 | figure | specification | result | source |
 |---|---|---|---|
-| f0 after calibration, whole channel, tt | within 4% | -0.67% (code 14) | cal bench, schematic |
-| f0 after calibration, ff_hot | within 4% | -1.37% (code 13) | cal bench, schematic |
-| f0 after calibration, ss_cold | within 4% | open: no operating point | cal bench |
-| f0 before calibration, code 16 | reported | 1025 to 1047 Hz | ac bench, schematic |
-| pole Q, load -1, 0, +1 A | 6 to 11 | 7.71 to 8.22 (ss_cold at 0 A open) | ac bench, schematic |
-| pole Q under mismatch, 30 seeds | 6 to 11 | 7.65 to 8.67 | ac bench, schematic |
-| peak gain, load -1, 0, +1 A | 18.5 to 21.5 dB | 19.34 to 20.44 dB (ss_cold at 0 A open) | ac bench, schematic |
-| THD, 1 mV peak at f0 | at most -40 dBc | -45.8 dBc worst (ss_cold at 0 A open) | thd bench, schematic |
-| THD, 2 mV peak at f0 (stretch) | at most -40 dBc | -28.4 dBc worst | thd bench, schematic |
-| input noise, 900 to 1100 Hz, tt | at most 40 uVrms | 12.97 uVrms | noise bench (.noise), schematic |
-| supply power, calibration idle, tt | at most 1.8 uW (stretch 0.9) | 0.417 uW | power bench, schematic |
+| f0 after calibration, whole channel, tt | within 4% | -0.44% (code 14) | cal bench, extracted core |
+| f0 after calibration, ss_cold and ff_hot | within 4% | -0.99% (code 14), -0.81% (code 13) | cal bench, extracted core |
+| f0 before calibration, code 16 | reported | 1034 to 1052 Hz | ac bench, extracted core |
+| pole Q, load -1, 0, +1 A | 6 to 11 | 7.95 to 8.42 | ac bench, extracted core |
+| pole Q under mismatch, 30 seeds | 6 to 11 | 8.07 to 8.93 | ac bench, extracted core |
+| pole Q of the core alone | 6 to 11 | 8.14 to 8.48 | core_ac bench, extracted core, `signoff run signoff/gyrator.toml` |
+| peak gain, load -1, 0, +1 A | 18.5 to 21.5 dB | 20.00 to 20.61 dB | ac bench, extracted core |
+| peak gain, ff_hot at 1.08 V (own row) | at least 19 dB | 19.76 dB | ac bench, extracted core |
+| THD, 1 mV peak at f0 | at most -40 dBc | -48.5 dBc worst | thd bench, extracted core |
+| THD, 2 mV peak at f0 (stretch) | at most -40 dBc | -34.9 dBc worst, open | thd bench, extracted core |
+| input noise, 900 to 1100 Hz, tt | at most 40 uVrms | 13.65 uVrms | noise bench (.noise), extracted core |
+| supply power, calibration idle, tt | at most 1.8 uW (stretch 0.9) | 0.414 uW | power bench, extracted core |
 | DAC span below code 16 | at least 30% | 33.8% | dac bench, schematic |
-| DAC span above code 16 | at least 30% | 31.6% | dac bench, schematic |
-| DAC largest step | at most 2.5% | 2.20%, 2.34% under mismatch | dac bench, schematic |
-| CMFB phase margin, weaker loop | at least 45 deg | 82.5 deg (ss_cold open) | stab bench, schematic |
-| common mode 10 ms after a supply ramp | at most 50 mV | 15.6 mV | startup bench, schematic |
+| DAC span above code 16 | at least 30% | 31.5% | dac bench, schematic |
+| DAC largest step | at most 2.5% | 2.20%, 2.33% under mismatch | dac bench, schematic |
+| CMFB phase margin, weaker loop | at least 45 deg | 80.6 deg | stab bench, extracted core |
+| common mode 10 ms after a supply ramp | at most 50 mV | 8.95 mV | startup bench, extracted core |
 | search outputs unknown after reset | 0 | 0 | logic bench, Icarus |
-| offset at node B, 3 sigma, 30 seeds (own row) | 1.5 mV, and 0.9 mV for noise room | 2.86 mV, open | offset bench, schematic |
+| offset at node B, 3 sigma, 30 seeds (own rows) | 1.5 mV, and 0.9 mV for noise room | 2.24 mV, open | offset bench, schematic |
+| drawn core: DRC, LVS, own rule script | clean | clean, 0.099 mm2 | `signoff run signoff/gyrator.toml`, `make layout_rules` |
 
-The THD at 2 mV is limited by the folding branch of gm1 and gm3, which carries an eighth of the tail current, because the folding sinks are held at 1.25 times the pair current for offset. The model, the drawn core, the logic's self-checking bench around the model and the logic's flow are not built yet, and their rows are open.
+Both planted circuit faults are caught: gm3_two_units (gm3's tail at two bank units, remade into the netlist and the layout) fails the q row on the extracted core, and search_state_reset fails the reset test. The layout fault bank_centre_unit fails LVS in the core's own configuration.
+
+The THD at 2 mV is limited by gm2's cascodes, which carry an eighth of the tail current and nearly cut off on each cycle under node A's DC at 1 A of load. The model, the logic's self-checking bench around the model and the logic's flow are not built yet, and their rows are open.
+
+![drawn gyrator core](doc/gyrator_layout.png)
 
 ## Blocks
 
@@ -43,7 +49,7 @@ The THD at 2 mV is limited by the folding branch of gm1 and gm3, which carries a
 | ota | circuits/ota.sp | loop OTA (gm1, gm2), PMOS-input folded cascode with cascoded loads and one continuous-time CMFB |
 | ota_damp | circuits/ota_damp.sp | damping OTA (gm3), the same circuit with replica loads and no CMFB |
 | input_ota | circuits/input_ota.sp | input transconductor, PMOS pair with its n-well on vdd, gates at the shunt |
-| gyrator | circuits/gyrator.sp | gm1, gm2, gm3, the cap_cmim nodes A and B, the tail mirror bank and the vcm replica |
+| gyrator | circuits/gyrator.sp, layout/gyrator.py | gm1, gm2, gm3, the cap_cmim nodes A and B, the tail mirror bank and the vcm replica; drawn, and simulated from its extraction |
 | dac | circuits/dac.sp | 5-bit binary-weighted current DAC, (30 + code) units of 2 nA, source-side switches |
 | comparator | circuits/comparator.sp | PMOS preamplifier, StrongARM latch and SR latch, preamplifier enable |
 | channel | circuits/channel.sp | the top, with the logic's outputs and the comparator's output through sg13g2 buffers |
@@ -89,9 +95,9 @@ On a fresh machine, with ngspice, Icarus Verilog and the IHP kit under PDK_ROOT:
 | command | what it does |
 |---|---|
 | `make sim` | runs the whole channel with the calibration search at the typical corner and prints its figures |
-| `make test` | runs what CI runs: the netlist scripts, the pytest suite and `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make test` | runs what CI runs: the netlist scripts, the drawn core and our own layout rules, the pytest suite and `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
-Python measurements need numpy, scipy and pytest. .ci/run installs them in build/venv.
+Both commands first make build/venv, a Python environment with numpy, scipy and pytest, so a fresh clone needs nothing else. The drawn core is built with KLayout's Python ($PYTHON_EXE, /opt/eda/bin/python3 by default) and the kit's PCells. `make crossings` runs the block and channel benches at the crossings of doc/crossings.rst, outside CI.
 
 ## Layout of the project
 
@@ -103,5 +109,6 @@ Python measurements need numpy, scipy and pytest. .ci/run installs them in build
 | measure/ | Python measurements used by the benches |
 | tb/ | a directed bench and the reset test of the search |
 | tests/ | pytest suite, test cases and planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and notes on design failures |
+| signoff/ | the sign-off configurations (channel and drawn core), the locked limits and the pending list |
+| layout/ | the klayout.db script of the core, our own rule script (LU.b, wide-line spacing) and the plot script |
+| doc/ | design review, crossings, notes on design failures, the layout plot |
