@@ -13,4 +13,4 @@ We cut the search deck down by hand at ss_cold, logic at code 0 with calibration
 
 So the channel has its operating point, and the mere presence of an XSPICE device in the deck makes ngspice's stepping fail there. The logic pins were also at mid-rail before the reset, because the bridge maps an unknown level to half the supply.
 
-Fix: the search transient starts at power-up, from zero with uic and the supply ramping over 100 us, which is how the chip starts, and the bridge maps an unknown level to 0 V. The search begins at 1 ms and waits 12 tone periods before its first read, while the startup bench shows the common modes within 4 mV of vcm at 10 ms. The .ac at the found code has no XSPICE device and keeps its operating point. The cal bench then ran at all three corners (tt +0.76% at code 15, ss_cold +0.32% at code 15, ff_hot 0.00% at code 14, extracted core, `signoff sim signoff/nonexcess.toml cal --corner tt,ss_cold,ff_hot`).
+Fix: the search transient starts at power-up, from zero with uic and the supply ramping over 100 us, which is how the chip starts, and the bridge maps an unknown level to 0 V. The search begins at 1 ms and waits 12 tone periods before its first read, while the startup bench puts every common mode within 9 mV of vcm 10 ms after the ramp at all three corners (sign-off run). The .ac at the found code has no XSPICE device and keeps its operating point. The cal bench then ran at all three corners (tt +0.76% at code 15, ss_cold +0.32% at code 15, ff_hot 0.00% at code 14, extracted core, `signoff sim signoff/nonexcess.toml cal --corner tt,ss_cold,ff_hot` on the circuits of that day; the sign-off run of this landing is in the README).
