@@ -46,6 +46,7 @@ vdd vdd 0 {supply}
 xreference iref reference
 xshunt shunt sensep sensen shunt_model
 xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe cmp_en cmp bpp bpn vdd 0 channel
+xlogic logic_in cmp vdd 0 sg13g2_buf_1
 """
 
 
