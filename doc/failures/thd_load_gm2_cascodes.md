@@ -16,9 +16,11 @@ gm2's DC state alone makes the harmonic, and input_ota's does not. Our own decks
 
 The loop OTA's cascodes carry Itail/8, 4 nA in gm2. The DC on node A moves 1.6 nA from one cascode to the other, and the idle comparator takes more. Its input pair's gates sit on node B with the drains near vss, and at ff_hot each device leaks 0.47 nA from gate to drain. gm2's common-mode loop supplies that from its trim sinks (3.44 nA each instead of 4.41 nA), which leaves the weaker cascode with 1.30 nA (2.25 nA without the comparator). The signal current at f0 is about 1.2 nA peak per side, so that cascode nearly cuts off at one peak and its fold node swings 19 mV against 7 mV on the other side. The same leakage is a conductance on node B, which puts Q at ff_hot 0.5 below the core alone.
 
-## Options
+## Fix
 
-This is not mended here. Both ways out touch parts that are not ota_damp:
+The second option was taken: the preamplifier pair went from 416 to 104 um2 a side (design note on its gate leakage), which also cured two operating points. The sign-off run of this landing then gave -49.5, -75.8, -49.4 dBc at ff_hot, and -48.5 dBc at worst over the three corners. The 2 mV stretch row still misses, at -34.9 dBc at ff_hot and +1 A, because gm2's cascodes at Itail/8 still carry node A's DC.
+
+## Options considered
 
 - Cascodes at Itail/4 in the loop OTA (sinks 0.3/80 µm, loads 4/4 µm) gave −52.9 dBc in the same deck, with the comparator in place. The sinks would then carry 1.5 times the pair current against the architecture's 1.25, which costs gm1 offset and noise, and the change needs the lead's decision and a full rerun.
 - An idle comparator without the gate-to-drain leakage (drains not at vss while idle, or a smaller Vgd) removes the extra trim current and the conductance on node B. Without the comparator the deck gave −49.7 dBc.
