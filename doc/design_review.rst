@@ -11,8 +11,9 @@ that is not built yet, the row says so and the part stands in the pending list
 under a key with no colon.
 
 Figures name their run. "The sign-off run" is `signoff run
-signoff/nonexcess.toml` of this landing, on the extracted core where the core
-is in the bench (listed in the README's table of results).
+signoff/nonexcess.toml` inside this landing's CI on a clean clone, on the
+extracted core wherever the core is in the bench (the README's table of
+results lists its figures).
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +201,7 @@ Cal bench run time
 ------------------
 
 The search transient of the cal bench, one thread per run, in the sign-off run
-of this landing with five runs side by side (times printed by the bench as
+inside this landing's CI on a clean clone, with the machine's 8 cores shared (times printed by the bench as
 search_run_s, on the extracted core). No search log holds a time reversal.
 
 .. list-table::
@@ -210,11 +211,11 @@ search_run_s, on the extracted core). No search log holds a time reversal.
      - Search transient
      - Found code, f0 error
    * - tt
-     - 265 s
-     - 14, -0.44%
+     - 230 s
+     - 14, -0.43%
    * - ss_cold
-     - 267 s
+     - 224 s
      - 14, -0.99%
    * - ff_hot
-     - 258 s
-     - 13, -0.81%
+     - 220 s
+     - 13, -0.82%

@@ -11,12 +11,12 @@ nonexcess is the 1 kHz band-pass current-sense channel of a battery fuel gauge i
 
 ## Results
 
-The figures below come from the sign-off run `signoff run signoff/nonexcess.toml` of this landing (run with -j 5, 19 minutes on this machine), at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). Every channel bench simulates the gyrator core from its extracted layout and the other blocks (input_ota, DAC, comparator, kit buffers) from their schematics. Rows that are still open are in signoff/pending. The crossings of the ranges beyond these three corners are in doc/crossings.rst.
+The figures below come from the sign-off run `signoff run signoff/nonexcess.toml` inside `make test` of this landing's CI on a clean clone (.ci/run, 683 s on 8 cores), at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). Every channel bench simulates the gyrator core from its extracted layout and the other blocks (input_ota, DAC, comparator, kit buffers) from their schematics. Rows that are still open are in signoff/pending. The crossings of the ranges beyond these three corners are in doc/crossings.rst.
 
 | figure | specification | result | source |
 |---|---|---|---|
-| f0 after calibration, whole channel, tt | within 4% | -0.44% (code 14) | cal bench, extracted core |
-| f0 after calibration, ss_cold and ff_hot | within 4% | -0.99% (code 14), -0.81% (code 13) | cal bench, extracted core |
+| f0 after calibration, whole channel, tt | within 4% | -0.43% (code 14) | cal bench, extracted core |
+| f0 after calibration, ss_cold and ff_hot | within 4% | -0.99% (code 14), -0.82% (code 13) | cal bench, extracted core |
 | f0 before calibration, code 16 | reported | 1034 to 1052 Hz | ac bench, extracted core |
 | pole Q, load -1, 0, +1 A | 6 to 11 | 7.95 to 8.42 | ac bench, extracted core |
 | pole Q under mismatch, 30 seeds | 6 to 11 | 8.07 to 8.93 | ac bench, extracted core |
