@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 .PHONY: sim test venv logic netlists layout layout_rules layout_png pytest signoff crossings clean
 
 # whole channel with calibration at the typical corner
-sim: venv logic
+sim: venv logic layout
 	signoff sim signoff/nonexcess.toml cal --corner tt
 
 # what CI runs
