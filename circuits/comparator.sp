@@ -48,8 +48,8 @@ xmneut2 pre_n inn pre_n vdd sg13_lv_pmos w=20u l=0.13u ng=2 $ overlap equals hal
 * shrink without the gain. The outputs sit 0.22 V under the tail at ff, 70 C
 * with wcs rppd and node B at 0.65 V. At 1.25 MOhm the pair went into triode
 * there and the gain fell to 10.7 dB.
-xrload1 pre_n vss vss rppd w=0.65u l=2400u $ 0.95 MOhm, gain 16 at 0.55 uA, 1560 um2 for match
-xrload2 pre_p vss vss rppd w=0.65u l=2400u $ 0.95 MOhm, gain 16 at 0.55 uA, 1560 um2 for match
+xrload1 pre_n vss vss rppd w=0.65u l=2400u $ 0.95 MOhm, gain 14 at 0.55 uA with the 104 um2 pair, 1560 um2 for match
+xrload2 pre_p vss vss rppd w=0.65u l=2400u $ 0.95 MOhm, gain 14 at 0.55 uA with the 104 um2 pair, 1560 um2 for match
 
 * STRONGARM LATCH
 xmltail ltail clki vss vss sg13_lv_nmos w=1u l=1u $ long against leakage while idle

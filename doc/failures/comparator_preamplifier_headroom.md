@@ -59,3 +59,5 @@ No run log of these benches contains "Transient op". The power bench at tt reach
 - 0.6 um wide loads (1.02 MOhm) gave 24.4 dB at ff_wcs with the pair about 60 mV above vdsat and 22.4 dB at fs_hot_low. At ff_wcs_low the transient stopped with a time step too small at the second strobe, so we took the wider load.
 
 We did not simulate other ways. Fewer tail units lower the drop as well, but also the pair's Vsg. An NMOS sink that takes part of the current off each load would keep gain 20 at a lower drop, but with 0.25 uA in weak inversion its mismatch would add about as much input offset as the comparator has now.
+
+The pair was later cut to 104 um2 a side against its gate leakage (note on the gate leakage of the preamplifier pair). The comparator bench at tt then gave 23.1 dB and 653 kHz, and the crossings 20.9 to 23.3 dB (doc/crossings.rst).
