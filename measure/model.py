@@ -1,0 +1,159 @@
+import math
+import re
+
+import numpy as np
+
+CAPACITOR_MODELS = ("cap_cmim",)
+
+
+def value_at(frequency, vector, target):
+    """Complex value of a swept vector at one frequency, interpolated over log f."""
+    frequency = np.asarray(frequency, float)
+    if not frequency[0] <= target <= frequency[-1]:
+        raise ValueError(f"{target} Hz lies outside the sweep")
+    x = np.log10(frequency)
+    vector = np.asarray(vector, complex)
+    return complex(np.interp(np.log10(target), x, vector.real), np.interp(np.log10(target), x, vector.imag))
+
+
+def pole_from_phase(frequency, transadmittance, at=1e3):
+    """Single pole that gives a transconductance its measured lag at one frequency."""
+    y = value_at(frequency, transadmittance, at)
+    if y.real <= 0:
+        raise ValueError(f"the transconductance at {at:g} Hz is not positive ({y:.3g})")
+    lag = -math.atan2(y.imag, y.real)
+    if lag <= 0:
+        raise ValueError(f"the transconductance leads at {at:g} Hz ({math.degrees(-lag):.4f} deg)")
+    return at / math.tan(lag)
+
+
+def capacitance(frequency, admittance, at=1e3):
+    """Conductance and capacitance of an admittance at one frequency."""
+    y = value_at(frequency, admittance, at)
+    return y.real, y.imag / (2 * math.pi * at)
+
+
+def linear_range(difference, current, gm):
+    """Input voltage at which the small-signal gm would reach the saturated output current."""
+    difference, current = np.asarray(difference, float), np.asarray(current, float)
+    if gm <= 0:
+        raise ValueError("gm must be positive")
+    if difference[0] > -3 * 0.026 or difference[-1] < 3 * 0.026:
+        raise ValueError("the sweep does not reach the pair's saturation")
+    swing = (current[-1] - current[0]) / 2
+    if swing <= 0:
+        raise ValueError("the output current does not rise with the input")
+    return swing / gm
+
+
+def read_tones(text):
+    """Frequency and complex gain of each 'tone F RE IM' line that the model sweep prints."""
+    tones = []
+    for line in text.splitlines():
+        if not line.startswith("tone"):
+            continue
+        words = line.split()
+        if len(words) != 4:
+            raise ValueError(f"garbled tone line: {line!r}")
+        try:
+            hz, real, imaginary = (float(word) for word in words[1:])
+        except ValueError:
+            raise ValueError(f"garbled tone line: {line!r}") from None
+        if not all(math.isfinite(value) for value in (hz, real, imaginary)) or hz <= 0:
+            raise ValueError(f"tone line out of range: {line!r}")
+        tones.append((hz, complex(real, imaginary)))
+    if len(tones) < 15:
+        raise ValueError(f"the model sweep printed {len(tones)} tones, fewer than 15")
+    tones.sort()
+    frequency = np.array([hz for hz, _ in tones])
+    if np.any(np.diff(frequency) <= 0):
+        raise ValueError("the model sweep printed a tone twice")
+    return frequency, np.array([gain for _, gain in tones])
+
+
+def max_error_db(model_frequency, model_gain, frequency, gain):
+    """Largest magnitude difference of the model from the reference at the model's tones, and where."""
+    model_frequency = np.asarray(model_frequency, float)
+    level = 20 * np.log10(np.abs(np.asarray(gain, complex)))
+    reference = np.interp(np.log10(model_frequency), np.log10(np.asarray(frequency, float)), level)
+    if model_frequency[0] < frequency[0] or model_frequency[-1] > frequency[-1]:
+        raise ValueError("the model's tones lie outside the reference sweep")
+    error = 20 * np.log10(np.abs(np.asarray(model_gain, complex))) - reference
+    worst = int(np.argmax(np.abs(error)))
+    return float(abs(error[worst])), float(model_frequency[worst]), float(error[worst])
+
+
+def bandpass_fit(frequency, gain):
+    """Centre, Q and peak gain of the band-pass H = K (s/w0Q) / (1 + s/w0Q + s^2/w0^2) closest to the points."""
+    s = 2j * np.pi * np.asarray(frequency, float)
+    gain = np.asarray(gain, complex)
+
+    # H (1 + a1 s + a2 s^2) = b1 s, linear in a1, a2 and b1
+    columns = np.stack([-s * gain, -s**2 * gain, s], axis=1)
+    matrix = np.concatenate([columns.real, columns.imag])
+    target = np.concatenate([gain.real, gain.imag])
+    (a1, a2, b1), *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    if a1 <= 0 or a2 <= 0:
+        raise ValueError("the points do not describe a band-pass")
+    return 1 / (2 * math.pi * math.sqrt(a2)), math.sqrt(a2) / a1, b1 / a1
+
+
+def node_capacitors(netlist, cell, nodes):
+    """Capacitors of one subcircuit with a terminal on any of the nodes: (name, plus, minus, rest)."""
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    inside = False
+    found = None
+    capacitors = []
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = True
+            found = set(words[2:])
+            continue
+        if inside and keyword.startswith(".ends"):
+            break
+        if not inside:
+            continue
+
+        element = keyword[0]
+        if element == "c" and len(words) >= 4:
+            plus, minus, rest = words[1], words[2], " ".join(words[3:])
+        elif element == "x" and len(words) >= 4 and words[3].lower() in CAPACITOR_MODELS:
+            plus, minus, rest = words[1], words[2], " ".join(words[3:])
+        else:
+            continue
+        if plus in nodes or minus in nodes:
+            capacitors.append((words[0], plus, minus, rest))
+
+    if found is None:
+        raise ValueError(f"the netlist has no subcircuit {cell}")
+    missing = [node for node in nodes if node not in found]
+    if missing:
+        raise ValueError(f"{cell} has no port {', '.join(missing)}")
+    for node in nodes:
+        if not any(node in (plus, minus) for _, plus, minus, _ in capacitors):
+            raise ValueError(f"{cell} has no capacitor on {node}")
+    return capacitors
+
+
+def read_prints(text, names):
+    """Values that ngspice's print wrote as 'name = value' lines."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?im)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+        if not found:
+            raise ValueError(f"the log holds no {name}")
+        try:
+            values[name] = float(found[-1])
+        except ValueError:
+            raise ValueError(f"{name} is not a number: {found[-1]}") from None
+    return values

@@ -1,0 +1,227 @@
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import model
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# typical parameters at code 16, rounded
+PARAMETERS = {
+    "gm1": 6.6e-8, "gm2": 2.6e-7, "gm3": 1.65e-8, "gin": 1.7e-7, "go_a": 4e-11, "go_b": 1.8e-10,
+    "c_a": 2.0e-11, "c_b": 2.02e-11, "c_b_enabled": 2.03e-11,
+    "pole1": 1.6e5, "pole2": 6.5e5, "pole3": 2.7e5, "pole_in": 1.7e6,
+    "range1": 0.0325, "range2": 0.0375, "range3": 0.030, "range_in": 0.032,
+}
+
+
+def biquad(frequency, centre=1000.0, quality=8.0, gain=10.0):
+    s = 2j * np.pi * np.asarray(frequency, float)
+    w0 = 2 * np.pi * centre
+    return gain * (w0 / quality) * s / (s**2 + s * w0 / quality + w0**2)
+
+
+def linear_response(frequency, p):
+    """Node B over the shunt voltage for the model's equations, small signal."""
+    s = 2j * np.pi * np.asarray(frequency, float)
+
+    def lag(name):
+        return 1 / (1 + s / (2 * np.pi * p[name]))
+
+    admittance_a = s * p["c_a"] + p["go_a"]
+    admittance_b = s * p["c_b"] + p["go_b"] + p["gm3"] * lag("pole3")
+    return p["gin"] * lag("pole_in") / (admittance_b + p["gm2"] * lag("pole2") * p["gm1"] * lag("pole1") / admittance_a)
+
+
+# SWEPT VALUES
+def test_pole_from_phase_recovers_a_single_pole():
+    frequency = np.logspace(2, 7, 201)
+    y = 6e-8 / (1 + 1j * frequency / 1.6e5)
+    assert model.pole_from_phase(frequency, y) == pytest.approx(1.6e5, rel=1e-3)
+    assert model.pole_from_phase(frequency, 6e-8 / (1 + 1j * frequency / 3.2e5)) == pytest.approx(3.2e5, rel=1e-3)
+
+
+def test_pole_from_phase_refuses_a_lead_or_a_negative_gm():
+    frequency = np.logspace(2, 7, 201)
+    with pytest.raises(ValueError):
+        model.pole_from_phase(frequency, 6e-8 * (1 + 1j * frequency / 1.6e5))
+    with pytest.raises(ValueError):
+        model.pole_from_phase(frequency, -6e-8 / (1 + 1j * frequency / 1.6e5))
+
+
+def test_capacitance_and_conductance_of_an_admittance():
+    frequency = np.logspace(2, 7, 201)
+    conductance, capacitance = model.capacitance(frequency, 2e-10 + 2j * np.pi * frequency * 20e-12)
+    assert capacitance == pytest.approx(20e-12, rel=1e-3)
+    assert conductance == pytest.approx(2e-10, rel=1e-3)
+
+
+def test_value_outside_the_sweep_fails():
+    with pytest.raises(ValueError):
+        model.value_at(np.logspace(3, 4, 11), np.ones(11), 500)
+
+
+def test_linear_range_of_a_tanh_pair():
+    difference = np.linspace(-0.4, 0.4, 161)
+    assert model.linear_range(difference, 6e-8 * 0.0325 * np.tanh(difference / 0.0325), 6e-8) == pytest.approx(0.0325, rel=1e-3)
+    assert model.linear_range(difference, 6e-8 * 0.065 * np.tanh(difference / 0.065), 6e-8) == pytest.approx(0.065, rel=1e-2)
+
+
+def test_linear_range_needs_a_rising_current_and_a_wide_sweep():
+    difference = np.linspace(-0.4, 0.4, 161)
+    with pytest.raises(ValueError):
+        model.linear_range(difference, -np.tanh(difference / 0.03), 1e-8)
+    with pytest.raises(ValueError):
+        model.linear_range(np.linspace(-0.02, 0.02, 11), np.linspace(-1, 1, 11), 1e-8)
+
+
+# TONES AND THE COMPARISON
+def tone_lines(frequency, gain):
+    return "\n".join(f"tone {hz:.6f} {g.real:.9e} {g.imag:.9e}" for hz, g in zip(frequency, gain))
+
+
+def test_read_tones_sorts_and_parses():
+    frequency = np.geomspace(500, 2000, 16)
+    text = "VCD info\n" + tone_lines(frequency[::-1], biquad(frequency[::-1])) + "\nmodel_sweep.sv:59: $finish\n"
+    read_frequency, gain = model.read_tones(text)
+    assert np.allclose(read_frequency, frequency, rtol=1e-6)
+    assert np.allclose(gain, biquad(frequency), rtol=1e-6)
+
+
+@pytest.mark.parametrize("garbled", ["tone 1000 1.0", "tone 1000 nan 1.0", "tone 1000 1.0 x", "tone -5 1.0 1.0"])
+def test_a_garbled_tone_fails(garbled):
+    frequency = np.geomspace(500, 2000, 16)
+    with pytest.raises(ValueError):
+        model.read_tones(tone_lines(frequency, biquad(frequency)) + "\n" + garbled)
+
+
+def test_too_few_tones_fail():
+    frequency = np.geomspace(500, 2000, 14)
+    with pytest.raises(ValueError):
+        model.read_tones(tone_lines(frequency, biquad(frequency)))
+
+
+def test_max_error_finds_the_worst_tone_in_both_orders():
+    frequency = np.logspace(np.log10(300), np.log10(3000), 1001)
+    reference = biquad(frequency)
+    tones = np.geomspace(500, 2000, 16)
+    for worst, other, sign in ((0, -1, 1), (-1, 0, -1)):
+        gain = biquad(tones)
+        gain[worst] *= 10 ** (sign * 3 / 20)
+        gain[other] *= 10 ** (-sign * 1 / 20)
+        error, worst_hz, signed = model.max_error_db(tones, gain, frequency, reference)
+        assert error == pytest.approx(3.0, abs=0.01)
+        assert worst_hz == pytest.approx(tones[worst])
+        assert signed == pytest.approx(3.0 * sign, abs=0.01)
+
+
+def test_max_error_of_a_factor_of_two():
+    frequency = np.logspace(np.log10(300), np.log10(3000), 1001)
+    tones = np.geomspace(500, 2000, 16)
+    error, _, signed = model.max_error_db(tones, 2 * biquad(tones), frequency, biquad(frequency))
+    assert error == pytest.approx(6.02, abs=0.01)
+    assert signed > 0
+
+
+def test_max_error_needs_the_reference_to_cover_the_tones():
+    tones = np.geomspace(500, 2000, 16)
+    frequency = np.logspace(np.log10(600), np.log10(3000), 101)
+    with pytest.raises(ValueError):
+        model.max_error_db(tones, biquad(tones), frequency, biquad(frequency))
+
+
+def test_bandpass_fit_of_a_known_biquad():
+    tones = np.geomspace(500, 2000, 31)
+    centre, quality, gain = model.bandpass_fit(tones, biquad(tones, 1040.0, 8.4, 10.0))
+    assert centre == pytest.approx(1040.0, rel=1e-6)
+    assert quality == pytest.approx(8.4, rel=1e-6)
+    assert gain == pytest.approx(10.0, rel=1e-6)
+    assert model.bandpass_fit(tones, biquad(tones, quality=4.0))[1] == pytest.approx(4.0, rel=1e-6)
+
+
+def test_bandpass_fit_refuses_an_inverted_response():
+    tones = np.geomspace(500, 2000, 31)
+    with pytest.raises(ValueError):
+        model.bandpass_fit(tones, 1 / biquad(tones))
+
+
+# NETLIST AND LOG
+NETLIST = """* extracted
+.subckt gyrator ib ivcm bpp bpn ap an in_ib vcm vdd vss
+X1 ap an cap_cmim l=54.98u w=54.98u
+X2 ap vss cap_cmim l=44.72u
++ w=44.72u
+X3 x1_tail ap x1_tail x1_tail sg13_lv_pmos w=6u l=4u
+Cw0 an ap 7.0e-14
+Cw1 an x1_tail 2.8e-14
+Cw2 bpp bpn 1e-15
+.ends
+.subckt other ap an
+C1 ap an 1p
+.ends
+"""
+
+
+def test_node_capacitors_of_one_cell():
+    found = model.node_capacitors(NETLIST, "gyrator", ("ap", "an"))
+    assert [name for name, *_ in found] == ["X1", "X2", "Cw0", "Cw1"]
+    assert found[1] == ("X2", "ap", "vss", "cap_cmim l=44.72u w=44.72u")
+
+
+def test_node_capacitors_refuse_a_missing_cell_port_or_capacitor():
+    with pytest.raises(ValueError):
+        model.node_capacitors(NETLIST, "core", ("ap", "an"))
+    with pytest.raises(ValueError):
+        model.node_capacitors(NETLIST, "gyrator", ("ap", "am"))
+    with pytest.raises(ValueError):
+        model.node_capacitors(NETLIST, "gyrator", ("ap", "vcm"))
+
+
+def test_read_prints():
+    text = "v(bpp) = 8.2e-01\nv(xfixture.xchannel.vcm) = 8.1e-01\n"
+    values = model.read_prints(text, ["v(bpp)", "v(xfixture.xchannel.vcm)"])
+    assert values == {"v(bpp)": 0.82, "v(xfixture.xchannel.vcm)": 0.81}
+    with pytest.raises(ValueError):
+        model.read_prints(text, ["v(bpn)"])
+    with pytest.raises(ValueError):
+        model.read_prints("v(bpp) = nope\n", ["v(bpp)"])
+
+
+# THE MODEL IN ICARUS
+def sweep(tmp_path, parameters, tones=5, low=900.0, high=1200.0):
+    path = tmp_path / "parameters.txt"
+    path.write_text("# test parameters\n" + "".join(f"{name} {value:.6e}\n" for name, value in parameters.items()))
+    program = tmp_path / "sweep.vvp"
+    subprocess.run(["iverilog", "-g2012", f"-Pmodel_sweep.TONES={tones}", f"-Pmodel_sweep.LOW_HZ={low}",
+                    f"-Pmodel_sweep.HIGH_HZ={high}", "-Pmodel_sweep.AMPLITUDE=1e-5", "-Pmodel_sweep.SETTLE_S=25e-3",
+                    "-Pmodel_sweep.RECORD_S=3e-3", "-o", str(program),
+                    str(ROOT / "benches/model_sweep.sv"), str(ROOT / "rtl/channel_model.sv")], check=True)
+    return subprocess.run(["vvp", "-n", str(program), f"+model={path}"], capture_output=True, text=True)
+
+
+def test_model_matches_its_equations(tmp_path):
+    done = sweep(tmp_path, PARAMETERS)
+    assert done.returncode == 0, done.stdout + done.stderr
+    tones = [line.split() for line in done.stdout.splitlines() if line.startswith("tone")]
+    assert len(tones) == 5
+    for _, hz, real, imaginary in tones:
+        gain = complex(float(real), float(imaginary))
+        expected = complex(linear_response(float(hz), PARAMETERS))
+        assert 20 * math.log10(abs(gain) / abs(expected)) == pytest.approx(0, abs=0.01)
+        assert math.degrees(np.angle(gain / expected)) == pytest.approx(0, abs=0.1)
+
+
+def test_model_refuses_a_missing_or_unknown_parameter(tmp_path):
+    missing = dict(PARAMETERS)
+    del missing["gm3"]
+    done = sweep(tmp_path, missing, tones=2)
+    assert done.returncode != 0 or "FATAL" in done.stdout + done.stderr
+    assert not any(line.startswith("tone ") for line in done.stdout.splitlines())
+
+    unknown = dict(PARAMETERS, gm4=1e-8)
+    done = sweep(tmp_path, unknown, tones=2)
+    assert done.returncode != 0 or "FATAL" in done.stdout + done.stderr
+    assert not any(line.startswith("tone ") for line in done.stdout.splitlines())
