@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: sim test venv logic netlists layout layout_rules layout_png pytest signoff crossings model-cases clean
+.PHONY: sim test venv logic netlists layout layout_rules layout_png pytest signoff crossings model-cases plots clean
 
 # whole channel with calibration at the typical corner
 sim: venv logic layout
@@ -76,6 +76,19 @@ crossings-%: venv logic
 	    > build/crossings/$*_$$corner$${at:+_$$at}.log 2>&1; \
 	  tail -n 20 build/crossings/$*_$$corner$${at:+_$$at}.log; \
 	done
+
+# DATASHEET PLOTS
+# From the run folders of the last whole sign-off run of the channel. The
+# plotting venv is kept apart, because CI needs no matplotlib.
+PLOT_VENV := build/plot-venv
+
+plots: $(PLOT_VENV)/.done
+	$(PLOT_VENV)/bin/python3 doc/plots.py build/signoff/nonexcess/spec doc
+
+$(PLOT_VENV)/.done:
+	/usr/bin/python3 -m venv $(PLOT_VENV)
+	PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 $(PLOT_VENV)/bin/pip install -q numpy matplotlib
+	touch $@
 
 # MODEL PARAMETERS FOR THE LOGIC BENCH
 # The model bench at the three corners, each in its own run folder. The

@@ -78,8 +78,12 @@ alogic [cmp_bit] [done_bit busy_bit tone_bit enable_bit strobe_bit code4 code3 c
 avolts [done_bit busy_bit tone_bit enable_bit strobe_bit code4 code3 code2 code1 code0] [{PINS}] to_volts
 
 .control
-save {PINS}
+save {PINS} bpp bpn
 tran 5u {SEARCH_END_S:g} 0 10u uic
+let node_b = v(bpp) - v(bpn)
+set wr_singlescale
+set wr_vecnames
+wrdata trajectory.txt d4 d3 d2 d1 d0 tone cmp_en node_b
 meas tran done_s when v(done)={vdd / 2:g} rise=1
 {chr(10).join(f"meas tran final_{pin} find v({pin}) at={SEARCH_END_S * 0.999:g}" for pin in PINS.split())}
 .endc

@@ -1,0 +1,86 @@
+"""Datasheet plots from the run folders of a sign-off run of signoff/nonexcess.toml."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import table  # noqa: E402
+
+CORNERS = {"tt": "tt, 1.2 V, 27 C", "ss_cold": "ss_cold, 1.08 V, 0 C", "ff_hot": "ff_hot, 1.32 V, 70 C"}
+SIZE = (6.0, 3.4)
+
+
+def folder(runs, bench, corner):
+    """Run folder of a bench at a corner with no load current, or at the corner alone."""
+    for name in (f"{corner}_load_a_0", corner):
+        path = runs / bench / name
+        if path.is_dir():
+            return path
+    raise FileNotFoundError(f"no run of {bench} at {corner} under {runs}")
+
+
+def bandpass(runs, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner, label in CORNERS.items():
+        columns = table.read_table(folder(runs, "ac", corner) / "ac.txt", ["frequency", "gain"])
+        axes.semilogx(columns["frequency"], 20 * np.log10(columns["gain"]), label=label)
+    axes.set_xlim(300, 3000)
+    axes.set_ylim(-10, 25)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain from the shunt (dB)")
+    axes.set_title("Band-pass response at code 16, extracted core")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "bandpass.png", dpi=100)
+
+
+def calibration(runs, out):
+    columns = table.read_table(folder(runs, "cal", "tt") / "trajectory.txt",
+                               ["time", "d4", "d3", "d2", "d1", "d0", "cmp_en", "node_b"])
+    vdd = max(columns["d4"].max(), columns["cmp_en"].max())
+    code = sum((columns[f"d{bit}"] > vdd / 2) * (1 << bit) for bit in range(5))
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.3), sharex=True)
+    top.step(1e3 * columns["time"], code, where="post")
+    top.set_ylabel("code")
+    top.set_ylim(-1, 32)
+    top.set_title("Calibration search at tt, whole channel in d_cosim")
+    top.grid(True, alpha=0.3)
+    bottom.plot(1e3 * columns["time"], 1e3 * columns["node_b"], linewidth=0.5)
+    bottom.set_ylabel("node B (mV)")
+    bottom.set_xlabel("time (ms)")
+    bottom.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "calibration.png", dpi=100)
+
+
+def model(runs, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner, label in CORNERS.items():
+        columns = table.read_table(folder(runs, "model", corner) / "compare.txt", ["frequency", "model_db", "transistor_db"])
+        line, = axes.semilogx(columns["frequency"], columns["transistor_db"], label=f"transistors, {corner}")
+        axes.semilogx(columns["frequency"], columns["model_db"], "o", markersize=3, color=line.get_color(),
+                      label=f"model, {corner}")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain from the shunt (dB)")
+    axes.set_title("SystemVerilog model against the transistors, code 16")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out / "model.png", dpi=100)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: plots.py RUNS OUT, where RUNS is build/signoff/nonexcess/spec of a sign-off run")
+    runs, out = Path(sys.argv[1]), Path(sys.argv[2])
+    for plot in (bandpass, calibration, model):
+        plot(runs, out)
