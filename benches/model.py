@@ -204,7 +204,7 @@ let yb_im = imag(yb)
 set wr_singlescale
 set wr_vecnames
 wrdata blocks.txt {columns} ya_re ya_im yb_re yb_im
-dc vsweep -0.4 0.4 0.005
+dc vsweep -0.05 0.05 0.0005
 {chr(10).join(f"let {name}_dc = (i(vo{name}_sp) - i(vo{name}_sn)) / 2" for name in OTAS)}
 wrdata ranges.txt {sweeps}
 .endc

@@ -8,6 +8,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from matplotlib.ticker import FixedLocator, NullLocator  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -16,6 +17,14 @@ from measure import table  # noqa: E402
 
 CORNERS = {"tt": "tt, 1.2 V, 27 C", "ss_cold": "ss_cold, 1.08 V, 0 C", "ff_hot": "ff_hot, 1.32 V, 70 C"}
 SIZE = (6.0, 3.4)
+TICKS = [300, 500, 700, 1000, 1500, 2000, 3000]
+
+
+def hertz(axes):
+    """Plain frequency labels on a log axis."""
+    axes.xaxis.set_major_locator(FixedLocator(TICKS))
+    axes.xaxis.set_minor_locator(NullLocator())
+    axes.set_xticklabels([str(tick) for tick in TICKS])
 
 
 def folder(runs, bench, corner):
@@ -34,6 +43,7 @@ def bandpass(runs, out):
         axes.semilogx(columns["frequency"], 20 * np.log10(columns["gain"]), label=label)
     axes.set_xlim(300, 3000)
     axes.set_ylim(-10, 25)
+    hertz(axes)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain from the shunt (dB)")
     axes.set_title("Band-pass response at code 16, extracted core")
@@ -71,6 +81,8 @@ def model(runs, out):
                       label=f"model, {corner}")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain from the shunt (dB)")
+    axes.set_xlim(480, 2100)
+    hertz(axes)
     axes.set_title("SystemVerilog model against the transistors, code 16")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, ncol=2)

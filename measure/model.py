@@ -2,6 +2,7 @@ import math
 import re
 
 import numpy as np
+from scipy import optimize
 
 CAPACITOR_MODELS = ("cap_cmim",)
 
@@ -33,17 +34,29 @@ def capacitance(frequency, admittance, at=1e3):
     return y.real, y.imag / (2 * math.pi * at)
 
 
-def linear_range(difference, current, gm):
-    """Input voltage at which the small-signal gm would reach the saturated output current."""
+def linear_range(difference, current, gm, span=0.012):
+    """Linear range V_L of the tanh, gm V_L tanh(v / V_L), that fits the transfer best within +-span."""
     difference, current = np.asarray(difference, float), np.asarray(current, float)
     if gm <= 0:
         raise ValueError("gm must be positive")
-    if difference[0] > -3 * 0.026 or difference[-1] < 3 * 0.026:
-        raise ValueError("the sweep does not reach the pair's saturation")
-    swing = (current[-1] - current[0]) / 2
-    if swing <= 0:
+    near = np.abs(difference) <= span
+    if difference[0] > -span or difference[-1] < span or np.count_nonzero(near) < 9:
+        raise ValueError(f"the sweep does not cover +-{span * 1e3:g} mV with 9 points")
+    x = difference[near]
+    y = current[near] - np.interp(0.0, difference, current)
+    if np.polyfit(x, y, 1)[0] <= 0:
         raise ValueError("the output current does not rise with the input")
-    return swing / gm
+
+    # The sinks of a folded cascode clip the output before the pair's own
+    # tanh does, so a fit over the signal's span weighs both.
+    def misfit(log_range):
+        return float(np.sum((y - gm * math.exp(log_range) * np.tanh(x / math.exp(log_range))) ** 2))
+
+    low, high = math.log(1e-3), math.log(1.0)
+    best = optimize.minimize_scalar(misfit, bounds=(low, high), method="bounded", options={"xatol": 1e-6})
+    if not best.success or best.x > high - 0.01 or best.x < low + 0.01:
+        raise ValueError("the transfer does not compress like a tanh within the span")
+    return math.exp(best.x)
 
 
 def read_tones(text):

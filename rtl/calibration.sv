@@ -84,11 +84,13 @@ module calibration #(
             checking  <= 1'b0;
           end
 
-        SETTLE:
-          if (tone_rose) begin
-            if (periods == SETTLE_PERIODS - 1) state <= READ_RISE;
-            periods <= periods + 4'd1;
-          end
+        // The read state is entered at the tone's fall before the read, not
+        // at the last settling rise. There tone_q and the state would change
+        // on the same clk edge, and the strobe decode could give a runt pulse.
+        SETTLE: begin
+          if (tone_rose && periods != SETTLE_PERIODS) periods <= periods + 4'd1;
+          if (tone_fell && periods == SETTLE_PERIODS) state <= READ_RISE;
+        end
 
         // cmp was latched by this edge's strobe, half a clk period earlier
         READ_RISE:

@@ -65,17 +65,27 @@ def test_value_outside_the_sweep_fails():
 
 
 def test_linear_range_of_a_tanh_pair():
-    difference = np.linspace(-0.4, 0.4, 161)
-    assert model.linear_range(difference, 6e-8 * 0.0325 * np.tanh(difference / 0.0325), 6e-8) == pytest.approx(0.0325, rel=1e-3)
-    assert model.linear_range(difference, 6e-8 * 0.065 * np.tanh(difference / 0.065), 6e-8) == pytest.approx(0.065, rel=1e-2)
+    difference = np.linspace(-0.05, 0.05, 201)
+    assert model.linear_range(difference, 6e-8 * 0.0325 * np.tanh(difference / 0.0325), 6e-8) == pytest.approx(0.0325, rel=0.02)
+    assert model.linear_range(difference, 6e-8 * 0.065 * np.tanh(difference / 0.065), 6e-8) == pytest.approx(0.065, rel=0.02)
 
 
-def test_linear_range_needs_a_rising_current_and_a_wide_sweep():
-    difference = np.linspace(-0.4, 0.4, 161)
+def test_linear_range_weighs_the_clipping_within_the_span():
+    difference = np.linspace(-0.05, 0.05, 201)
+    clean = 6e-8 * 0.063 * np.tanh(difference / 0.063)
+    clipped = np.clip(clean, -6e-8 * 0.008, 6e-8 * 0.008)
+    assert model.linear_range(difference, clean, 6e-8) == pytest.approx(0.063, rel=0.02)
+    assert model.linear_range(difference, clipped, 6e-8) < 0.03
+
+
+def test_linear_range_needs_a_rising_compressing_current_and_a_wide_sweep():
+    difference = np.linspace(-0.05, 0.05, 201)
     with pytest.raises(ValueError):
         model.linear_range(difference, -np.tanh(difference / 0.03), 1e-8)
     with pytest.raises(ValueError):
-        model.linear_range(np.linspace(-0.02, 0.02, 11), np.linspace(-1, 1, 11), 1e-8)
+        model.linear_range(difference, np.sinh(difference / 0.03), 1e-8)
+    with pytest.raises(ValueError):
+        model.linear_range(np.linspace(-0.005, 0.005, 11), np.linspace(-1, 1, 11), 1e-8)
 
 
 # TONES AND THE COMPARISON

@@ -1,0 +1,345 @@
+"""Long records of the calibration search around the channel model, written as tables under doc/records."""
+
+import concurrent.futures
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build/records"
+RECORDS = ROOT / "doc/records"
+SOURCES = ["tb/record_tb.sv", "tb/search_case.sv", "tb/search_scoreboard.sv", "benches/cal_cosim.sv",
+           "rtl/channel_model.sv", "rtl/calibration.sv"]
+WORKERS = 3
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+FAST, SLOW = "ff_hot,temp=0", "ss_cold,temp=70"   # crossings with f0 furthest above and below the tone
+POINTS = CORNERS + [SLOW, FAST, "ff_hot,vdd=1.08", "ss_bcs", "ff_wcs", "sf_hot_low", "fs_hot_low"]
+OFFSET_3SIGMA_MV = 2.24       # node B offset, 3 sigma over 30 seeds at tt
+TONE_LIMIT_PCT = 4.0
+FIRST_READ_MS = 14.016        # rising read of the first trial, from a traced search at tt
+TRIAL_MS = 13.0               # twelve settling periods and the read period
+SEARCH_TRIALS = 7             # five bits and the two rechecks
+AFTER_MS = 150.0              # a load step after the search, which ends near 92 ms
+
+
+# RUNS
+def run(command, log):
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode:
+        sys.exit(f"records: {' '.join(command[:4])} ... failed, see {log}")
+    return done.stdout
+
+
+def slug(point):
+    return point.replace(",", "_").replace("=", "")
+
+
+def sign_off(config, bench, point, samples=False):
+    """One bench at one point through the sign-off tool, in a run folder of its own."""
+    corner, _, at = point.partition(",")
+    out = BUILD / f"{bench}_{slug(point)}"
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out)]
+    command += ["--at", at] if at else []
+    command += [] if samples else ["--samples", "0"]
+    run(command, BUILD / f"{bench}_{slug(point)}.log")
+    return out / "spec" / bench
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+
+
+def model_at(point):
+    """Parameter file and figures of the model bench at a point, run once."""
+    folder = BUILD / f"model_{slug(point)}" / "spec" / "model"
+    found = sorted(folder.glob("*/model.txt"))
+    if not found:
+        sign_off("benches/crossings.toml", "model", point)
+        found = sorted(folder.glob("*/model.txt"))
+    if len(found) != 1:
+        sys.exit(f"records: the model bench at {point} left {len(found)} parameter files")
+    return found[0], figures((found[0].parent / "command.log").read_text())
+
+
+def quality(path):
+    """Pole Q of the linear model at code 16 from its parameter file."""
+    values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) (\S+)$", path.read_text())}
+    return math.sqrt(values["gm1"] * values["gm2"] * values["c_b"] / values["c_a"]) / values["gm3"]
+
+
+def build():
+    program = BUILD / "record.vvp"
+    BUILD.mkdir(parents=True, exist_ok=True)
+    run(["iverilog", "-g2012", "-o", str(program), *SOURCES], BUILD / "record_build.log")
+    return program
+
+
+RECORD = re.compile(r"(?m)^record code=(\d+) f0_hz=(\S+) error_pct=(\S+) searches=(\d+) done=(\d) failures=(\d+) "
+                    r"phase_deg=(\S+) tone_gain=(\S+)$")
+
+
+def search(program, model, **settings):
+    """One search around the model; settings become plusargs."""
+    command = ["vvp", "-n", str(program), f"+model={model}"] + [f"+{name}={value}" for name, value in settings.items()]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    found = RECORD.search(done.stdout)
+    if not found:
+        return {"ran": False, "text": (done.stdout + done.stderr).strip().splitlines()[-1:]}
+    code, f0, error, searches, finished, failures, phase, gain = found.groups()
+    result = {"ran": True, "code": int(code), "f0_hz": float(f0), "error_pct": float(error), "searches": int(searches),
+              "done": finished == "1", "failures": int(failures), "phase_deg": float(phase), "tone_gain": float(gain)}
+    result["met"] = result["done"] and result["failures"] == 0 and abs(result["error_pct"]) <= TONE_LIMIT_PCT
+    return result
+
+
+def searches(program, jobs):
+    """Searches in parallel, one vvp a worker; jobs are (key, model, settings)."""
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        futures = {key: pool.submit(search, program, model, **settings) for key, model, settings in jobs}
+        return {key: future.result() for key, future in futures.items()}
+
+
+def cell(result):
+    if not result["ran"]:
+        return "no result (miss)"
+    text = f"{result['code']}, {result['error_pct']:+.2f}%"
+    if result["searches"] > 1:
+        text += f", {result['searches']} searches"
+    return text if result["met"] else text + " (miss)"
+
+
+def write(name, title, command, body, misses):
+    RECORDS.mkdir(parents=True, exist_ok=True)
+    lines = [f"# {title}", "", f"Made by `{command}`. {body[0]}", "", *body[1:], ""]
+    if misses:
+        lines += ["## Misses", "", *(f"- {miss}" for miss in misses), ""]
+    else:
+        lines += ["Every search in this record finished within 4% of the tone with no failure in the scoreboard.", ""]
+    (RECORDS / f"{name}.md").write_text("\n".join(lines))
+    print(f"records: {name}: {len(misses)} misses")
+    return misses
+
+
+def table(header, rows):
+    return ["| " + " | ".join(header) + " |", "|" + "---|" * len(header), *("| " + " | ".join(row) + " |" for row in rows)]
+
+
+def offsets_mv():
+    """Node B offsets of the offset bench's 30 seeds at tt."""
+    folder = BUILD / "offset_tt" / "spec" / "offset"
+    logs = sorted(folder.glob("tt_sample_*/run.log"), key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
+    if not logs:
+        sign_off("signoff/nonexcess.toml", "offset", "tt", samples=True)
+        logs = sorted(folder.glob("tt_sample_*/run.log"), key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
+    values = []
+    for log in logs:
+        found = re.findall(r"(?m)^node_b_offset_mv = (\S+)", log.read_text())
+        if not found:
+            sys.exit(f"records: {log} holds no node_b_offset_mv")
+        values.append((int(log.parent.name.rsplit("_", 1)[1]), float(found[-1])))
+    if len(values) != 30:
+        sys.exit(f"records: the offset bench left {len(values)} seeds, not 30")
+    return values
+
+
+# RECORDS
+def models_at(points):
+    """Model bench at each point, a worker each, as in searches."""
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        return dict(zip(points, pool.map(model_at, points)))
+
+
+def spread(program):
+    models = models_at(POINTS)
+    jobs = [((point, offset), models[point][0], {"offset": f"{offset * 1e-3:g}"})
+            for point in POINTS for offset in (0.0, OFFSET_3SIGMA_MV, -OFFSET_3SIGMA_MV)]
+    results = searches(program, jobs)
+    rows, misses = [], []
+    for point in POINTS:
+        model = models[point][1]
+        rows.append([point, f"{model['f0_hz']:.1f}", f"{model['transistor_f0_hz']:.1f}", f"{model['q']:.2f}",
+                     f"{model['max_error_db']:.3f}",
+                     *(cell(results[point, offset]) for offset in (0.0, OFFSET_3SIGMA_MV, -OFFSET_3SIGMA_MV))])
+        misses += [f"{point}, offset {offset:+.2f} mV: {cell(results[point, offset])}"
+                   for offset in (0.0, OFFSET_3SIGMA_MV, -OFFSET_3SIGMA_MV) if not results[point, offset]["met"]]
+    body = [
+        "The model bench ran at each point through `signoff sim benches/crossings.toml model` on the extracted core, "
+        "and the search ran in Icarus around the model with those parameters, a 1 mV tone and the node B offset "
+        f"of the offset bench at 3 sigma ({OFFSET_3SIGMA_MV} mV) in both signs. The f0 error is the model's "
+        "small-signal centre at the found code with calibration idle, against the 1 kHz tone.",
+        "",
+        *table(["point", "model f0 at code 16 (Hz)", "transistor f0 at code 16 (Hz)", "model Q", "model error (dB)",
+                "no offset", f"+{OFFSET_3SIGMA_MV} mV", f"-{OFFSET_3SIGMA_MV} mV"], rows),
+    ]
+    return write("calibration_spread", "Calibration over the process spread", "make records-spread", body, misses)
+
+
+def offset(program):
+    seeds = offsets_mv()
+    points = ["tt", FAST, SLOW]
+    models = {point: model_at(point)[0] for point in points}
+    jobs = [((point, seed, sign), models[point], {"offset": f"{sign * value * 1e-3:g}"})
+            for point in points for seed, value in seeds for sign in (1, -1)]
+    results = searches(program, jobs)
+    rows, misses = [], []
+    for seed, value in seeds:
+        row = [str(seed), f"{value:+.3f}"]
+        for point in points:
+            for sign in (1, -1):
+                result = results[point, seed, sign]
+                row.append(cell(result))
+                if not result["met"]:
+                    misses.append(f"seed {seed}, offset {sign * value:+.3f} mV at {point}: {cell(result)}")
+        rows.append(row)
+    body = [
+        "The offset bench ran its 30 seeds at tt through `signoff sim signoff/nonexcess.toml offset` (node B offset, "
+        "the comparator's less gm1's, on schematics). Each seed's offset was applied in the model's comparator in "
+        "both signs, at tt and at the fast and slow crossings, whose parameters come from the model bench there. "
+        "The offset was drawn at tt only, and the crossings reuse it.",
+        "",
+        *table(["seed", "offset (mV)", *(f"{point} {sign}" for point in points for sign in ("as drawn", "reversed"))],
+               rows),
+    ]
+    return write("offset", "Node B offset in both signs", "make records-offset", body, misses)
+
+
+def noise(program):
+    points = ["tt", FAST, SLOW]
+    sigma = {}
+    for point in points:
+        folder = sign_off("benches/crossings.toml", "node_b_noise", point)
+        logs = list(folder.glob("*/run.log"))
+        found = re.findall(r"(?m)^node_b_noise_uvrms = (\S+)", logs[0].read_text()) if len(logs) == 1 else []
+        if not found:
+            sys.exit(f"records: no node_b_noise_uvrms at {point}")
+        sigma[point] = float(found[-1]) * 1e-6
+    models = {point: model_at(point)[0] for point in points}
+    seeds = range(1, 11)
+    cases = [(0.0, "no offset"), (OFFSET_3SIGMA_MV, f"+{OFFSET_3SIGMA_MV} mV"), (-OFFSET_3SIGMA_MV, f"-{OFFSET_3SIGMA_MV} mV")]
+    jobs = [((point, seed, value), models[point], {"noise": f"{sigma[point]:g}", "seed": seed, "offset": f"{value * 1e-3:g}"})
+            for point in points for seed in seeds for value, _ in cases]
+    results = searches(program, jobs)
+    rows, misses = [], []
+    for point in points:
+        for value, label in cases:
+            group = [results[point, seed, value] for seed in seeds]
+            met = [result for result in group if result["met"]]
+            errors = [result["error_pct"] for result in group if result["ran"]]
+            rows.append([point, f"{sigma[point] * 1e6:.0f}", label, f"{len(met)} of {len(group)}",
+                         f"{min(errors):+.2f} to {max(errors):+.2f}" if errors else "none",
+                         str(max((result.get("searches", 0) for result in group), default=0))])
+            misses += [f"{point}, {label}, seed {seed}: {cell(results[point, seed, value])}"
+                       for seed in seeds if not results[point, seed, value]["met"]]
+    body = [
+        "Node B noise is the output noise of the channel over 10 Hz to 1 MHz from .noise "
+        "(`signoff sim benches/crossings.toml node_b_noise`, calibration idle, extracted core). ngspice has no "
+        "periodic noise analysis, so this is an estimate, and the comparator's own input noise is not in it. The model "
+        "draws it at each strobe with seeds 1 to 10, alone and with the 3 sigma offset in both signs.",
+        "",
+        *table(["point", "node B noise (uVrms)", "offset", "searches met", "f0 error (%)", "most searches"], rows),
+    ]
+    return write("noise", "Node B noise", "make records-noise", body, misses)
+
+
+def load_step(program):
+    points = ["tt", FAST, SLOW]
+    models = {point: model_at(point)[0] for point in points}
+    moments = [(f"trial {trial}, before the reads", FIRST_READ_MS + TRIAL_MS * trial - 0.1) for trial in range(SEARCH_TRIALS)]
+    moments += [(f"trial {trial}, mid settling", FIRST_READ_MS + TRIAL_MS * trial - 6.0) for trial in range(SEARCH_TRIALS)]
+    jobs = [((point, label, amps), models[point], {"load_step_a": amps, "load_step_ms": f"{at:.3f}"})
+            for point in points for label, at in moments for amps in (1, -1)]
+    results = searches(program, jobs)
+
+    # after the search, f0 at the found code from node B's phase against the tone
+    after = [((point, amps), models[point], {"load_step_a": amps, "load_step_ms": AFTER_MS, "hold_ms": 50,
+                                             "phase_periods": 10})
+             for point in points for amps in (0, 1, -1)]
+    settled = searches(program, after)
+
+    rows, misses = [], []
+    for label, _ in moments:
+        row = [label]
+        for point in points:
+            for amps in (1, -1):
+                result = results[point, label, amps]
+                row.append(cell(result))
+                if not result["met"]:
+                    misses.append(f"{point}, {amps:+d} A step in {label}: {cell(result)}")
+        rows.append(row)
+
+    after_rows = []
+    for point in points:
+        q = quality(models[point])
+        for amps in (0, 1, -1):
+            result = settled[point, amps]
+            if not result["ran"]:
+                misses.append(f"{point}, {amps:+d} A after the search: no result")
+                continue
+            # tan(phase) = Q (f0 / f - f / f0) at the tone
+            ratio = math.tan(math.radians(result["phase_deg"])) / q
+            centre = (ratio + math.sqrt(ratio * ratio + 4)) / 2
+            after_rows.append([point, f"{amps:+d}", str(result["code"]), f"{result['phase_deg']:+.2f}",
+                               f"{100 * (centre - 1):+.2f}", f"{result['error_pct']:+.2f}"])
+            if abs(100 * (centre - 1)) > TONE_LIMIT_PCT:
+                misses.append(f"{point}, {amps:+d} A after the search: f0 {100 * (centre - 1):+.2f}% at the load")
+    body = [
+        "A 1 A load step (10 mV across the shunt) was applied once in each search, 0.1 ms before the rising read of "
+        "a trial or 6 ms before it, in each of the seven trials of a search with no restart. The rising read of "
+        f"trial k falls at {FIRST_READ_MS} + {TRIAL_MS:g} k ms. Parameters come from the model bench at each point.",
+        "",
+        *table(["step", *(f"{point} {amps:+d} A" for point in points for amps in (1, -1))], rows),
+        "",
+        "## After the search",
+        "",
+        f"A step at {AFTER_MS:g} ms, after the search has ended, leaves node A at a new DC level through gm2, which "
+        "compresses gm2 and moves f0. With calibration idle, the phase of node B against the 1 mV tone over ten "
+        "periods, 50 ms after the step, gives f0 at the load through tan(phase) = Q (f0/f - f/f0), with the model's "
+        "Q at code 16. The small-signal error at the found code is the one the search is judged by.",
+        "",
+        *table(["point", "load (A)", "code", "phase (deg)", "f0 at the load (%)", "small-signal f0 error (%)"],
+               after_rows),
+    ]
+    return write("load_step", "Load steps during and after a search", "make records-load-step", body, misses)
+
+
+def dac_range(program):
+    models = {point: model_at(point)[0] for point in CORNERS}
+    offsets = (0.0, OFFSET_3SIGMA_MV, -OFFSET_3SIGMA_MV)
+    jobs = [((point, target, value), models[point], {"target": target, "offset": f"{value * 1e-3:g}"})
+            for point in CORNERS for target in range(32) for value in offsets]
+    results = searches(program, jobs)
+    rows, misses = [], []
+    for target in range(32):
+        row = [str(target)]
+        for point in CORNERS:
+            for value in offsets:
+                result = results[point, target, value]
+                row.append(cell(result))
+                if not result["met"]:
+                    misses.append(f"{point}, target {target}, offset {value:+.2f} mV: {cell(result)}")
+        rows.append(row)
+    body = [
+        "Both node capacitors of the model were scaled so that the target code's f0 falls on the 1 kHz tone, at the "
+        "parameters of each corner from the model bench, with no offset and with the 3 sigma node B offset in both "
+        "signs. Targets 0 to 5 put f0 at code 16 more than 30% above the tone, beyond the fast crossing.",
+        "",
+        *table(["target", *(f"{point} {label}" for point in CORNERS
+                            for label in ("no offset", f"+{OFFSET_3SIGMA_MV}", f"-{OFFSET_3SIGMA_MV}"))], rows),
+    ]
+    return write("dac_range", "Tones across the DAC range", "make records-dac-range", body, misses)
+
+
+def main(argv):
+    records = {"spread": spread, "offset": offset, "noise": noise, "load-step": load_step, "dac-range": dac_range}
+    if len(argv) != 2 or argv[1] not in records:
+        sys.exit(f"usage: python3 tb/records.py {{{','.join(records)}}}")
+    records[argv[1]](build())
+
+
+if __name__ == "__main__":
+    main(sys.argv)
