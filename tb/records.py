@@ -115,7 +115,7 @@ def cell(result):
 
 def write(name, title, command, body, misses):
     RECORDS.mkdir(parents=True, exist_ok=True)
-    lines = [f"# {title}", "", f"Made by `{command}`. {body[0]}", "", *body[1:], ""]
+    lines = [f"# {title}", "", f"Made by `{command}`. {body[0]}", *body[1:], ""]
     if misses:
         lines += ["## Misses", "", *(f"- {miss}" for miss in misses), ""]
     else:

@@ -11,34 +11,26 @@ nonexcess is the 1 kHz band-pass current-sense channel of a battery fuel gauge i
 
 ## Results
 
-The figures below come from the sign-off run `signoff run signoff/nonexcess.toml` inside `make test` of this landing's CI on a clean clone (.ci/run, 683 s on 8 cores), at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). Every channel bench simulates the gyrator core from its extracted layout and the other blocks (input_ota, DAC, comparator, kit buffers) from their schematics. Rows that are still open are in signoff/pending. The crossings of the ranges beyond these three corners are in doc/crossings.rst.
+The figures below come from the sign-off run `signoff run signoff/nonexcess.toml` on this landing's commit, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). Every channel bench simulates the gyrator core from its extracted layout and the other blocks (input_ota, DAC, comparator, kit buffers) from their schematics. The datasheet (doc/datasheet.md) gives every row at each corner with its source, the model's parameters and the main curves. Rows that are still open are in signoff/pending, and the crossings of the ranges beyond these three corners are in doc/crossings.rst.
 
-| figure | specification | result | source |
+| figure | specification | result, worst corner | source |
 |---|---|---|---|
-| f0 after calibration, whole channel, tt | within 4% | -0.43% (code 14) | cal bench, extracted core |
-| f0 after calibration, ss_cold and ff_hot | within 4% | -0.99% (code 14), -0.82% (code 13) | cal bench, extracted core |
-| f0 before calibration, code 16 | reported | 1034 to 1052 Hz | ac bench, extracted core |
-| pole Q, load -1, 0, +1 A | 6 to 11 | 7.95 to 8.42 | ac bench, extracted core |
-| pole Q under mismatch, 30 seeds | 6 to 11 | 8.07 to 8.93 | ac bench, extracted core |
-| pole Q of the core alone | 6 to 11 | 8.14 to 8.48 | core_ac bench, extracted core, `signoff run signoff/gyrator.toml` |
+| f0 after calibration, whole channel with the search | within 4% | -0.99% (ss_cold, code 14) | cal bench, extracted core |
+| pole Q, load -1, 0, +1 A, and under mismatch | 6 to 11 | 7.95 to 8.93 | ac bench, extracted core |
 | peak gain, load -1, 0, +1 A | 18.5 to 21.5 dB | 20.00 to 20.61 dB | ac bench, extracted core |
-| peak gain, ff_hot at 1.08 V (own row) | at least 19 dB | 19.76 dB | ac bench, extracted core |
-| THD, 1 mV peak at f0 | at most -40 dBc | -48.5 dBc worst | thd bench, extracted core |
-| THD, 2 mV peak at f0 (stretch) | at most -40 dBc | -34.9 dBc worst, open | thd bench, extracted core |
+| THD, 1 mV peak at f0 | at most -40 dBc | -48.5 dBc | thd bench, extracted core |
+| THD, 2 mV peak at f0 (stretch) | at most -40 dBc | -34.9 dBc, open | thd bench, extracted core |
 | input noise, 900 to 1100 Hz, tt | at most 40 uVrms | 13.65 uVrms | noise bench (.noise), extracted core |
 | supply power, calibration idle, tt | at most 1.8 uW (stretch 0.9) | 0.414 uW | power bench, extracted core |
-| DAC span below code 16 | at least 30% | 33.8% | dac bench, schematic |
-| DAC span above code 16 | at least 30% | 31.5% | dac bench, schematic |
-| DAC largest step | at most 2.5% | 2.20%, 2.33% under mismatch | dac bench, schematic |
-| CMFB phase margin, weaker loop | at least 45 deg | 80.6 deg | stab bench, extracted core |
-| common mode 10 ms after a supply ramp | at most 50 mV | 8.95 mV | startup bench, extracted core |
-| search outputs unknown after reset | 0 | 0 | logic bench, Icarus |
+| DAC span below and above code 16, largest step | 30%, 30%, 2.5% | 33.8%, 31.5%, 2.33% | dac bench, schematic |
+| CMFB phase margin, start-up | 45 deg, 50 mV | 80.6 deg, 9.0 mV | stab and startup benches, extracted core |
+| model against transistors, 500 Hz to 2 kHz | at most 1.5 dB | 0.008 dB | model bench, SystemVerilog model against the extracted core |
+| search's bench around the model, reset test | 0 failures, 0 unknowns | 0, 0 (4 listed misses) | logic bench, Icarus |
+| search through sg13g2_stdcell, slow and fast, 5% derate | no violation, slack at least 0 | 0, setup 3124 ns, hold 0.166 ns | flow bench, ORFS |
 | offset at node B, 3 sigma, 30 seeds (own rows) | 1.5 mV, and 0.9 mV for noise room | 2.24 mV, open | offset bench, schematic |
 | drawn core: DRC, LVS, own rule script | clean | clean, 0.099 mm2 | `signoff run signoff/gyrator.toml`, `make layout_rules` |
 
-Both planted circuit faults are caught: gm3_two_units (gm3's tail at two bank units, remade into the netlist and the layout) fails the q row on the extracted core, and search_state_reset fails the reset test. The layout fault bank_centre_unit fails LVS in the core's own configuration.
-
-The THD at 2 mV is limited by gm2's cascodes, which carry an eighth of the tail current and nearly cut off on each cycle under node A's DC at 1 A of load. The model, the logic's self-checking bench around the model and the logic's flow are not built yet, and their rows are open.
+The planted faults are caught: gm3_two_units (gm3's tail at two bank units) fails the q row, gm2_four_units (gm2's tail at gm1's four units) fails the model's own Q row, both remade into the netlist and the layout, and search_state_reset fails the reset test. The layout fault bank_centre_unit fails LVS in the core's own configuration.
 
 ![drawn gyrator core](doc/gyrator_layout.png)
 
@@ -54,6 +46,7 @@ The THD at 2 mV is limited by gm2's cascodes, which carry an eighth of the tail 
 | comparator | circuits/comparator.sp | PMOS preamplifier, StrongARM latch and SR latch, preamplifier enable |
 | channel | circuits/channel.sp | the top, with the logic's outputs and the comparator's output through sg13g2 buffers |
 | calibration | rtl/calibration.sv | successive-approximation search of the code against the tone phase |
+| channel_model | rtl/channel_model.sv | real-number model of the channel for the search's bench and the long records |
 
 The DAC and the gyrator's mirror bank are regular arrays of equal units. circuits/dac.py and circuits/gyrator.py type them out, and the .sp files say so. Every other circuit is hand-written.
 
@@ -97,7 +90,16 @@ On a fresh machine, with ngspice, Icarus Verilog and the IHP kit under PDK_ROOT:
 | `make sim` | runs the whole channel with the calibration search at the typical corner and prints its figures |
 | `make test` | runs what CI runs: the netlist scripts, the drawn core and our own layout rules, the pytest suite and `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
-Both commands first make build/venv, a Python environment with numpy, scipy and pytest, so a fresh clone needs nothing else. The drawn core is built with KLayout's Python ($PYTHON_EXE, /opt/eda/bin/python3 by default) and the kit's PCells. `make crossings` runs the block and channel benches at the crossings of doc/crossings.rst, outside CI.
+Both commands first make build/venv, a Python environment with numpy, scipy and pytest, so a fresh clone needs nothing else. The drawn core is built with KLayout's Python ($PYTHON_EXE, /opt/eda/bin/python3 by default) and the kit's PCells. Outside CI:
+
+| command | what it does |
+|---|---|
+| `make crossings` | runs the block and channel benches at the crossings of doc/crossings.rst |
+| `make records` | runs the long records of the search around the model and writes doc/records |
+| `make model-cases` | runs the model bench at the three corners and writes the logic bench's parameter files in tests/cases |
+| `make plots` | draws the datasheet's plots from the last whole sign-off run (it installs matplotlib in a venv of its own) |
+
+The flow bench (flow/run.sh) needs OpenROAD-flow-scripts in $FLOW_HOME (/opt/orfs/flow by default) with its ihp-sg13g2 platform.
 
 ## Layout of the project
 
@@ -105,10 +107,11 @@ Both commands first make build/venv, a Python environment with numpy, scipy and 
 |---|---|
 | circuits/ | one block a file, SPICE subcircuits |
 | rtl/ | the calibration search |
-| benches/ | ngspice decks, the cal command bench and the cosimulation shell |
+| benches/ | ngspice decks, the cal and model command benches, the model's tone sweep and the cosimulation shell |
 | measure/ | Python measurements used by the benches |
-| tb/ | a directed bench and the reset test of the search |
+| tb/ | the search's bench around the model, its record bench and the records script, a directed bench and the reset test |
+| flow/ | the search through the kit's stock OpenROAD flow |
 | tests/ | pytest suite, test cases and planted faults |
 | signoff/ | the sign-off configurations (channel and drawn core), the locked limits and the pending list |
 | layout/ | the klayout.db script of the core, our own rule script (LU.b, wide-line spacing) and the plot script |
-| doc/ | design review, crossings, notes on design failures, the layout plot |
+| doc/ | datasheet and its plot script, design review, crossings, records, notes on design failures |

@@ -1,0 +1,128 @@
+# nonexcess datasheet
+
+nonexcess is the 1 kHz band-pass current-sense channel of a battery fuel gauge in IHP SG13G2, built on sg13_lv devices and cap_cmim capacitors. It takes the voltage across a 10 mOhm low-side battery shunt and passes the injected impedance tone with a pole Q of 8 and 20 dB of gain. A gyrator Gm-C biquad of weak-inversion OTAs does the filtering, so Q and gain follow from ratios of tail currents and capacitors. A 5-bit current DAC scales every OTA bias together, and a successive-approximation search in logic sets the DAC until the band-pass output crosses zero in phase with the tone. With calibration idle the channel draws 0.41 uW at 1.2 V.
+
+![band-pass response](bandpass.png)
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| sensep, sensen | in | shunt sense lines, near ground |
+| iref | in | 50 nA reference, sunk by the system |
+| d0 to d4 | in | bias code from the search, d4 the MSB |
+| strobe | in | latch clock from the search |
+| cmp_en | in | comparator enable, high while the search runs |
+| cmp | out | comparator decision, 1 when bpp is above bpn |
+| bpp, bpn | out | band-pass output (node B) |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+The search (rtl/calibration.sv) runs on the 32 kHz system clock with a 1 kHz tone reference whose edges fall on falling clock edges. Its ports are listed in the README.
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| supply | 1.08 to 1.32 V |
+| temperature | 0 to 70 C |
+| process | sg13_lv tt, ss, ff, sf and fs, cap_cmim typical and +-10% |
+| reference current | 50 nA, sunk from iref |
+| shunt | 10 mOhm, 100 Ohm and 10 pF a side toward the pins |
+| tone | 1 kHz, 1 mV peak across the shunt (100 mA peak) |
+| battery load | -1 to +1 A through the shunt (-10 to +10 mV) |
+| system clock | 32 kHz |
+
+## Results
+
+Every figure below comes from `signoff run signoff/nonexcess.toml` (and `signoff run signoff/gyrator.toml` for core_q) on the commit that added this datasheet, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). The same run is repeated by CI on a clean clone. "Extracted" means the gyrator core was simulated from its extracted layout, with input_ota, the DAC, the comparator and the kit's buffers from their schematics. "Schematic" means no drawn block was in the bench. Model rows come from the SystemVerilog model in Icarus, whose parameters the same run measured at the same corner.
+
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| f0 after calibration (f0_calibrated, channel_typical) | within 4% | -0.43% (code 14) | -0.99% (code 14) | -0.82% (code 13) | cal bench, whole channel with the search in d_cosim, extracted |
+| pole Q, load -1, 0, +1 A (q) | 6 to 11 | 8.34 to 8.42 | 8.33 to 8.34 | 7.95 to 7.98 | ac bench, extracted |
+| pole Q under mismatch, 30 seeds (q_mismatch) | 6 to 11 | 8.07 to 8.93 | | | ac bench, extracted |
+| peak gain, load -1, 0, +1 A (peak_gain) | 18.5 to 21.5 dB | 20.37 to 20.61 dB | 20.00 to 20.26 dB | 20.13 to 20.42 dB | ac bench, extracted |
+| THD at 1 mV peak, load -1, 0, +1 A (thd) | at most -40 dBc | -49.3 dBc | -48.5 dBc | -49.4 dBc | thd bench, extracted |
+| THD at 2 mV peak (thd_2mv, stretch) | at most -40 dBc | -38.5 dBc | -39.2 dBc | -34.9 dBc | thd bench, extracted, missed |
+| input noise, 900 to 1100 Hz (noise) | at most 40 uVrms | 13.65 uVrms | | | noise bench (.noise), extracted |
+| supply power, calibration idle (power, power_low) | at most 1.8 uW, stretch 0.9 uW | 0.414 uW | | | power bench (transient), extracted |
+| bias at code 0 below code 16 (dac_span_low) | at least 30% | 34.7% | 34.8% | 33.8% | dac bench, schematic |
+| bias at code 31 above code 16 (dac_span_high) | at least 30% | 32.5% | 32.6% | 31.5% | dac bench, schematic |
+| largest step (dac_step) | at most 2.5% | 2.19% | 2.20% | 2.14% | dac bench, schematic |
+| largest step under mismatch, 30 seeds (dac_step_mismatch) | at most 2.5% | 2.33% | | | dac bench, schematic |
+| CMFB phase margin, weaker loop (cmfb_stability) | at least 45 deg | 82.1 deg | 82.3 deg | 80.6 deg | stab bench, extracted |
+| common mode 10 ms after a supply ramp (startup) | at most 50 mV | 7.0 mV | 6.7 mV | 9.0 mV | startup bench, extracted |
+| model against transistors, 500 Hz to 2 kHz (model_agreement) | at most 1.5 dB | 0.006 dB | 0.008 dB | 0.006 dB | model bench: model in Icarus against the .ac, extracted |
+| search's bench around the model (logic_bench) | 0 failures | 0 | | | logic bench, Icarus |
+| unknown outputs after reset (logic_reset) | 0 | 0 | | | logic bench, Icarus |
+| violations after routing (flow_routing) | 0 | 0 | | | flow bench, ORFS, sg13g2_stdcell |
+| setup slack, slow and fast, 5% derate (flow_setup) | at least 0 | 3124 ns | | | flow bench |
+| hold slack, slow and fast, 5% derate (flow_hold) | at least 0 | 0.166 ns | | | flow bench |
+| Q of the drawn core alone (core_q) | 6 to 11 | 8.56 | 8.46 | 8.79 | core_ac bench, extracted, signoff/gyrator.toml |
+
+The project adds these rows of its own:
+
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| peak gain at 1.08 V, ff at 70 C, load -1, 0, +1 A (peak_gain_low_supply) | 19 to 21.5 dB | | | 19.76 to 20.19 dB | ac bench, extracted |
+| node B offset, 3 sigma of 30 seeds (node_b_offset) | within 1.5 mV | 2.24 mV | | | offset bench, schematic, missed |
+| the same offset with room for noise (node_b_offset_noise) | within 0.9 mV | 2.24 mV | | | offset bench, schematic, missed |
+| model Q at code 16 (model_q) | 6 to 11 | 8.44 | 8.39 | 8.00 | model bench |
+
+Before calibration the centre at code 16 is 1040 Hz at tt, 1034 Hz at ss_cold and 1052 Hz at ff_hot (ac bench, extracted). This figure gates nothing.
+
+The node B offset rows stay open after three sizing attempts, which are listed in signoff/pending. With 2.24 mV of offset the search still lands within 4% at the three corners and at both crossings (see the records below). It misses only when f0 at code 16 lies more than 35% above the tone, beyond the fast crossing. The THD at 2 mV is limited by gm2's cascodes, which carry an eighth of the tail and nearly cut off under node A's DC at 1 A of load.
+
+## Calibration
+
+For each bit from the MSB, the search sets the trial bit, waits 12 tone periods and reads the comparator at one rising and one falling tone edge. A 1 at the rising edge and a 0 at the falling edge means that the output leads the tone, so f0 is above it and the bit is cleared. Any other pair keeps the bit. After the last bit, the result and the code above it are read again, and a contradicting read restarts the search (at most three searches). A clean search takes 92.6 ms, and the comparator is powered only while it runs. f0 is then judged with calibration idle.
+
+![calibration search at tt](calibration.png)
+
+The plot shows the search at tt in the cal bench, with the whole channel on transistors and the search in Icarus under d_cosim. The search ends at code 14, where f0 is 995.7 Hz.
+
+## Model
+
+rtl/channel_model.sv is a real-number model of the channel that reads like the core's equations:
+
+    C_A dV_A/dt = gm1 V_B - go_A V_A
+    C_B dV_B/dt = gin V_in - gm2 V_A - gm3 V_B - go_B V_B
+
+Every conductance and pole scales with (30 + code)/46. Each OTA's output is limited by a tanh at its linear range and lags behind one pole at its internal pole. The comparator is a sign of node B plus an offset and a noise draw at each strobe. The model steps at a fixed 1 us by the trapezoidal rule.
+
+The model bench measures every parameter in the same run at the same corner. gm1, gm2, their phase and the admittance of nodes A and B come from the extracted core, with its DAC at code 16 and one node driven while the other is held. gm3, input_ota and the comparator come from their own cells, biased at the channel's operating point. Nothing is fitted to f0 or Q.
+
+| parameter at code 16 | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gm1 | 65.8 nS | 71.9 nS | 59.9 nS |
+| gm2 | 261.8 nS | 285.3 nS | 240.1 nS |
+| gm3 | 16.5 nS | 18.0 nS | 15.3 nS |
+| gin | 167.9 nS | 177.0 nS | 158.4 nS |
+| C_A | 20.00 pF | 21.96 pF | 18.05 pF |
+| C_B, calibration idle | 20.18 pF | 22.14 pF | 18.24 pF |
+| internal pole of gm1, drawn core | 161 kHz | 174 kHz | 149 kHz |
+| internal pole of gm2, drawn core | 653 kHz | 725 kHz | 465 kHz |
+| model f0, Q | 1039.9 Hz, 8.44 | 1034.1 Hz, 8.39 | 1052.4 Hz, 8.00 |
+| transistors' f0, Q | 1040.0 Hz, 8.43 | 1034.2 Hz, 8.38 | 1052.6 Hz, 7.99 |
+
+![model against transistors](model.png)
+
+The drawn core's wiring loads gm1's fold nodes and halves its internal pole against the schematic cell (349 kHz at tt). A model built from the schematic OTAs had a Q 3 to 5% low.
+
+## Long records
+
+Records too long for CI run the search in Icarus around the model, with parameters from the model bench at each point. They are make targets, and each writes a table under doc/records with its misses:
+
+| record | command | contents |
+|---|---|---|
+| calibration over the process spread | `make records-spread` | the three corners and seven crossings, with the 3 sigma offset in both signs |
+| node B offset | `make records-offset` | the offset bench's 30 seeds in both signs, at tt and the two crossings |
+| node B noise | `make records-noise` | noise from .noise at node B, drawn with fixed seeds |
+| load steps | `make records-load-step` | a 1 A step in each trial of a search, and f0 at the load after the search |
+| tones across the DAC | `make records-dac-range` | every code's f0 as the target, at the three corners |
+
+## Drawn core
+
+The gyrator core (gm1, gm2, gm3, the tail mirror bank, the vcm replica and the cap_cmim arrays of nodes A and B) is drawn by layout/gyrator.py and takes 0.099 mm2. It passes the kit's DRC and LVS in `signoff run signoff/gyrator.toml`, and our own rule script (LU.b and wide-line spacing) finds no violation.
+
+![drawn gyrator core](gyrator_layout.png)
