@@ -6,9 +6,8 @@ second reading of the plan and the specification added three cases (C1 to C3).
 A later review of the plan's additions after the first cut ran (idle nodes,
 input_ota's headroom, breakpoints, the drawn core, the model, the logic's bench)
 added findings 11 to 16. Every finding below has a fix in the design or a
-reason for none, and a test or run that covers it. Where that test needs a part
-that is not built yet, the row says so and the part stands in the pending list
-under a key with no colon.
+reason for none, and a test or run that covers it. The long records named below
+are make targets outside CI, whose tables are in doc/records.
 
 Figures name their run. "The sign-off run" is `signoff run
 signoff/nonexcess.toml` inside this landing's CI on a clean clone, on the
@@ -41,10 +40,11 @@ results lists its figures).
        current. Case 1 below adds a gating row.
      - offset bench over 30 seeds, gated by the project rows
        node_b_offset and node_b_offset_noise, both still open at
-       2.24 mV (3 sigma, the sign-off run). The model's calibration
-       record at the fast crossing waits for the model (pending key
-       model). The cal bench at that crossing with the worst seed has not
-       been run.
+       2.24 mV (3 sigma, the sign-off run). The model's record of the
+       offset (`make records-offset`) applies each of the 30 seeds in both
+       signs at tt and at both crossings, and every search ends within 4%
+       (code 5 or 6 at the fast crossing). The cal bench at that crossing
+       with the worst seed has not been run.
    * - 3
      - With its n-well on its source, input_ota needs an inversion
        coefficient near 0.23 for headroom, and peak gain falls to 18.3 dB.
@@ -62,9 +62,12 @@ results lists its figures).
      - A model from gm, go and MIM capacitance alone misses the transistors
        by 2.1 dB near f0.
      - high
-     - The model is to take the total node capacitance and each
-       integrator's phase from block benches at the same corner.
-     - Not built yet: the model bench (pending key model).
+     - The model takes the admittance of nodes A and B and each loop
+       OTA's gm and phase from the drawn core at the same corner, and
+       input_ota, gm3 and the comparator from their own cells.
+     - Locked row model_agreement from the model bench at every corner,
+       0.008 dB at worst in the sign-off run, with the model's and the
+       transistors' f0 and Q printed beside it.
    * - 5
      - Three CMFB loops on node B add up, so each OTA's own margin says
        nothing about the core.
@@ -94,7 +97,8 @@ results lists its figures).
      - medium
      - f0 is judged with cmp_en low, and both steps are in the error budget.
      - cal bench, .ac at the found code with cmp_en low. The load step after
-       calibration waits for the model (pending key review_load_step).
+       calibration is in the model's record (`make records-load-step`),
+       which reads f0 at the load from node B's phase against the tone.
    * - 9
      - The 10 kHz channel does not follow from smaller capacitors.
      - low
@@ -115,9 +119,10 @@ results lists its figures).
        gm1's, over 30 seeds, within the plan's 1.5 mV. gm1's folding sinks
        and pair were enlarged twice (2.86 to 1.55 mV), and the row is still
        open.
-     - offset bench. The model's calibration error at the fast and slow
-       crossings with that offset in both signs waits for the model
-       (pending key review_crossings).
+     - offset bench. The model's records at the corners and seven crossings
+       with that offset in both signs (`make records-spread`) and with
+       each seed's offset (`make records-offset`) end every search within
+       4%.
    * - C2
      - A 1 A load step before a read makes node B ring at f0, both reads of
        a trial flip together, and the search ends 16% low with done set.
@@ -125,9 +130,9 @@ results lists its figures).
      - After the last bit the search reads the result and the code above
        it again. A clear lead at the result or a clear lag above it
        restarts the search, at most three searches in all.
-     - tb/search_tb.sv in the pytest suite (test_search_recovers_from_a_load_step).
-       Load steps in the model's calibration runs wait for the model
-       (pending key review_load_step).
+     - tb/search_tb.sv in the pytest suite (test_search_recovers_from_a_load_step),
+       and the model's record of a 1 A step in each trial of a search
+       (`make records-load-step`).
    * - C3
      - With the plan's 1.5 mV offset, the first trial at the fast crossing
        has 0.6 mV of margin, 2 sigma of node B noise.
@@ -136,8 +141,11 @@ results lists its figures).
        (3 sigma), which leaves about 4 sigma. It is open at 2.24 mV
        (the sign-off run), so the case is not fixed. Voting over several edge pairs was not
        built.
-     - offset bench. Node B noise in the model's calibration runs waits for
-       the model (pending key review_noise).
+     - offset bench, and the model's record of node B noise from .noise
+       (142 to 150 uVrms), drawn at each strobe with ten seeds alone and
+       with the offset (`make records-noise`). With noise and the 2.24 mV
+       offset, 2 of 20 searches at the fast crossing end at code 31, as
+       this case predicts. They are listed misses in signoff/pending.
    * - 11
      - The idle comparator keeps more than one DC solution (an SR latch
        that holds with both inputs low, a floating preamplifier tail), so
@@ -167,9 +175,15 @@ results lists its figures).
      - The model's node capacitance and time step would miss the
        transistors by up to 1.8 dB.
      - high
-     - C_A and C_B are to be the extracted capacitors plus each block's
-       device capacitance, never fitted, with a trapezoidal or exact step.
-     - Not built yet: the model bench (pending key model).
+     - C_A and C_B are the admittance of each node of the drawn core (its
+       capacitors and its OTAs' devices) plus input_ota's output and the
+       comparator's input, never fitted. The model steps by the
+       trapezoidal rule at 1 us. The drawn core's wiring halves gm1's
+       internal pole, so gm1's and gm2's phase come from the drawn core
+       too (design notes on the model's tail current and internal pole).
+     - model bench at every corner, 0.008 dB at worst in the sign-off run,
+       model f0 within 0.02% and Q within 0.2% of the transistors. The
+       pytest suite checks the model against its own equations.
    * - 14
      - A core wired on Metal1 and Metal2 leaves the cap_cmim top plates
        open, and a via over a bottom plate shorts it.
@@ -183,10 +197,14 @@ results lists its figures).
      - A logic bench against one best code fails a correct search, since
        a tie keeps its bit.
      - high
-     - The bench is to check each trial's action against the decision
-       table and the found code's f0 within 4% of the tone.
-     - Not built yet: the logic bench around the model (pending key
-       logic_bench).
+     - The bench checks each trial's action against the decision table,
+       forces every row of the table with unequal reads in both orders,
+       and checks the found code's f0 within 4% of the tone.
+     - Locked row logic_bench, 0 failures in the sign-off run over 37
+       cases at the three corners' parameters, offsets of +-2.24 mV and
+       targets across the DAC. Four cases stay as listed misses (targets
+       0 and 3 with the offset, beyond the fast crossing). The bench also
+       found a runt strobe in the search (design note).
    * - 16
      - A breakpoint at every clock edge brings back the clock's cost.
      - low

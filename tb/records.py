@@ -26,11 +26,11 @@ AFTER_MS = 150.0              # a load step after the search, which ends near 92
 
 
 # RUNS
-def run(command, log):
+def run(command, log, check=True):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log.parent.mkdir(parents=True, exist_ok=True)
     log.write_text(done.stdout + done.stderr)
-    if done.returncode:
+    if check and done.returncode:
         sys.exit(f"records: {' '.join(command[:4])} ... failed, see {log}")
     return done.stdout
 
@@ -46,7 +46,8 @@ def sign_off(config, bench, point, samples=False):
     command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out)]
     command += ["--at", at] if at else []
     command += [] if samples else ["--samples", "0"]
-    run(command, BUILD / f"{bench}_{slug(point)}.log")
+    # A missed row makes the tool exit non-zero, so the caller checks the figures it needs.
+    run(command, BUILD / f"{bench}_{slug(point)}.log", check=False)
     return out / "spec" / bench
 
 

@@ -71,7 +71,7 @@ The project adds these rows of its own:
 
 Before calibration the centre at code 16 is 1040 Hz at tt, 1034 Hz at ss_cold and 1052 Hz at ff_hot (ac bench, extracted). This figure gates nothing.
 
-The node B offset rows stay open after three sizing attempts, which are listed in signoff/pending. With 2.24 mV of offset the search still lands within 4% at the three corners and at both crossings (see the records below). It misses only when f0 at code 16 lies more than 35% above the tone, beyond the fast crossing. The THD at 2 mV is limited by gm2's cascodes, which carry an eighth of the tail and nearly cut off under node A's DC at 1 A of load.
+The node B offset rows stay open after three sizing attempts, which are listed in signoff/pending. With 2.24 mV of offset the model's search still lands within 4% at the three corners and at all seven crossings (see the records below). It misses where f0 at code 16 lies about 30% or more above the tone: at targets 0 to 5 of the DAC sweep, and in 2 of 20 searches at the fast crossing once node B noise is added. The THD at 2 mV is limited by gm2's cascodes, which carry an eighth of the tail and nearly cut off under node A's DC at 1 A of load.
 
 ## Calibration
 
