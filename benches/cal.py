@@ -1,6 +1,5 @@
 """Calibration bench: the search in Icarus against the whole channel, then .ac at the code it found."""
 
-import os
 import re
 import subprocess
 import sys
@@ -12,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import filter, table  # noqa: E402
+from measure import filter, spice, table  # noqa: E402
 
 TONE_HZ = 1000.0
 HALF_CLOCK_S = 15.625e-6  # 32 kHz system clock
@@ -20,18 +19,6 @@ FIRST_EDGE_S = 15.625e-6  # first tone edge of the cosimulation shell
 SEARCH_END_S = 96e-3      # one search and its recheck take 91.5 ms
 RAMP_S = 100e-6           # supply ramp at power-up
 PINS = "done busy tone cmp_en strobe d4 d3 d2 d1 d0"
-
-# Icarus cannot step back when ngspice rejects a time step, so a time
-# reversal in its shim is an error like any other.
-ERROR = re.compile(r"^\s*(error|fatal)\b|time reversal|simulation\(s\) aborted|timestep too small|"
-                   r"no such vector|unable to open|undefined parameter|too (few|many) parameters", re.I)
-
-
-def environment():
-    try:
-        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist", "vdd", "corner")}
-    except KeyError as missing:
-        sys.exit(f"cal: {missing} is not set; run this bench from the sign-off tool")
 
 
 def circuit(settings, supply):
@@ -113,17 +100,6 @@ wrdata ac.txt gain
 """
 
 
-def simulate(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if ERROR.search(line)]
-    if done.returncode or errors:
-        sys.exit(f"cal: ngspice failed in {name}: {(errors or [f'exit code {done.returncode}'])[0]}")
-    return log
-
-
 def value(log, name):
     found = re.findall(rf"(?im)^{name}\s*=\s*(\S+)", log)
     if not found:
@@ -132,7 +108,7 @@ def value(log, name):
 
 
 def main():
-    settings = environment()
+    settings = spice.environment("cal")
     folder = Path(settings["dir"])
     vdd = float(settings["vdd"])
 
@@ -140,7 +116,7 @@ def main():
                     str(ROOT / "benches/cal_cosim.sv"), str(ROOT / "rtl/calibration.sv")], check=True)
 
     clock = time.monotonic()
-    log = simulate(folder, "search", search_deck(settings))
+    log = spice.simulate("cal", folder, "search", search_deck(settings))
     seconds = time.monotonic() - clock
 
     levels = {pin: value(log, f"final_{pin}") for pin in PINS.split()}
@@ -150,7 +126,7 @@ def main():
         sys.exit("cal: the search did not finish")
     code = sum(1 << bit for bit in range(5) if levels[f"d{bit}"] > vdd / 2)
 
-    simulate(folder, "response", ac_deck(settings, code))
+    spice.simulate("cal", folder, "response", ac_deck(settings, code))
     columns = table.read_table(folder / "ac.txt", ["frequency", "gain"])
     centre, _ = filter.peak(columns["frequency"], columns["gain"])
     tone_gain = filter.gain_at(columns["frequency"], columns["gain"], TONE_HZ)

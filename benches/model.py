@@ -1,8 +1,6 @@
 """Model bench: block benches for the model's parameters, the model's tone sweep in Icarus, and the transistors' .ac."""
 
 import math
-import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import filter, model, table  # noqa: E402
+from measure import filter, model, spice, table  # noqa: E402
 
 TONES = 31
 LOW_HZ, HIGH_HZ = 500.0, 2000.0
@@ -21,9 +19,6 @@ SETTLE_S = 25e-3          # ten times the envelope's time constant at Q 8
 RECORD_S = 5e-3
 VIN_AC = 0.5              # each side of a differential drive
 SWEEP = "ac dec 40 100 10meg"
-
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
-                   r"unable to open|undefined parameter|too (few|many) parameters|singular matrix", re.I)
 
 # loop OTAs and their cells; gm3's outputs are crossed onto its own inputs at node B
 OTAS = {  # name: cell, its tail mirror's gate in the channel, node of the inputs, node of the outputs, has a common-mode loop
@@ -35,24 +30,6 @@ OTAS = {  # name: cell, its tail mirror's gate in the channel, node of the input
 INNER = "xfixture.xchannel"
 LEVELS = [f"v({INNER}.{node})" for node in ("vcm", "ib", "ivcm", "icmp", "ap", "an", *(gate for _, gate, *_ in OTAS.values()))]
 LEVELS += ["v(bpp)", "v(bpn)", "v(xfixture.sensep)", "v(xfixture.sensen)"]
-
-
-def environment():
-    try:
-        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist", "vdd", "corner")}
-    except KeyError as missing:
-        sys.exit(f"model: {missing} is not set; run this bench from the sign-off tool")
-
-
-def simulate(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if ERROR.search(line)]
-    if done.returncode or errors:
-        sys.exit(f"model: ngspice failed in {name}: {(errors or [f'exit code {done.returncode}'])[0]}")
-    return log
 
 
 # TRANSISTORS
@@ -71,10 +48,8 @@ xfixture shunt bpp bpn vdd fixture
 op
 print {' '.join(LEVELS)}
 ac dec 1000 300 3k
-let response = (v(bpp) - v(bpn)) / v(shunt)
-let gain_re = real(response)
-let gain_im = imag(response)
-set wr_singlescale
+let gain = (v(bpp) - v(bpn)) / v(shunt)
+{split("gain")}set wr_singlescale
 set wr_vecnames
 wrdata channel.txt gain_re gain_im
 .endc
@@ -110,13 +85,9 @@ vd4 dvdd 0 {vdd}
 {''.join(parts)}
 .control
 {SWEEP}
-let y_idle = (i(vinn_idle) - i(vinp_idle)) / 2
-let y_enabled = (i(vinn_enabled) - i(vinp_enabled)) / 2
-let idle_re = real(y_idle)
-let idle_im = imag(y_idle)
-let enabled_re = real(y_enabled)
-let enabled_im = imag(y_enabled)
-set wr_singlescale
+let idle = (i(vinn_idle) - i(vinp_idle)) / 2
+let enabled = (i(vinn_enabled) - i(vinp_enabled)) / 2
+{split("idle", "enabled")}set wr_singlescale
 set wr_vecnames
 wrdata comparator.txt idle_re idle_im enabled_re enabled_im
 .endc
@@ -152,18 +123,17 @@ def ota_block(name, cell, bias, levels):
     return text
 
 
+def split(*vectors):
+    """ngspice lines that write each complex vector's real and imaginary parts as vectors of their own."""
+    return "".join(f"let {vector}_re = real({vector})\nlet {vector}_im = imag({vector})\n" for vector in vectors)
+
+
 def ota_measures(name):
     # The OTA's current into outp is the current into the holding source's plus pin.
     return f"""let {name}_gm = (i(vo{name}_fp) - i(vo{name}_fn)) / 2
-let {name}_gm_re = real({name}_gm)
-let {name}_gm_im = imag({name}_gm)
 let {name}_yin = (i(vi{name}_fn) - i(vi{name}_fp)) / 2
-let {name}_yin_re = real({name}_yin)
-let {name}_yin_im = imag({name}_yin)
 let {name}_yout = (i(vo{name}_rn) - i(vo{name}_rp)) / 2
-let {name}_yout_re = real({name}_yout)
-let {name}_yout_im = imag({name}_yout)
-"""
+""" + split(f"{name}_gm", f"{name}_yin", f"{name}_yout")
 
 
 def capacitor_block(netlist, side, nodes):
@@ -197,11 +167,7 @@ print {' '.join(f"i(vb{name}_f)" for name in OTAS)}
 {SWEEP}
 {measures}let ya = (i(vca_n) - i(vca_p)) / 2
 let yb = (i(vcb_n) - i(vcb_p)) / 2
-let ya_re = real(ya)
-let ya_im = imag(ya)
-let yb_re = real(yb)
-let yb_im = imag(yb)
-set wr_singlescale
+{split("ya", "yb")}set wr_singlescale
 set wr_vecnames
 wrdata blocks.txt {columns} ya_re ya_im yb_re yb_im
 dc vsweep -0.05 0.05 0.0005
@@ -248,19 +214,11 @@ vd4 dvdd 0 {settings['vdd']}
 {''.join(copies)}
 .control
 {SWEEP}
-let y_aa = {pair("a", "a")}
-let y_ba = {pair("a", "b")}
-let y_bb = {pair("b", "b")}
-let y_ab = {pair("b", "a")}
-let aa_re = real(y_aa)
-let aa_im = imag(y_aa)
-let ba_re = real(y_ba)
-let ba_im = imag(y_ba)
-let bb_re = real(y_bb)
-let bb_im = imag(y_bb)
-let ab_re = real(y_ab)
-let ab_im = imag(y_ab)
-set wr_singlescale
+let aa = {pair("a", "a")}
+let ba = {pair("a", "b")}
+let bb = {pair("b", "b")}
+let ab = {pair("b", "a")}
+{split("aa", "ba", "bb", "ab")}set wr_singlescale
 set wr_vecnames
 wrdata core.txt aa_re aa_im ba_re ba_im bb_re bb_im ab_re ab_im
 .endc
@@ -287,18 +245,18 @@ def run_model(folder, corner, parameters):
 
 
 def main():
-    settings = environment()
+    settings = spice.environment("model")
     folder = Path(settings["dir"])
     netlist = Path(settings["netlist"]).read_text()
 
     # operating point and response of the whole channel
-    levels = model.read_prints(simulate(folder, "channel", channel_deck(settings)), LEVELS)
+    levels = model.read_prints(spice.simulate("model", folder, "channel", channel_deck(settings)), LEVELS)
     response = table.read_table(folder / "channel.txt", ["frequency", "gain_re", "gain_im"])
     frequency = response["frequency"]
     transistors = response["gain_re"] + 1j * response["gain_im"]
 
     # comparator input, idle and enabled
-    simulate(folder, "bias", bias_deck(settings, levels))
+    spice.simulate("model", folder, "bias", bias_deck(settings, levels))
     comparator = table.read_table(folder / "comparator.txt", ["frequency", "idle_re", "idle_im", "enabled_re", "enabled_im"])
     cmp_go, cmp_c = model.capacitance(comparator["frequency"], comparator["idle_re"] + 1j * comparator["idle_im"])
     _, cmp_c_enabled = model.capacitance(comparator["frequency"], comparator["enabled_re"] + 1j * comparator["enabled_im"])
@@ -306,7 +264,7 @@ def main():
     # OTAs and node capacitors
     # Each OTA's tail mirror sits at its gate voltage in the channel, so it
     # carries the channel's own tail current.
-    block_log = simulate(folder, "blocks", block_deck(settings, levels, netlist))
+    block_log = spice.simulate("model", folder, "blocks", block_deck(settings, levels, netlist))
     tails = model.read_prints(block_log, [f"i(vb{name}_f)" for name in OTAS])
     columns = [f"{name}_{part}_{axis}" for name in OTAS for part in ("gm", "yin", "yout") for axis in ("re", "im")]
     blocks = table.read_table(folder / "blocks.txt", ["frequency", *columns, "ya_re", "ya_im", "yb_re", "yb_im"])
@@ -333,7 +291,7 @@ def main():
     # The loop OTAs' gm and phase, and the admittance of each node, come from
     # the drawn core. Its wiring loads gm1's fold nodes, which the schematic
     # OTA lacks, and halves gm1's internal pole.
-    simulate(folder, "core", core_deck(settings, levels))
+    spice.simulate("model", folder, "core", core_deck(settings, levels))
     core = table.read_table(folder / "core.txt", ["frequency", *(f"{pair}_{axis}" for pair in ("aa", "ba", "bb", "ab") for axis in ("re", "im"))])
     core_frequency = core["frequency"]
 

@@ -114,6 +114,15 @@ def cell(result):
     return text if result["met"] else text + " (miss)"
 
 
+def fill(row, results, keys, misses, where):
+    """Cells of one table row, and a miss for each search that did not meet the tone."""
+    for key in keys:
+        row.append(cell(results[key]))
+        if not results[key]["met"]:
+            misses.append(f"{where(key)}: {cell(results[key])}")
+    return row
+
+
 def write(name, title, command, body, misses):
     RECORDS.mkdir(parents=True, exist_ok=True)
     lines = [f"# {title}", "", f"Made by `{command}`. {body[0]}", *body[1:], ""]
@@ -189,14 +198,9 @@ def offset(program):
     results = searches(program, jobs)
     rows, misses = [], []
     for seed, value in seeds:
-        row = [str(seed), f"{value:+.3f}"]
-        for point in points:
-            for sign in (1, -1):
-                result = results[point, seed, sign]
-                row.append(cell(result))
-                if not result["met"]:
-                    misses.append(f"seed {seed}, offset {sign * value:+.3f} mV at {point}: {cell(result)}")
-        rows.append(row)
+        keys = [(point, seed, sign) for point in points for sign in (1, -1)]
+        rows.append(fill([str(seed), f"{value:+.3f}"], results, keys, misses,
+                         lambda key: f"seed {key[1]}, offset {key[2] * value:+.3f} mV at {key[0]}"))
     body = [
         "The offset bench ran its 30 seeds at tt through `signoff sim signoff/nonexcess.toml offset` (node B offset, "
         "the comparator's less gm1's, on schematics). Each seed's offset was applied in the model's comparator in "
@@ -264,14 +268,8 @@ def load_step(program):
 
     rows, misses = [], []
     for label, _ in moments:
-        row = [label]
-        for point in points:
-            for amps in (1, -1):
-                result = results[point, label, amps]
-                row.append(cell(result))
-                if not result["met"]:
-                    misses.append(f"{point}, {amps:+d} A step in {label}: {cell(result)}")
-        rows.append(row)
+        keys = [(point, label, amps) for point in points for amps in (1, -1)]
+        rows.append(fill([label], results, keys, misses, lambda key: f"{key[0]}, {key[2]:+d} A step in {key[1]}"))
 
     after_rows = []
     for point in points:
@@ -316,14 +314,9 @@ def dac_range(program):
     results = searches(program, jobs)
     rows, misses = [], []
     for target in range(32):
-        row = [str(target)]
-        for point in CORNERS:
-            for value in offsets:
-                result = results[point, target, value]
-                row.append(cell(result))
-                if not result["met"]:
-                    misses.append(f"{point}, target {target}, offset {value:+.2f} mV: {cell(result)}")
-        rows.append(row)
+        keys = [(point, target, value) for point in CORNERS for value in offsets]
+        rows.append(fill([str(target)], results, keys, misses,
+                         lambda key: f"{key[0]}, target {key[1]}, offset {key[2]:+.2f} mV"))
     body = [
         "Both node capacitors of the model were scaled so that the target code's f0 falls on the 1 kHz tone, at the "
         "parameters of each corner from the model bench, with no offset and with the 3 sigma node B offset in both "

@@ -26,7 +26,7 @@ The figures below come from the sign-off run `signoff run signoff/nonexcess.toml
 | CMFB phase margin, start-up | 45 deg, 50 mV | 80.6 deg, 9.0 mV | stab and startup benches, extracted core |
 | model against transistors, 500 Hz to 2 kHz | at most 1.5 dB | 0.008 dB | model bench, SystemVerilog model against the extracted core |
 | search's bench around the model, reset test | 0 failures, 0 unknowns | 0, 0 (4 listed misses) | logic bench, Icarus |
-| search through sg13g2_stdcell, slow and fast, 5% derate | no violation, slack at least 0 | 0, setup 3124 ns, hold 0.166 ns | flow bench, ORFS |
+| search through sg13g2_stdcell, slow and fast, 5% derate | no violation, slack at least 0 | 0, setup 3124 ns, hold 0.178 ns | flow bench, ORFS |
 | offset at node B, 3 sigma, 30 seeds (own rows) | 1.5 mV, and 0.9 mV for noise room | 2.24 mV, open | offset bench, schematic |
 | drawn core: DRC, LVS, own rule script | clean | clean, 0.099 mm2 | `signoff run signoff/gyrator.toml`, `make layout_rules` |
 

@@ -34,7 +34,7 @@ The search (rtl/calibration.sv) runs on the 32 kHz system clock with a 1 kHz ton
 
 ## Results
 
-Every figure below comes from `signoff run signoff/nonexcess.toml` (and `signoff run signoff/gyrator.toml` for core_q) on the commit that added this datasheet, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). The same run is repeated by CI on a clean clone. "Extracted" means the gyrator core was simulated from its extracted layout, with input_ota, the DAC, the comparator and the kit's buffers from their schematics. "Schematic" means no drawn block was in the bench. Model rows come from the SystemVerilog model in Icarus, whose parameters the same run measured at the same corner.
+Every figure below comes from a whole run of `signoff run signoff/nonexcess.toml` (and `signoff run signoff/gyrator.toml` for core_q) on this landing's circuits, benches and logic, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). The same run is repeated by CI on a clean clone. "Extracted" means the gyrator core was simulated from its extracted layout, with input_ota, the DAC, the comparator and the kit's buffers from their schematics. "Schematic" means no drawn block was in the bench. Model rows come from the SystemVerilog model in Icarus, whose parameters the same run measured at the same corner.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -57,8 +57,8 @@ Every figure below comes from `signoff run signoff/nonexcess.toml` (and `signoff
 | unknown outputs after reset (logic_reset) | 0 | 0 | | | logic bench, Icarus |
 | violations after routing (flow_routing) | 0 | 0 | | | flow bench, ORFS, sg13g2_stdcell |
 | setup slack, slow and fast, 5% derate (flow_setup) | at least 0 | 3124 ns | | | flow bench |
-| hold slack, slow and fast, 5% derate (flow_hold) | at least 0 | 0.166 ns | | | flow bench |
-| Q of the drawn core alone (core_q) | 6 to 11 | 8.56 | 8.46 | 8.79 | core_ac bench, extracted, signoff/gyrator.toml |
+| hold slack, slow and fast, 5% derate (flow_hold) | at least 0 | 0.178 ns | | | flow bench |
+| Q of the drawn core alone (core_q) | 6 to 11 | 8.48 | 8.41 | 8.14 | core_ac bench, extracted, signoff/gyrator.toml |
 
 The project adds these rows of its own:
 
@@ -102,7 +102,7 @@ The model bench measures every parameter in the same run at the same corner. gm1
 | C_B, calibration idle | 20.18 pF | 22.14 pF | 18.24 pF |
 | internal pole of gm1, drawn core | 161 kHz | 174 kHz | 149 kHz |
 | internal pole of gm2, drawn core | 653 kHz | 725 kHz | 465 kHz |
-| model f0, Q | 1039.9 Hz, 8.44 | 1034.1 Hz, 8.39 | 1052.4 Hz, 8.00 |
+| model f0, Q | 1039.9 Hz, 8.44 | 1034.2 Hz, 8.39 | 1052.5 Hz, 8.00 |
 | transistors' f0, Q | 1040.0 Hz, 8.43 | 1034.2 Hz, 8.38 | 1052.6 Hz, 7.99 |
 
 ![model against transistors](model.png)
