@@ -32,9 +32,11 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout: build/gds/gyrator.gds
 
+# The kit's PCell library writes a fixed file name in TMPDIR at import, so
+# builds side by side (the planted faults' copies) each get their own folder.
 build/gds/gyrator.gds: layout/gyrator.py circuits/gyrator.py circuits/ota.sp circuits/ota_damp.sp
-	mkdir -p build/gds
-	$(PYTHON_EXE) layout/gyrator.py $@
+	mkdir -p build/gds/tmp
+	TMPDIR=$(CURDIR)/build/gds/tmp $(PYTHON_EXE) layout/gyrator.py $@
 
 layout_rules: build/gds/gyrator.gds
 	$(PYTHON_EXE) layout/rules.py build/gds/gyrator.gds
