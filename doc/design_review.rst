@@ -229,11 +229,11 @@ search_run_s, on the extracted core). No search log holds a time reversal.
      - Search transient
      - Found code, f0 error
    * - tt
-     - 230 s
+     - 147 s
      - 14, -0.43%
    * - ss_cold
-     - 224 s
+     - 147 s
      - 14, -0.99%
    * - ff_hot
-     - 220 s
+     - 144 s
      - 13, -0.82%

@@ -34,7 +34,7 @@ The search (rtl/calibration.sv) runs on the 32 kHz system clock with a 1 kHz ton
 
 ## Results
 
-Every figure below comes from a whole run of `signoff run signoff/nonexcess.toml` (and `signoff run signoff/gyrator.toml` for core_q) on this landing's circuits, benches and logic, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). The same run is repeated by CI on a clean clone. "Extracted" means the gyrator core was simulated from its extracted layout, with input_ota, the DAC, the comparator and the kit's buffers from their schematics. "Schematic" means no drawn block was in the bench. Model rows come from the SystemVerilog model in Icarus, whose parameters the same run measured at the same corner.
+Every figure below comes from a whole run of `signoff run signoff/nonexcess.toml` (and `signoff run signoff/gyrator.toml` for core_q) on this landing's circuits, benches and logic, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). The landing's CI run on a clean clone gave the same figures in every row. "Extracted" means the gyrator core was simulated from its extracted layout, with input_ota, the DAC, the comparator and the kit's buffers from their schematics. "Schematic" means no drawn block was in the bench. Model rows come from the SystemVerilog model in Icarus, whose parameters the same run measured at the same corner.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
