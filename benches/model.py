@@ -60,22 +60,21 @@ wrdata channel.txt gain_re gain_im
 # BIAS AND COMPARATOR
 def bias_deck(settings, levels):
     vdd = float(settings["vdd"])
-    inner = INNER
     parts = []
     for state, enable in (("idle", 0), ("enabled", vdd)):
         parts.append(f"""
 * comparator {state}
 xref_{state} iref_{state} reference
 xdac_{state} iref_{state} 0 0 0 0 dvdd ib_{state} ivcm_{state} icmp_{state} vdd 0 dac
-vib_{state} ib_{state} 0 {levels[f'v({inner}.ib)']:.6g}
-vivcm_{state} ivcm_{state} 0 {levels[f'v({inner}.ivcm)']:.6g}
+vib_{state} ib_{state} 0 {levels[f'v({INNER}.ib)']:.6g}
+vivcm_{state} ivcm_{state} 0 {levels[f'v({INNER}.ivcm)']:.6g}
 xcmp_{state} inp_{state} inn_{state} 0 en_{state} icmp_{state} out_{state} vdd 0 comparator
 xbuf_{state} logic_{state} out_{state} vdd 0 sg13g2_buf_1
 ven_{state} en_{state} 0 {enable:g}
 vinp_{state} inp_{state} 0 dc {levels['v(bpp)']:.6g} ac {VIN_AC}
 vinn_{state} inn_{state} 0 dc {levels['v(bpn)']:.6g} ac {VIN_AC} 180
 """)
-    return f"""* model bench: DAC output and comparator input at code 16, at {settings['corner']}
+    return f"""* model bench: comparator input with its DAC at code 16, at {settings['corner']}
 .include {settings['header']}
 .include {settings['netlist']}
 .include {ROOT}/benches/fixture.sp
@@ -99,7 +98,7 @@ wrdata comparator.txt idle_re idle_im enabled_re enabled_im
 def ota_block(name, cell, bias, levels):
     """Three copies of one OTA: input driven, outputs driven, and a DC sweep of the input."""
     _, _, inputs, outputs, loop = OTAS[name]
-    level = {"a": ("v(xfixture.xchannel.ap)", "v(xfixture.xchannel.an)"), "b": ("v(bpp)", "v(bpn)"),
+    level = {"a": (f"v({INNER}.ap)", f"v({INNER}.an)"), "b": ("v(bpp)", "v(bpn)"),
              "in": ("v(xfixture.sensep)", "v(xfixture.sensen)")}
     in_p, in_n = (levels[key] for key in level[inputs])
     out_p, out_n = (levels[key] for key in level[outputs])
@@ -126,6 +125,11 @@ def ota_block(name, cell, bias, levels):
 def split(*vectors):
     """ngspice lines that write each complex vector's real and imaginary parts as vectors of their own."""
     return "".join(f"let {vector}_re = real({vector})\nlet {vector}_im = imag({vector})\n" for vector in vectors)
+
+
+def joined(columns, vector):
+    """A complex vector again from the two columns that split wrote."""
+    return columns[f"{vector}_re"] + 1j * columns[f"{vector}_im"]
 
 
 def ota_measures(name):
@@ -253,13 +257,13 @@ def main():
     levels = model.read_prints(spice.simulate("model", folder, "channel", channel_deck(settings)), LEVELS)
     response = table.read_table(folder / "channel.txt", ["frequency", "gain_re", "gain_im"])
     frequency = response["frequency"]
-    transistors = response["gain_re"] + 1j * response["gain_im"]
+    transistors = joined(response, "gain")
 
     # comparator input, idle and enabled
     spice.simulate("model", folder, "bias", bias_deck(settings, levels))
     comparator = table.read_table(folder / "comparator.txt", ["frequency", "idle_re", "idle_im", "enabled_re", "enabled_im"])
-    cmp_go, cmp_c = model.capacitance(comparator["frequency"], comparator["idle_re"] + 1j * comparator["idle_im"])
-    _, cmp_c_enabled = model.capacitance(comparator["frequency"], comparator["enabled_re"] + 1j * comparator["enabled_im"])
+    cmp_go, cmp_c = model.capacitance(comparator["frequency"], joined(comparator, "idle"))
+    _, cmp_c_enabled = model.capacitance(comparator["frequency"], joined(comparator, "enabled"))
 
     # OTAs and node capacitors
     # Each OTA's tail mirror sits at its gate voltage in the channel, so it
@@ -271,21 +275,18 @@ def main():
     ranges = table.read_table(folder / "ranges.txt", ["v-sweep", *(f"{name}_dc" for name in OTAS)])
     sweep_frequency = blocks["frequency"]
 
-    def admittance(key):
-        return blocks[f"{key}_re"] + 1j * blocks[f"{key}_im"]
-
     ota = {}
     for name in OTAS:
-        gm = model.value_at(sweep_frequency, admittance(f"{name}_gm"), 1e3).real
-        g_in, c_in = model.capacitance(sweep_frequency, admittance(f"{name}_yin"))
-        g_out, c_out = model.capacitance(sweep_frequency, admittance(f"{name}_yout"))
+        gm = model.value_at(sweep_frequency, joined(blocks, f"{name}_gm"), 1e3).real
+        g_in, c_in = model.capacitance(sweep_frequency, joined(blocks, f"{name}_yin"))
+        g_out, c_out = model.capacitance(sweep_frequency, joined(blocks, f"{name}_yout"))
         ota[name] = {
-            "gm": gm, "pole": model.pole_from_phase(sweep_frequency, admittance(f"{name}_gm")),
+            "gm": gm, "pole": model.pole_from_phase(sweep_frequency, joined(blocks, f"{name}_gm")),
             "range": model.linear_range(ranges["v-sweep"], ranges[f"{name}_dc"], gm),
             "g_in": g_in, "c_in": c_in, "g_out": g_out, "c_out": c_out,
         }
-    _, capacitors_a = model.capacitance(sweep_frequency, admittance("ya"))
-    _, capacitors_b = model.capacitance(sweep_frequency, admittance("yb"))
+    _, capacitors_a = model.capacitance(sweep_frequency, joined(blocks, "ya"))
+    _, capacitors_b = model.capacitance(sweep_frequency, joined(blocks, "yb"))
 
     # DRAWN CORE
     # The loop OTAs' gm and phase, and the admittance of each node, come from
@@ -295,18 +296,15 @@ def main():
     core = table.read_table(folder / "core.txt", ["frequency", *(f"{pair}_{axis}" for pair in ("aa", "ba", "bb", "ab") for axis in ("re", "im"))])
     core_frequency = core["frequency"]
 
-    def core_admittance(pair):
-        return core[f"{pair}_re"] + 1j * core[f"{pair}_im"]
-
     # B drives gm1 into the held node A, and A drives gm2 crossed into B
-    gm1 = -core_admittance("ab")
-    gm2 = core_admittance("ba")
-    go_a, c_a = model.capacitance(core_frequency, core_admittance("aa"))
+    gm1 = -joined(core, "ab")
+    gm2 = joined(core, "ba")
+    go_a, c_a = model.capacitance(core_frequency, joined(core, "aa"))
 
     # gm3's own current leaves node B's admittance first, as the model draws it apart
     w = 2 * math.pi * core_frequency
     damping = ota["gm3"]["gm"] / (1 + 1j * w / (2 * math.pi * ota["gm3"]["pole"]))
-    go_core_b, c_core_b = model.capacitance(core_frequency, core_admittance("bb") - damping)
+    go_core_b, c_core_b = model.capacitance(core_frequency, joined(core, "bb") - damping)
 
     # NODE TOTALS
     # Node B also holds input_ota's outputs and the comparator's inputs.
