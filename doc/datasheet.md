@@ -71,7 +71,7 @@ The project adds these rows of its own:
 
 Before calibration the centre at code 16 is 1040 Hz at tt, 1034 Hz at ss_cold and 1052 Hz at ff_hot (ac bench, extracted). This figure gates nothing.
 
-The node B offset rows stay open after three sizing attempts, which are listed in signoff/pending. With 2.24 mV of offset the model's search still lands within 4% at the three corners and at all seven crossings (see the records below). It misses where f0 at code 16 lies about 30% or more above the tone: at targets 0 to 5 of the DAC sweep, and in 2 of 20 searches at the fast crossing once node B noise is added. The THD at 2 mV is limited by gm2's cascodes, which carry an eighth of the tail and nearly cut off under node A's DC at 1 A of load.
+The node B offset rows stay open after three sizing attempts, which are listed in signoff/pending. With 2.24 mV of offset the model's search still lands within 4% at the three corners and at all seven crossings (see the records below). It misses where f0 at code 16 lies about 30% or more above the tone: at targets 0 to 5 of the DAC sweep, and in 2 of 20 searches at the fast crossing once node B noise is added. The THD at 2 mV is limited by gm2's cascodes, which carry an eighth of the tail and nearly cut off under node A's DC at 1 A of load. Cascodes at a quarter of gm2's tail reach -43 to -46 dBc there, but each version tried lost the channel's operating point at ss_cold in some bench, so the row stays open (design note on THD under load).
 
 ## Calibration
 

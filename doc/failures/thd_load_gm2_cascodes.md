@@ -39,3 +39,15 @@ Extracted core, current comparator, ota_damp of damp_sinks_in_triode.md, thd ben
 | fs, 1.32 V, 70 C | −50.9 dBc at −1 A (H2 from the 1 mV record) |
 
 ff_hot at 1.32 V is the worst point. sf at 1.08 V and 70 C was not run.
+
+## Attempts at the 2 mV stretch row
+
+The cascode current of gm2 is the limit. With the loop OTA's own sizing, a cascode carries Itail/8 and the sinks 1.25 times the pair current, so node A's DC under +1 A and a 2 mV tone cut it off at the peaks. We tried three ways to give gm2 alone a cascode current of Itail/4, each as its own cell for gm2 beside the unchanged `ota` of gm1. Figures come from our thd bench at ff_hot and +1 A (`signoff sim signoff/nonexcess.toml thd --corner ff_hot --at load_a=1 --samples 0`), run on each variant in a scratch copy of the tree. The same bench on the committed circuits gives −49.37 and −34.93 dBc on the extracted core and −49.81 and −37.31 dBc on the schematic core.
+
+| attempt | change in gm2 | THD at 1 mV | THD at 2 mV | source | why it was not taken |
+|---|---|---|---|---|---|
+| 2 | trim sinks two diode units (Itail/4 each), loads two units | −53.49 dBc | −46.43 dBc | schematic core | the extracted core had no operating point at ss_cold in the core_ac bench, so core_q had no value |
+| 3 | an extra sink of half a reference unit (0.15 by 200 um) on each side, loads two units | −52.98 dBc | −43.26 dBc | extracted core | no operating point in core_ac at ss_cold, and the 200 um units widened the core from 0.099 to 0.159 mm2 |
+| 4 | sink reference at 5/16 Itail (2.5 PMOS units), loads two units | −53.14 dBc | −43.59 dBc | extracted core | core_ac converged at every corner, but the channel's ac bench lost its operating point at ss_cold at −1 A and 0 A, and the stab bench at ss_cold |
+
+Every attempt meets the 2 mV row at ff_hot and +1 A, the committed design's worst point (other corners and loads were not run), and none could be signed off, because the channel's operating point at ss_cold then failed somewhere (design note on operating-point sensitivity at ss_cold). The change of attempt 2 in both loop OTAs gave −46.80 dBc (schematic core), but it raised the node B offset at tt from 2.24 to 2.85 mV at 3 sigma (offset bench, 30 seeds, schematic), so gm1 keeps its sinks in any case. The committed design stays at −34.9 dBc, and the row stays open.
