@@ -1,6 +1,5 @@
 """Calibration bench: the search in Icarus against the whole channel, then .ac at the code it found."""
 
-import re
 import subprocess
 import sys
 import time
@@ -100,13 +99,6 @@ wrdata ac.txt gain
 """
 
 
-def value(log, name):
-    found = re.findall(rf"(?im)^{name}\s*=\s*(\S+)", log)
-    if not found:
-        sys.exit(f"cal: the log holds no {name}")
-    return float(found[-1])
-
-
 def main():
     settings = spice.environment("cal")
     folder = Path(settings["dir"])
@@ -119,7 +111,11 @@ def main():
     log = spice.simulate("cal", folder, "search", search_deck(settings))
     seconds = time.monotonic() - clock
 
-    levels = {pin: value(log, f"final_{pin}") for pin in PINS.split()}
+    try:
+        printed = spice.read_prints(log, ["done_s", *(f"final_{pin}" for pin in PINS.split())])
+    except ValueError as error:
+        sys.exit(f"cal: {error}")
+    levels = {pin: printed[f"final_{pin}"] for pin in PINS.split()}
     if any(0.1 * vdd < level < 0.9 * vdd for level in levels.values()):
         sys.exit(f"cal: a logic output ends between the rails: {levels}")
     if levels["done"] < vdd / 2 or levels["cmp_en"] > vdd / 2:
@@ -132,7 +128,7 @@ def main():
     tone_gain = filter.gain_at(columns["frequency"], columns["gain"], TONE_HZ)
 
     table.report(f0_error_pct=100 * (centre / TONE_HZ - 1), code=code, f0_hz=centre,
-                 tone_gain_db=20 * np.log10(tone_gain), search_ms=1e3 * value(log, "done_s"),
+                 tone_gain_db=20 * np.log10(tone_gain), search_ms=1e3 * printed["done_s"],
                  search_run_s=seconds)
 
 

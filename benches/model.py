@@ -254,7 +254,7 @@ def main():
     netlist = Path(settings["netlist"]).read_text()
 
     # operating point and response of the whole channel
-    levels = model.read_prints(spice.simulate("model", folder, "channel", channel_deck(settings)), LEVELS)
+    levels = spice.read_prints(spice.simulate("model", folder, "channel", channel_deck(settings)), LEVELS)
     response = table.read_table(folder / "channel.txt", ["frequency", "gain_re", "gain_im"])
     frequency = response["frequency"]
     transistors = joined(response, "gain")
@@ -269,7 +269,7 @@ def main():
     # Each OTA's tail mirror sits at its gate voltage in the channel, so it
     # carries the channel's own tail current.
     block_log = spice.simulate("model", folder, "blocks", block_deck(settings, levels, netlist))
-    tails = model.read_prints(block_log, [f"i(vb{name}_f)" for name in OTAS])
+    tails = spice.read_prints(block_log, [f"i(vb{name}_f)" for name in OTAS])
     columns = [f"{name}_{part}_{axis}" for name in OTAS for part in ("gm", "yin", "yout") for axis in ("re", "im")]
     blocks = table.read_table(folder / "blocks.txt", ["frequency", *columns, "ya_re", "ya_im", "yb_re", "yb_im"])
     ranges = table.read_table(folder / "ranges.txt", ["v-sweep", *(f"{name}_dc" for name in OTAS)])

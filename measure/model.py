@@ -1,5 +1,4 @@
 import math
-import re
 
 import numpy as np
 from scipy import optimize
@@ -157,16 +156,3 @@ def node_capacitors(netlist, cell, nodes):
             raise ValueError(f"{cell} has no capacitor on {node}")
     return capacitors
 
-
-def read_prints(text, names):
-    """Values that ngspice's print wrote as 'name = value' lines."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"(?im)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)
-        if not found:
-            raise ValueError(f"the log holds no {name}")
-        try:
-            values[name] = float(found[-1])
-        except ValueError:
-            raise ValueError(f"{name} is not a number: {found[-1]}") from None
-    return values

@@ -27,3 +27,17 @@ def simulate(bench, folder, name, text):
     if done.returncode or errors:
         sys.exit(f"{bench}: ngspice failed in {name}: {(errors or [f'exit code {done.returncode}'])[0]}")
     return log
+
+
+def read_prints(text, names):
+    """Values that ngspice's print and meas wrote as 'name = value' lines."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?im)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+        if not found:
+            raise ValueError(f"the log holds no {name}")
+        try:
+            values[name] = float(found[-1])
+        except ValueError:
+            raise ValueError(f"{name} is not a number: {found[-1]}") from None
+    return values

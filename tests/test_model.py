@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import model
+from measure import model, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -192,12 +192,12 @@ def test_node_capacitors_refuse_a_missing_cell_port_or_capacitor():
 
 def test_read_prints():
     text = "v(bpp) = 8.2e-01\nv(xfixture.xchannel.vcm) = 8.1e-01\n"
-    values = model.read_prints(text, ["v(bpp)", "v(xfixture.xchannel.vcm)"])
+    values = spice.read_prints(text, ["v(bpp)", "v(xfixture.xchannel.vcm)"])
     assert values == {"v(bpp)": 0.82, "v(xfixture.xchannel.vcm)": 0.81}
     with pytest.raises(ValueError):
-        model.read_prints(text, ["v(bpn)"])
+        spice.read_prints(text, ["v(bpn)"])
     with pytest.raises(ValueError):
-        model.read_prints("v(bpp) = nope\n", ["v(bpp)"])
+        spice.read_prints("v(bpp) = nope\n", ["v(bpp)"])
 
 
 # THE MODEL IN ICARUS
