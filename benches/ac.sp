@@ -3,7 +3,8 @@ nonexcess band-pass response at code 16
 .param load_a=0
 
 * SUPPLY
-vdd vdd 0 {vdd}
+.param powerup=0 $ 1 ramps the supply from zero
+vdd vdd 0 pwl(0 {vdd * (1 - powerup)} 1m {vdd})
 
 * SHUNT
 iload 0 shunt dc {load_a} ac 0.1
@@ -12,6 +13,12 @@ iload 0 shunt dc {load_a} ac 0.1
 xfixture shunt bpp bpn vdd fixture
 
 .control
+if $?seeded
+else
+  source benches/powerup.ngs
+  quit
+end
+
 save bpp bpn shunt
 ac dec 100 100 10k
 let gain = abs((v(bpp) - v(bpn)) / v(shunt))

@@ -7,7 +7,8 @@ core ac: gyrator band-pass at code 16 driven from the shunt model
 .param ibias=92n
 
 * SUPPLY AND BIAS
-vdd vdd 0 {vdd}
+.param powerup=0 $ 1 ramps the supply from zero
+vdd vdd 0 pwl(0 {vdd * (1 - powerup)} 1m {vdd})
 vss vss 0 0
 iib vdd ib {ibias} $ DAC at code 16
 iivcm vdd ivcm 4n
@@ -29,6 +30,12 @@ ccmpp bpp 0 0.3p
 ccmpn bpn 0 0.3p
 
 .control
+if $?seeded
+else
+  source benches/powerup.ngs
+  quit
+end
+
 save v(vdd) v(vcm) v(bpp) v(bpn) v(shunt) v(xcore.x1.tail) v(xcore.x2.tail) v(xcore.x3.tail) v(xin.tail) v(xin.foldp) v(xin.foldn)
 op
 let vcm_v = v(vcm)

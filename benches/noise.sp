@@ -2,7 +2,8 @@ nonexcess input-referred noise, 900 to 1100 Hz
 .include benches/channel_includes.sp
 
 * SUPPLY
-vdd vdd 0 {vdd}
+.param powerup=0 $ 1 ramps the supply from zero
+vdd vdd 0 pwl(0 {vdd * (1 - powerup)} 1m {vdd})
 
 * SHUNT
 iload 0 shunt dc 0 ac 0.1
@@ -11,6 +12,11 @@ iload 0 shunt dc 0 ac 0.1
 xfixture shunt bpp bpn vdd fixture
 
 .control
+if $?seeded
+else
+  source benches/powerup.ngs
+  quit
+end
 
 noise v(bpp, bpn) iload dec 200 900 1100
 setplot noise2

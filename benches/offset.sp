@@ -8,7 +8,8 @@ input-referred offset bench
 * could flip a held latch without failing the truncation check.
 .option chgtol=1e-16
 
-vdd vdd 0 {vdd}
+.param powerup=0 $ 1 ramps the supply from zero
+vdd vdd 0 pwl(0 {vdd * (1 - powerup)} 1m {vdd})
 
 * COMPARATOR
 iref dacref 0 50n
@@ -26,7 +27,7 @@ cnodep inp 0 5p
 cnoden inn 0 5p
 
 ven enin 0 {vdd}
-vclk clkin 0 pulse(0 {vdd} 20u 20n 20n 15u 100u)
+vclk clkin 0 pulse(0 {vdd * (1 - powerup)} 20u 20n 20n 15u 100u) $ no strobe while it powers up
 xbufen en enin vdd 0 sg13g2_buf_1
 xbufclk clk clkin vdd 0 sg13g2_buf_1
 xcmp inp inn clk en ib out vdd 0 comparator
@@ -39,8 +40,13 @@ igm1 ibgm1 0 8n
 xgm1 gm1n gm1p gm1p gm1n ibgm1 cm cmgm1 cmgm1 vdd 0 ota
 
 .control
-save out vdd gm1p gm1n
+if $?seeded
+else
+  source benches/powerup.ngs
+  quit
+end
 
+save out vdd gm1p gm1n
 
 * Each trial is a fresh transient from the operating point, so the inputs
 * start settled and no earlier decision is remembered. Only source values are

@@ -2,7 +2,8 @@ nonexcess common-mode loops of nodes A and B, broken in the whole channel
 .include benches/channel_includes.sp
 
 * SUPPLY
-vdd vdd 0 {vdd}
+.param powerup=0 $ 1 ramps the supply from zero
+vdd vdd 0 pwl(0 {vdd * (1 - powerup)} 1m {vdd})
 
 * SHUNT
 iload 0 shunt dc 0
@@ -40,6 +41,12 @@ xsupport shunt sensep sensen iref d0 d1 d2 d3 d4 strobe cmp_en cmp vdd bench_sup
 xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe cmp_en cmp bpp bpn vdd 0 channel_open
 
 .control
+if $?seeded
+else
+  source benches/powerup.ngs
+  quit
+end
+
 set wr_singlescale
 set wr_vecnames
 

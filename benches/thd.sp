@@ -5,15 +5,22 @@ nonexcess distortion at f0, 1 mV and 2 mV peak
 .param tone_hz=1k
 
 * SUPPLY
-vdd vdd 0 {vdd}
+.param powerup=0 $ 1 ramps the supply from zero
+vdd vdd 0 pwl(0 {vdd * (1 - powerup)} 1m {vdd})
 
 * SHUNT
-iload 0 shunt dc {load_a} ac 0.1 sin({load_a} {tone_a} {tone_hz})
+iload 0 shunt dc {load_a} ac 0.1 sin({load_a} {tone_a * (1 - powerup)} {tone_hz}) $ no tone while it powers up
 
 * CHANNEL, CODE 16, CALIBRATION IDLE
 xfixture shunt bpp bpn vdd fixture
 
 .control
+if $?seeded
+else
+  source benches/powerup.ngs
+  quit
+end
+
 save bpp bpn shunt
 set wr_singlescale
 set wr_vecnames
