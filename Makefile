@@ -63,21 +63,22 @@ signoff: venv
 # CROSSINGS, OUTSIDE CI
 # Each bench at the points that the ranges allow beyond the three corners
 # (benches/crossings.toml adds the passives against the devices and the
-# process mixes). A bench's points run in turn because they share its run
-# folder, so use make -j to run benches side by side. Logs go to build/crossings.
+# process mixes). Every bench and point has its own run folder under
+# build/crossings, so make -j runs them side by side; each log goes beside it.
 CROSSING_POINTS := ss_cold,temp=70 ff_hot,temp=0 ff_hot,vdd=1.08 ss_bcs ff_wcs sf_hot_low fs_hot_low
-CROSSING_BENCHES := ota_gain core_ac comparator dac ac cal
+CROSSING_BENCHES := ota_gain core_ac comparator dac ac thd noise power stab startup cal
+comma := ,
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach point,$(CROSSING_POINTS),$(bench)@$(subst =,-,$(subst $(comma),+,$(point)))))
 
-crossings: $(addprefix crossings-,$(CROSSING_BENCHES))
+crossings: $(addprefix crossings-,$(CROSSING_RUNS))
 
-crossings-%: venv logic
-	mkdir -p build/crossings
-	for point in $(CROSSING_POINTS); do \
-	  corner=$${point%%,*}; at=$${point#$$corner}; at=$${at#,}; \
-	  signoff sim benches/crossings.toml $* --corner $$corner $${at:+--at $$at} --samples 0 \
-	    > build/crossings/$*_$$corner$${at:+_$$at}.log 2>&1; \
-	  tail -n 20 build/crossings/$*_$$corner$${at:+_$$at}.log; \
-	done
+crossings-%: venv logic layout
+	@mkdir -p build/crossings
+	@run='$*'; bench=$${run%%@*}; point=$${run#*@}; corner=$${point%%+*}; \
+	  at=$$(echo "$${point#$$corner}" | sed 's/^+//; s/-/=/'); \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner $${at:+--at $$at} --samples 0 \
+	    --out build/crossings/$$run > build/crossings/$$run.log 2>&1; \
+	  echo "== $$bench at $$corner $$at"; tail -n 12 build/crossings/$$run.log
 
 # DATASHEET PLOTS
 # From the run folders of the last whole sign-off run of the channel. The
