@@ -20,7 +20,7 @@ A width change of a few percent in one device, which moves nodes A and B by tens
 
 ## Power-up seed
 
-Every channel and core bench now reaches its operating point the way the chip does (benches/powerup.ngs, and "Operating point" in the architecture). A 10 ms transient ramps the supply from zero over 1 ms, its end state is written as .nodeset lines, and the bench's own analysis starts Newton from there. The startup bench is a transient from zero with uic and has no operating point of its own.
+Every channel and core bench now reaches its operating point the way the chip does (benches/powerup.ngs, and "Operating point" in the architecture). A transient ramps the supply from zero over 1 ms, its end state is written as .nodeset lines, and the bench's own analysis starts Newton from there. The runs below used the first cut of the sequence, which stopped at 10 ms. It now runs 30 ms, because a 1 A load rings node B longer at tt (design note on the power-up seed), and ss_cold with these loads converged from either length. The startup bench is a transient from zero with uic and has no operating point of its own.
 
 We ran the seed at ss_cold on the netlists that had failed from zero: the committed core, schematic and extracted, and the gm2 variants of attempts 2, 3 and 4 in the THD note. Each variant is a copy of circuits/ota.sp as a cell of its own for x2, built in a scratch copy of the tree and not committed:
 
