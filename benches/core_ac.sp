@@ -1,33 +1,41 @@
-core ac: gyrator band-pass at code 16 driven from the shunt model
-.include circuits/ota.sp
-.include circuits/ota_damp.sp
-.include circuits/input_ota.sp
-.include circuits/gyrator.sp
+core ac: gyrator band-pass at code 16, fed and loaded by its neighbours in the channel
+.include benches/channel_includes.sp
 .param load_a=0
-.param ibias=92n
 
-* SUPPLY AND BIAS
+* SUPPLY
 .param powerup=0 $ 1 ramps the supply from zero
 vdd vdd 0 pwl(0 {vdd * (1 - powerup)} 1m {vdd})
-vss vss 0 0
-iib vdd ib {ibias} $ DAC at code 16
-iivcm vdd ivcm 4n
 
-* SHUNT MODEL
+* SHUNT
 iload 0 shunt dc {load_a} ac 0.1 $ load current plus the 100 mA tone
-rshunt shunt 0 10m
-rsp shunt sensep 100
-rsn 0 sensen 100
-csp sensep 0 10p
-csn sensen 0 10p
 
-* CORE
-xin sensep sensen bpp bpn in_ib vcm vdd vss input_ota
+* BENCH SUPPORT
+* Reference, shunt model, code 16 with calibration idle, and the logic input on cmp.
+xsupport shunt sensep sensen iref d0 d1 d2 d3 d4 strobe cmp_en cmp vdd bench_support
+vss vss 0 0
+
+* CHANNEL TOP
+* The channel's own instances at the top level, where the probes of the core's
+* inner nets below reach the extracted core. They must match circuits/channel.sp,
+* which a test checks. The core then sees its DAC, the idle comparator and the
+* wire loads of the channel.
+xbuf0 code0 d0 vdd vss sg13g2_buf_1
+xbuf1 code1 d1 vdd vss sg13g2_buf_1
+xbuf2 code2 d2 vdd vss sg13g2_buf_1
+xbuf3 code3 d3 vdd vss sg13g2_buf_1
+xbuf4 code4 d4 vdd vss sg13g2_buf_1
+xbufs latch strobe vdd vss sg13g2_buf_1
+xbufe enable cmp_en vdd vss sg13g2_buf_1
+xdac iref code0 code1 code2 code3 code4 ib ivcm icmp vdd vss dac
 xcore ib ivcm bpp bpn ap an in_ib vcm cma cma cmb cmb vdd vss gyrator
-
-* COMPARATOR INPUT ESTIMATE
-ccmpp bpp 0 0.3p
-ccmpn bpn 0 0.3p
+xinput sensep sensen bpp bpn in_ib vcm vdd vss input_ota
+xcmp bpp bpn latch enable icmp decision vdd vss comparator
+xbufc cmp decision vdd vss sg13g2_buf_1
+cwib ib vss 20f
+cwvcm vcm vss 30f
+cwicmp icmp vss 20f
+cwinib in_ib vss 10f
+cwivcm ivcm vss 10f
 
 .control
 if $?seeded
@@ -36,13 +44,13 @@ else
   quit
 end
 
-save v(vdd) v(vcm) v(bpp) v(bpn) v(shunt) v(xcore.x1.tail) v(xcore.x2.tail) v(xcore.x3.tail) v(xin.tail) v(xin.foldp) v(xin.foldn)
+save v(vdd) v(vcm) v(bpp) v(bpn) v(shunt) v(xcore.x1.tail) v(xcore.x2.tail) v(xcore.x3.tail) v(xinput.tail) v(xinput.foldp) v(xinput.foldn)
 op
 let vcm_v = v(vcm)
 let vsd1 = v(vdd) - v(xcore.x1.tail)
 let vsd2 = v(vdd) - v(xcore.x2.tail)
 let vsd3 = v(vdd) - v(xcore.x3.tail)
-let vsdi = v(vdd) - v(xin.tail)
+let vsdi = v(vdd) - v(xinput.tail)
 let tail_vsd_min_mv = 1000 * vsd1
 if vsd2 * 1000 < tail_vsd_min_mv
   let tail_vsd_min_mv = 1000 * vsd2
@@ -55,14 +63,14 @@ if vsdi * 1000 < tail_vsd_min_mv
 end
 
 * input_ota headroom: the lower fold node sets the sink's Vds, the higher one the pair's Vsd
-let fold_low = v(xin.foldp)
-let fold_high = v(xin.foldn)
-if v(xin.foldn) < v(xin.foldp)
-  let fold_low = v(xin.foldn)
-  let fold_high = v(xin.foldp)
+let fold_low = v(xinput.foldp)
+let fold_high = v(xinput.foldn)
+if v(xinput.foldn) < v(xinput.foldp)
+  let fold_low = v(xinput.foldn)
+  let fold_high = v(xinput.foldp)
 end
 let input_sink_vds_mv = 1000 * fold_low
-let input_pair_vsd_mv = 1000 * (v(xin.tail) - fold_high)
+let input_pair_vsd_mv = 1000 * (v(xinput.tail) - fold_high)
 
 ac dec 500 200 5k
 let gain = db((v(bpp) - v(bpn)) / v(shunt))
