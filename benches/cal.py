@@ -1,6 +1,5 @@
 """Calibration bench: the search in Icarus against the whole channel, then .ac at the code it found."""
 
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -15,9 +14,11 @@ from measure import filter, spice, table  # noqa: E402
 TONE_HZ = 1000.0
 HALF_CLOCK_S = 15.625e-6  # 32 kHz system clock
 FIRST_EDGE_S = 15.625e-6  # first tone edge of the cosimulation shell
-SEARCH_END_S = 96e-3      # one search and its recheck take 91.5 ms
+SEARCH_END_S = 96e-3      # past a clean search and its recheck (datasheet, Calibration)
 RAMP_S = 100e-6           # supply ramp at power-up
 PINS = "done busy tone cmp_en strobe d4 d3 d2 d1 d0"
+LOGIC = ROOT / "build/cal_cosim.vvp"
+LOGIC_SOURCES = [ROOT / "benches/cal_cosim.sv", ROOT / "rtl/calibration.sv"]
 
 
 def circuit(settings, supply):
@@ -29,11 +30,18 @@ def circuit(settings, supply):
 .include {ROOT}/benches/fixture.sp
 
 vdd vdd 0 {supply}
-xreference iref reference
-xshunt shunt sensep sensen shunt_model
-xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe cmp_en cmp bpp bpn vdd 0 channel
-xlogic logic_in cmp vdd 0 sg13g2_buf_1
+xfixture shunt d0 d1 d2 d3 d4 strobe cmp_en cmp bpp bpn vdd driven_fixture
 """
+
+
+def logic():
+    """The cosimulated search that make logic builds, refused when missing or older than its sources."""
+    if not LOGIC.is_file():
+        sys.exit(f"cal: {LOGIC.relative_to(ROOT)} is missing; build it with make logic")
+    stale = [source.relative_to(ROOT) for source in LOGIC_SOURCES if source.stat().st_mtime > LOGIC.stat().st_mtime]
+    if stale:
+        sys.exit(f"cal: {LOGIC.relative_to(ROOT)} is older than {stale[0]}; rebuild it with make logic")
+    return LOGIC
 
 
 def search_deck(settings):
@@ -79,15 +87,18 @@ meas tran done_s when v(done)={vdd / 2:g} rise=1
 
 def ac_deck(settings, code):
     vdd = float(settings["vdd"])
-    sources = "\n".join(f"vd{bit} d{bit} 0 {vdd if code >> bit & 1 else 0:g}" for bit in range(5))
+    # a set bit follows the supply, also while it ramps
+    sources = "\n".join(f"vd{bit} d{bit} {'vdd' if code >> bit & 1 else '0'} 0" for bit in range(5))
     return f"""* band-pass response at code {code}, calibration idle, at {settings['corner']}
-{circuit(settings, f"{vdd:g}")}
+.param powerup=0
+{circuit(settings, spice.ramped(vdd))}
 iload 0 shunt dc 0 ac 0.1
 {sources}
 vstrobe strobe 0 0
 venable cmp_en 0 0
 
 .control
+{spice.powerup("response")}
 save bpp bpn shunt
 ac dec 400 300 3k
 let gain = abs((v(bpp) - v(bpn)) / v(shunt))
@@ -104,8 +115,11 @@ def main():
     folder = Path(settings["dir"])
     vdd = float(settings["vdd"])
 
-    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "cal_cosim.vvp"),
-                    str(ROOT / "benches/cal_cosim.sv"), str(ROOT / "rtl/calibration.sv")], check=True)
+    # ngspice lowers the case of a deck's strings, so the search reaches the
+    # build through a link of a lower-case name in the run folder
+    program = folder / "cal_cosim.vvp"
+    program.unlink(missing_ok=True)
+    program.symlink_to(logic())
 
     clock = time.monotonic()
     log = spice.simulate("cal", folder, "search", search_deck(settings))

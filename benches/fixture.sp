@@ -57,3 +57,13 @@ xlogic logic_in cmp vdd 0 sg13g2_buf_1
 xsupport shunt sensep sensen iref d0 d1 d2 d3 d4 strobe cmp_en cmp vdd bench_support
 xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe cmp_en cmp bpp bpn vdd 0 channel
 .ends
+
+* DRIVEN FIXTURE
+* The channel with its reference, shunt and the logic input on cmp, for a bench
+* that drives the code, strobe and cmp_en itself.
+.subckt driven_fixture shunt d0 d1 d2 d3 d4 strobe cmp_en cmp bpp bpn vdd
+xreference iref reference
+xshunt shunt sensep sensen shunt_model
+xlogic logic_in cmp vdd 0 sg13g2_buf_1
+xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe cmp_en cmp bpp bpn vdd 0 channel
+.ends

@@ -2,11 +2,19 @@ import os
 import re
 import subprocess
 import sys
+from pathlib import Path
+
+POWERUP = Path(__file__).resolve().parents[1] / "benches/powerup.ngs"
 
 # Icarus cannot step back when ngspice rejects a time step, so a time
 # reversal in a cosimulation shim is an error like any other.
 ERROR = re.compile(r"^\s*(error|fatal)\b|time reversal|simulation\(s\) aborted|timestep too small|no such vector|"
                    r"unable to open|undefined parameter|too (few|many) parameters|singular matrix", re.I)
+
+# Every operating point is reached from the power-up seed, so a note that
+# ngspice fell back to stepping or to its own transient means a figure would
+# come from another solution.
+FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.I)
 
 
 def environment(bench):
@@ -17,13 +25,38 @@ def environment(bench):
         sys.exit(f"{bench}: {missing} is not set; run this bench from the sign-off tool")
 
 
+def powerup(name):
+    """Control lines that make a deck reach its operating point through benches/powerup.ngs.
+
+    They open the deck's .control block, and the deck's supply must ramp with
+    the powerup parameter as in the plain decks.
+    """
+    return f"""if $?seeded
+else
+  set deck = {name}.sp
+  source {POWERUP}
+  quit
+end
+"""
+
+
+def ramped(level):
+    """A source value that rises from zero with the supply while a deck powers up, then holds level."""
+    return f"pwl(0 {{{level:.9g} * (1 - powerup)}} 1m {level:.9g})"
+
+
+def failures(log):
+    """Lines of an ngspice log that void its run: errors, and any fallback of the operating point."""
+    return [line for line in log.splitlines() if ERROR.search(line) or FALLBACK.search(line)]
+
+
 def simulate(bench, folder, name, text):
-    """One ngspice deck in the run folder; any error line in its log stops the bench."""
+    """One ngspice deck in the run folder; any error or fallback line in its log stops the bench."""
     (folder / f"{name}.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if ERROR.search(line)]
+    errors = failures(log)
     if done.returncode or errors:
         sys.exit(f"{bench}: ngspice failed in {name}: {(errors or [f'exit code {done.returncode}'])[0]}")
     return log

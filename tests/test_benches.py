@@ -1,0 +1,123 @@
+import importlib.util
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from measure import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+CLEAN_LOG = """Circuit: * deck seeded from its power-up
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+No. of Data Rows : 1
+q = 8.4395
+"""
+
+
+# OPERATING POINT FALLBACKS
+def test_a_clean_log_passes():
+    assert spice.failures(CLEAN_LOG) == []
+
+
+@pytest.mark.parametrize("note", [
+    "Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed",
+    "Note: Starting true gmin stepping", "Warning: source stepping failed",
+    "Note: Starting source stepping", "Transient op started", "Note: Transient op finished successfully",
+    "Error: no such vector q",
+])
+def test_a_fallback_or_error_voids_the_log(note):
+    assert spice.failures(CLEAN_LOG + note + "\n") == [note]
+
+
+def test_simulate_stops_on_a_fallback(tmp_path):
+    # a deck whose op needs no stepping passes, and the same log with a note added fails
+    deck = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\necho Transient op started\n.endc\n.end\n"
+    with pytest.raises(SystemExit, match="Transient op"):
+        spice.simulate("test", tmp_path, "divider", deck)
+    log = spice.simulate("test", tmp_path, "plain", deck.replace("echo Transient op started\n", ""))
+    assert spice.read_prints(log, ["v(b)"]) == {"v(b)": 0.5}
+
+
+def test_powerup_lines_name_the_deck():
+    lines = spice.powerup("response")
+    assert "set deck = response.sp" in lines
+    assert f"source {ROOT}/benches/powerup.ngs" in lines
+    assert lines.index("set deck") < lines.index("source")
+    assert (ROOT / "benches/powerup.ngs").is_file()
+
+
+def test_ramped_source_rises_from_zero():
+    assert spice.ramped(1.08) == "pwl(0 {1.08 * (1 - powerup)} 1m 1.08)"
+
+
+# DECKS AGAINST THE CIRCUITS
+def elements(text):
+    """Instance and element lines, without comments, in their order."""
+    return [line.split("$")[0].strip() for line in text.splitlines()
+            if line.strip() and not line.lstrip().startswith(("*", "."))]
+
+
+def test_core_ac_wires_the_channel_top():
+    channel = (ROOT / "circuits/channel.sp").read_text()
+    body = channel[channel.index("\n", channel.index(".subckt channel")):channel.index(".ends")]
+    deck = elements((ROOT / "benches/core_ac.sp").read_text().split(".control")[0])
+    top = elements(body)
+    start = deck.index(top[0])
+    assert deck[start:start + len(top)] == top
+
+
+@pytest.fixture
+def bank():
+    spec = importlib.util.spec_from_file_location("bank", ROOT / "benches/bank.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_bank_is_typed_out_from_the_core(bank):
+    text = bank.netlist()
+    assert (ROOT / "benches/bank.sp").read_text() == text
+    core = (ROOT / "circuits/gyrator.sp").read_text()
+    assert len(re.findall(r"(?m)^xmd\d+ ib ib vss vss ", text)) == len(re.findall(r"(?m)^xmd\d+ ib ib vss vss ", core)) == 46
+
+
+def test_bank_refuses_a_core_without_diodes(bank, tmp_path):
+    core = tmp_path / "gyrator.sp"
+    core.write_text(".subckt gyrator ib vss\nxmb01 ib2 ib vss vss sg13_lv_nmos w=0.15u l=100u\n.ends\n")
+    with pytest.raises(ValueError):
+        bank.netlist(core)
+
+
+# CAL BENCH LOGIC
+@pytest.fixture
+def cal():
+    spec = importlib.util.spec_from_file_location("cal", ROOT / "benches/cal.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_cal_refuses_a_missing_build(cal, tmp_path, monkeypatch):
+    monkeypatch.setattr(cal, "ROOT", tmp_path)
+    monkeypatch.setattr(cal, "LOGIC", tmp_path / "build/cal_cosim.vvp")
+    with pytest.raises(SystemExit, match="build/cal_cosim.vvp is missing; build it with make logic"):
+        cal.logic()
+
+
+def test_cal_refuses_a_stale_build(cal, tmp_path, monkeypatch):
+    program = tmp_path / "build/cal_cosim.vvp"
+    source = tmp_path / "rtl/calibration.sv"
+    for path in (program, source):
+        path.parent.mkdir()
+        path.write_text("")
+    os.utime(program, (1000, 1000))
+    monkeypatch.setattr(cal, "ROOT", tmp_path)
+    monkeypatch.setattr(cal, "LOGIC", program)
+    monkeypatch.setattr(cal, "LOGIC_SOURCES", [source])
+    with pytest.raises(SystemExit, match="older than rtl/calibration.sv"):
+        cal.logic()
+    os.utime(program, None)
+    os.utime(source, (1000, 1000))
+    assert cal.logic() == program
