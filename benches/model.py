@@ -32,6 +32,11 @@ LEVELS = [f"v({INNER}.{node})" for node in ("vcm", "ib", "ivcm", "icmp", "ap", "
 LEVELS += ["v(bpp)", "v(bpn)", "v(xfixture.sensep)", "v(xfixture.sensen)"]
 
 
+def hold(level):
+    """A source that holds a node at its level in the channel, rising with the supply while the deck powers up."""
+    return f"dc {level:.9g} {spice.ramped(level)}"
+
+
 # TRANSISTORS
 def channel_deck(settings):
     return f"""* model bench: channel at code 16, calibration idle, at {settings['corner']}
@@ -40,11 +45,13 @@ def channel_deck(settings):
 .include {ROOT}/circuits/channel.sp
 .include {ROOT}/benches/fixture.sp
 
-vdd vdd 0 {settings['vdd']}
+.param powerup=0
+vdd vdd 0 {spice.ramped(float(settings['vdd']))}
 iload 0 shunt dc 0 ac 0.1
 xfixture shunt bpp bpn vdd fixture
 
 .control
+{spice.powerup("channel")}
 op
 print {' '.join(LEVELS)}
 ac dec 1000 300 3k
@@ -61,28 +68,29 @@ wrdata channel.txt gain_re gain_im
 def bias_deck(settings, levels):
     vdd = float(settings["vdd"])
     parts = []
-    for state, enable in (("idle", 0), ("enabled", vdd)):
+    for state, enable in (("idle", "0"), ("enabled", "vdd")):
         parts.append(f"""
 * comparator {state}
 xref_{state} iref_{state} reference
-xdac_{state} iref_{state} 0 0 0 0 dvdd ib_{state} ivcm_{state} icmp_{state} vdd 0 dac
-vib_{state} ib_{state} 0 {levels[f'v({INNER}.ib)']:.6g}
-vivcm_{state} ivcm_{state} 0 {levels[f'v({INNER}.ivcm)']:.6g}
+xdac_{state} iref_{state} 0 0 0 0 vdd ib_{state} ivcm_{state} icmp_{state} vdd 0 dac
+vib_{state} ib_{state} 0 {hold(levels[f'v({INNER}.ib)'])}
+vivcm_{state} ivcm_{state} 0 {hold(levels[f'v({INNER}.ivcm)'])}
 xcmp_{state} inp_{state} inn_{state} 0 en_{state} icmp_{state} out_{state} vdd 0 comparator
 xbuf_{state} logic_{state} out_{state} vdd 0 sg13g2_buf_1
-ven_{state} en_{state} 0 {enable:g}
-vinp_{state} inp_{state} 0 dc {levels['v(bpp)']:.6g} ac {VIN_AC}
-vinn_{state} inn_{state} 0 dc {levels['v(bpn)']:.6g} ac {VIN_AC} 180
+ven_{state} en_{state} {enable} 0
+vinp_{state} inp_{state} 0 {hold(levels['v(bpp)'])} ac {VIN_AC}
+vinn_{state} inn_{state} 0 {hold(levels['v(bpn)'])} ac {VIN_AC} 180
 """)
     return f"""* model bench: comparator input with its DAC at code 16, at {settings['corner']}
 .include {settings['header']}
 .include {settings['netlist']}
 .include {ROOT}/benches/fixture.sp
 
-vdd vdd 0 {vdd}
-vd4 dvdd 0 {vdd}
+.param powerup=0
+vdd vdd 0 {spice.ramped(vdd)}
 {''.join(parts)}
 .control
+{spice.powerup("bias")}
 {SWEEP}
 let idle = (i(vinn_idle) - i(vinp_idle)) / 2
 let enabled = (i(vinn_enabled) - i(vinp_enabled)) / 2
@@ -106,19 +114,19 @@ def ota_block(name, cell, bias, levels):
     def instance(copy):
         ports = f"{name}_{copy}_inp {name}_{copy}_inn {name}_{copy}_outp {name}_{copy}_outn {name}_{copy}_ib vcm"
         cm = f" {name}_{copy}_cm {name}_{copy}_cm" if loop else ""
-        return f"x{name}_{copy} {ports}{cm} vdd 0 {cell}\nvb{name}_{copy} {name}_{copy}_ib 0 {bias:.9g}\n"
+        return f"x{name}_{copy} {ports}{cm} vdd 0 {cell}\nvb{name}_{copy} {name}_{copy}_ib 0 {hold(bias)}\n"
 
     text = f"\n* {name}, {cell} with its tail mirror at the channel's bias\n"
     text += instance("f")
-    text += f"vi{name}_fp {name}_f_inp 0 dc {in_p:.6g} ac {VIN_AC}\nvi{name}_fn {name}_f_inn 0 dc {in_n:.6g} ac {VIN_AC} 180\n"
-    text += f"vo{name}_fp {name}_f_outp 0 dc {out_p:.6g}\nvo{name}_fn {name}_f_outn 0 dc {out_n:.6g}\n"
+    text += f"vi{name}_fp {name}_f_inp 0 {hold(in_p)} ac {VIN_AC}\nvi{name}_fn {name}_f_inn 0 {hold(in_n)} ac {VIN_AC} 180\n"
+    text += f"vo{name}_fp {name}_f_outp 0 {hold(out_p)}\nvo{name}_fn {name}_f_outn 0 {hold(out_n)}\n"
     text += instance("r")
-    text += f"vi{name}_rp {name}_r_inp 0 dc {in_p:.6g}\nvi{name}_rn {name}_r_inn 0 dc {in_n:.6g}\n"
-    text += f"vo{name}_rp {name}_r_outp 0 dc {out_p:.6g} ac {VIN_AC}\nvo{name}_rn {name}_r_outn 0 dc {out_n:.6g} ac {VIN_AC} 180\n"
+    text += f"vi{name}_rp {name}_r_inp 0 {hold(in_p)}\nvi{name}_rn {name}_r_inn 0 {hold(in_n)}\n"
+    text += f"vo{name}_rp {name}_r_outp 0 {hold(out_p)} ac {VIN_AC}\nvo{name}_rn {name}_r_outn 0 {hold(out_n)} ac {VIN_AC} 180\n"
     text += instance("s")
-    text += f"vc{name}_p {name}_cmp 0 {in_p:.6g}\nvc{name}_n {name}_cmn 0 {in_n:.6g}\n"
+    text += f"vc{name}_p {name}_cmp 0 {hold(in_p)}\nvc{name}_n {name}_cmn 0 {hold(in_n)}\n"
     text += f"e{name}_p {name}_s_inp {name}_cmp sweep 0 0.5\ne{name}_n {name}_s_inn {name}_cmn sweep 0 -0.5\n"
-    text += f"vo{name}_sp {name}_s_outp 0 dc {out_p:.6g}\nvo{name}_sn {name}_s_outn 0 dc {out_n:.6g}\n"
+    text += f"vo{name}_sp {name}_s_outp 0 {hold(out_p)}\nvo{name}_sn {name}_s_outn 0 {hold(out_n)}\n"
     return text
 
 
@@ -157,15 +165,18 @@ def block_deck(settings, levels, netlist):
     measures = "".join(ota_measures(name) for name in OTAS)
     columns = " ".join(f"{name}_{part}_{axis}" for name in OTAS for part in ("gm", "yin", "yout") for axis in ("re", "im"))
     sweeps = " ".join(f"{name}_dc" for name in OTAS)
+    currents = "\n".join(f"let {name}_dc = (i(vo{name}_sp) - i(vo{name}_sn)) / 2" for name in OTAS)
     return f"""* model bench: OTAs at their own tails and the drawn core's node capacitors, at {settings['corner']}
 .include {settings['header']}
 .include {settings['netlist']}
 
-vdd vdd 0 {settings['vdd']}
-vvcm vcm 0 {levels['v(xfixture.xchannel.vcm)']:.6g}
+.param powerup=0
+vdd vdd 0 {spice.ramped(float(settings['vdd']))}
+vvcm vcm 0 {hold(levels['v(xfixture.xchannel.vcm)'])}
 vsweep sweep 0 0
 {body}
 .control
+{spice.powerup("blocks")}
 op
 print {' '.join(f"i(vb{name}_f)" for name in OTAS)}
 {SWEEP}
@@ -174,9 +185,12 @@ let yb = (i(vcb_n) - i(vcb_p)) / 2
 {split("ya", "yb")}set wr_singlescale
 set wr_vecnames
 wrdata blocks.txt {columns} ya_re ya_im yb_re yb_im
-dc vsweep -0.05 0.05 0.0005
-{chr(10).join(f"let {name}_dc = (i(vo{name}_sp) - i(vo{name}_sn)) / 2" for name in OTAS)}
-wrdata ranges.txt {sweeps}
+dc vsweep 0 0.05 0.0005
+{currents}
+wrdata ranges_up.txt {sweeps}
+dc vsweep 0 -0.05 -0.0005
+{currents}
+wrdata ranges_down.txt {sweeps}
 .endc
 .end
 """
@@ -193,13 +207,13 @@ def core_deck(settings, levels):
             ac = ""
             if node[0] == driven:
                 ac = f" ac {VIN_AC}" + (" 180" if node.endswith("n") else "")
-            sources.append(f"vh{driven}_{node} {driven}_{node} 0 dc {level:.6g}{ac}")
+            sources.append(f"vh{driven}_{node} {driven}_{node} 0 {hold(level)}{ac}")
         copies.append(f"""
 * drive node {driven.upper()}
 xref_{driven} iref_{driven} reference
-xdac_{driven} iref_{driven} 0 0 0 0 dvdd ib_{driven} ivcm_{driven} icmp_{driven} vdd 0 dac
-vicmp_{driven} icmp_{driven} 0 {levels[f'v({INNER}.icmp)']:.6g}
-vinib_{driven} inib_{driven} 0 {levels[f'v({INNER}.in_ib)']:.6g}
+xdac_{driven} iref_{driven} 0 0 0 0 vdd ib_{driven} ivcm_{driven} icmp_{driven} vdd 0 dac
+vicmp_{driven} icmp_{driven} 0 {hold(levels[f'v({INNER}.icmp)'])}
+vinib_{driven} inib_{driven} 0 {hold(levels[f'v({INNER}.in_ib)'])}
 xcore_{driven} ib_{driven} ivcm_{driven} {driven}_bpp {driven}_bpn {driven}_ap {driven}_an inib_{driven} vcm_{driven} cma_{driven} cma_{driven} cmb_{driven} cmb_{driven} vdd 0 gyrator
 cvcm_{driven} vcm_{driven} 0 30f
 """ + "\n".join(sources) + "\n")
@@ -213,10 +227,11 @@ cvcm_{driven} vcm_{driven} 0 30f
 .include {settings['netlist']}
 .include {ROOT}/benches/fixture.sp
 
-vdd vdd 0 {settings['vdd']}
-vd4 dvdd 0 {settings['vdd']}
+.param powerup=0
+vdd vdd 0 {spice.ramped(float(settings['vdd']))}
 {''.join(copies)}
 .control
+{spice.powerup("core")}
 {SWEEP}
 let aa = {pair("a", "a")}
 let ba = {pair("a", "b")}
@@ -272,7 +287,12 @@ def main():
     tails = spice.read_prints(block_log, [f"i(vb{name}_f)" for name in OTAS])
     columns = [f"{name}_{part}_{axis}" for name in OTAS for part in ("gm", "yin", "yout") for axis in ("re", "im")]
     blocks = table.read_table(folder / "blocks.txt", ["frequency", *columns, "ya_re", "ya_im", "yb_re", "yb_im"])
-    ranges = table.read_table(folder / "ranges.txt", ["v-sweep", *(f"{name}_dc" for name in OTAS)])
+    # Each DC sweep starts at the seeded point and runs outward, because
+    # Newton needed gmin stepping at the far end of one sweep from -50 mV.
+    sweep_columns = ["v-sweep", *(f"{name}_dc" for name in OTAS)]
+    up = table.read_table(folder / "ranges_up.txt", sweep_columns)
+    down = table.read_table(folder / "ranges_down.txt", sweep_columns)
+    ranges = {column: np.concatenate([down[column][:0:-1], up[column]]) for column in sweep_columns}
     sweep_frequency = blocks["frequency"]
 
     ota = {}
