@@ -4,7 +4,7 @@ dac testbench, all 32 codes with the comparator idle and enabled
 .include benches/bank.sp
 .include benches/fixture.sp
 .param node_b=0.8 $ node B's common mode in the channel at tt (core_ac's vcm_v)
-.param hold=200u $ each code of the enabled sweep
+.param hold=200u $ time on each code in the sweep
 .csparam window={hold}
 
 * SUPPLIES
