@@ -125,3 +125,4 @@ clean:
 netlists: venv
 	$(PYTHON) circuits/dac.py
 	$(PYTHON) circuits/gyrator.py
+	$(PYTHON) benches/bank.py
