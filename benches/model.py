@@ -32,6 +32,26 @@ LEVELS = [f"v({INNER}.{node})" for node in ("vcm", "ib", "ivcm", "icmp", "ap", "
 LEVELS += ["v(bpp)", "v(bpn)", "v(xfixture.sensep)", "v(xfixture.sensen)"]
 
 
+# POWER-UP SEED
+# Every deck reaches its operating point from a supply ramp, as the channel
+# and core decks do, so no figure hangs on Newton's path from zero.
+def supply(settings, *names):
+    vdd = settings["vdd"]
+    lines = [".param powerup=0"]
+    lines += [f"v{name} {name} 0 pwl(0 {{{vdd} * (1 - powerup)}} 1m {{{vdd}}})" for name in names]
+    return "\n".join(lines)
+
+
+def seed(deck):
+    return f"""if $?seeded
+else
+  set deck = {deck}.sp
+  source {ROOT}/benches/powerup.ngs
+  quit
+end
+"""
+
+
 # TRANSISTORS
 def channel_deck(settings):
     return f"""* model bench: channel at code 16, calibration idle, at {settings['corner']}
@@ -40,11 +60,12 @@ def channel_deck(settings):
 .include {ROOT}/circuits/channel.sp
 .include {ROOT}/benches/fixture.sp
 
-vdd vdd 0 {settings['vdd']}
+{supply(settings, "vdd")}
 iload 0 shunt dc 0 ac 0.1
 xfixture shunt bpp bpn vdd fixture
 
 .control
+{seed("channel")}
 op
 print {' '.join(LEVELS)}
 ac dec 1000 300 3k
@@ -61,7 +82,8 @@ wrdata channel.txt gain_re gain_im
 def bias_deck(settings, levels):
     vdd = float(settings["vdd"])
     parts = []
-    for state, enable in (("idle", 0), ("enabled", vdd)):
+    ramp = f"pwl(0 {{{vdd} * (1 - powerup)}} 1m {{{vdd}}})"
+    for state, enable in (("idle", "0"), ("enabled", ramp)):
         parts.append(f"""
 * comparator {state}
 xref_{state} iref_{state} reference
@@ -70,7 +92,7 @@ vib_{state} ib_{state} 0 {levels[f'v({INNER}.ib)']:.6g}
 vivcm_{state} ivcm_{state} 0 {levels[f'v({INNER}.ivcm)']:.6g}
 xcmp_{state} inp_{state} inn_{state} 0 en_{state} icmp_{state} out_{state} vdd 0 comparator
 xbuf_{state} logic_{state} out_{state} vdd 0 sg13g2_buf_1
-ven_{state} en_{state} 0 {enable:g}
+ven_{state} en_{state} 0 {enable}
 vinp_{state} inp_{state} 0 dc {levels['v(bpp)']:.6g} ac {VIN_AC}
 vinn_{state} inn_{state} 0 dc {levels['v(bpn)']:.6g} ac {VIN_AC} 180
 """)
@@ -79,10 +101,10 @@ vinn_{state} inn_{state} 0 dc {levels['v(bpn)']:.6g} ac {VIN_AC} 180
 .include {settings['netlist']}
 .include {ROOT}/benches/fixture.sp
 
-vdd vdd 0 {vdd}
-vd4 dvdd 0 {vdd}
+{supply(settings, "vdd", "dvdd")}
 {''.join(parts)}
 .control
+{seed("bias")}
 {SWEEP}
 let idle = (i(vinn_idle) - i(vinp_idle)) / 2
 let enabled = (i(vinn_enabled) - i(vinp_enabled)) / 2
@@ -161,11 +183,12 @@ def block_deck(settings, levels, netlist):
 .include {settings['header']}
 .include {settings['netlist']}
 
-vdd vdd 0 {settings['vdd']}
+{supply(settings, "vdd")}
 vvcm vcm 0 {levels['v(xfixture.xchannel.vcm)']:.6g}
 vsweep sweep 0 0
 {body}
 .control
+{seed("blocks")}
 op
 print {' '.join(f"i(vb{name}_f)" for name in OTAS)}
 {SWEEP}
@@ -213,10 +236,10 @@ cvcm_{driven} vcm_{driven} 0 30f
 .include {settings['netlist']}
 .include {ROOT}/benches/fixture.sp
 
-vdd vdd 0 {settings['vdd']}
-vd4 dvdd 0 {settings['vdd']}
+{supply(settings, "vdd", "dvdd")}
 {''.join(copies)}
 .control
+{seed("core")}
 {SWEEP}
 let aa = {pair("a", "a")}
 let ba = {pair("a", "b")}

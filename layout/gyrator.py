@@ -82,6 +82,25 @@ for name in ("ota", "ota_damp"):
 PORTS, GYRATOR = CIRCUITS["gyrator"]
 
 
+def check_plan():
+    """Stops on a device that the floor plan places but the netlists lack."""
+    wanted = [("", f"xc{node}{unit}") for node in "ab" for unit in ARRAY]
+    for instance, plan in PLAN.items():
+        names = [name for _, *halves in plan["rows"] for half in halves for name in half]
+        names += [name for entry in plan["sinks"] for name in ((entry,) if isinstance(entry, str) else entry)]
+        if instance:
+            if instance not in GYRATOR:
+                sys.exit(f"layout/gyrator.py: the floor plan places {instance}, which circuits/gyrator.sp lacks")
+            names.append(BIAS)
+        wanted += [(instance, name) for name in names]
+    for instance, name in wanted:
+        cell = GYRATOR[instance][1] if instance else "gyrator"
+        if name not in CIRCUITS[cell][1]:
+            where = f"{instance} ({cell})" if instance else "gyrator"
+            sys.exit(f"layout/gyrator.py: the floor plan places {name} in {where}, "
+                     f"but circuits/{cell}.sp has no instance of that name")
+
+
 def transistors(instance):
     """The MOS of one instance, nets named from the top: {name: (d, g, s, b, model, w, l, ng)}, and its renaming."""
     if instance:
@@ -274,9 +293,12 @@ def sinks(instance):
         if isinstance(entry, str):
             columns[1].extend(units(found, [entry]))
             continue
-        for index, pair in enumerate(zip(*(units(found, [name]) for name in entry))):
+        first, second = (units(found, [name]) for name in entry)
+        for index, pair in enumerate(zip(first, second)):
             columns[0].append(pair[index % 2])
             columns[1].append(pair[1 - index % 2])
+        for unit in first[len(second):] + second[len(first):]:
+            min(columns, key=len).append(unit)
     terminals = stack(cell, columns[0], 0.0, 0.0) if columns[0] else []
     part = layout.create_cell("part")
     more = stack(part, columns[1], 0.0, 0.0)
@@ -372,6 +394,7 @@ def risers(parts, channels):
 
 
 def build(path):
+    check_plan()
     columns = [levels(blocks) for blocks in COLUMNS]
     arrays = {node: array(node) for node in "ab"}
 
