@@ -23,9 +23,9 @@ xmfn foldn nbias vss vss sg13_lv_nmos w=0.75u l=100u ng=5 $ five sink fingers, 5
 * CASCODE BIAS
 * The stack puts the fold node about one sink Vgs above vss, which the long sinks
 * need in moderate inversion. A cascode gate on nbias left them in triode.
-xmpc ncas ib vdd vdd sg13_lv_pmos w=1u l=4u $ half unit, Itail/16
-xmnc2 ncas ncas ncasl vss sg13_lv_nmos w=0.25u l=2.5u $ ten times the cascode density, lifts the fold node
-xmnc1 ncasl ncasl vss vss sg13_lv_nmos w=0.15u l=200u $ sink replica at the sink finger density
+xmpc ncas ib vdd vdd sg13_lv_pmos w=2u l=4u $ one unit, Itail/8
+xmnc2 ncas ncas ncasl vss sg13_lv_nmos w=0.25u l=2.5u $ 20 times the cascode density, lifts the fold node
+xmnc1 ncasl ncasl vss vss sg13_lv_nmos w=0.15u l=200u $ sink replica at twice the sink finger density
 
 * CASCODES AND LOADS
 xmcp outp ncas foldp vss sg13_lv_nmos w=2u l=0.5u $ wide, weak inversion for the fold pole

@@ -9,25 +9,25 @@ xmp1 foldn inp tail tail sg13_lv_pmos w=6u l=4u ng=2 $ weak inversion
 xmp2 foldp inn tail tail sg13_lv_pmos w=6u l=4u ng=2 $ weak inversion
 
 * FOLDING SINKS BY REPLICA
-xmpr nbias ib vdd vdd sg13_lv_pmos w=2.5u l=4u $ 5/8 of the tail, one sink's current
-xmnr nbias nbias vss vss sg13_lv_nmos w=0.15u l=160u $ one sink, reference density of the loop OTA
-xmfp foldp nbias vss vss sg13_lv_nmos w=0.15u l=160u $ 1.25 x Itail/2
-xmfn foldn nbias vss vss sg13_lv_nmos w=0.15u l=160u $ 1.25 x Itail/2
+xmpr nbias ib vdd vdd sg13_lv_pmos w=3u l=4u $ 3/4 of the tail, one sink's current
+xmnr nbias nbias vss vss sg13_lv_nmos w=0.15u l=160u $ one sink
+xmfp foldp nbias vss vss sg13_lv_nmos w=0.15u l=160u $ 1.5 x Itail/2
+xmfn foldn nbias vss vss sg13_lv_nmos w=0.15u l=160u $ 1.5 x Itail/2
 
 * CASCODE BIAS
-* The stack runs at Itail/2, so the sink replica sits at the sinks' own density. At Itail/8
-* it put the fold node under the sinks' saturation voltage at fs and ff hot, and the sinks'
-* output conductance took up to 15% of gm3.
-xmpc ncas ib vdd vdd sg13_lv_pmos w=2u l=4u $ one unit, Itail/2
-xmnc2 ncas ncas ncasl vss sg13_lv_nmos w=0.25u l=2.5u $ 40 times the cascode density, lifts the fold node
-xmnc1 ncasl ncasl vss vss sg13_lv_nmos w=0.15u l=200u $ sink replica at the sinks' density
+* The stack runs at a sink's current, so its shorter replica sits a little above the sinks'
+* density. At Itail/8 it put the fold node under the sinks' saturation voltage at fs and ff
+* hot, and the sinks' output conductance took up to 15% of gm3.
+xmpc ncas ib vdd vdd sg13_lv_pmos w=3u l=4u $ 3/4 of the tail, one sink's current
+xmnc2 ncas ncas ncasl vss sg13_lv_nmos w=0.2u l=2.5u $ about 40 times the cascode density, lifts the fold node
+xmnc1 ncasl ncasl vss vss sg13_lv_nmos w=0.15u l=200u $ sink replica at 1.25 times the sinks' density
 
 * CASCODES AND LOADS
 xmcp outp ncas foldp vss sg13_lv_nmos w=0.5u l=0.5u $ cascode density of the loop OTA
 xmcn outn ncas foldn vss sg13_lv_nmos w=0.5u l=0.5u $ cascode density of the loop OTA
 xmkp outp vcm loadp loadp sg13_lv_pmos w=1.5u l=1u $ cascode density of the loop OTA
 xmkn outn vcm loadn loadn sg13_lv_pmos w=1.5u l=1u $ cascode density of the loop OTA
-xmlp loadp ib vdd vdd sg13_lv_pmos w=0.5u l=4u $ Itail/8
-xmln loadn ib vdd vdd sg13_lv_pmos w=0.5u l=4u $ Itail/8
+xmlp loadp ib vdd vdd sg13_lv_pmos w=1u l=4u $ Itail/4
+xmln loadn ib vdd vdd sg13_lv_pmos w=1u l=4u $ Itail/4
 
 .ends ota_damp

@@ -44,7 +44,12 @@ PLAN = {"x1": OTA, "x2": OTA, "x3": OTA_DAMP, "": REPLICA}
 BIAS = "xmnc1"  # of each OTA, 200 um long
 # Bank and vcm replica at the left, bias stack and OTAs at the right, node B below and node A above
 COLUMNS = [["bank", ("",)], ["bias", ("x2",), ("x3",), ("x1",)]]
-SPINES = ["vdd", "ap", "an", "vss", "bpp", "bpn", "ib"]  # node A and node B apart, each between quiet nets
+# Each node's two spines stand between vss lines (GUARD is an extra vss spine), and in every channel but the
+# left column's the two tracks of a node share one span between two vss guard tracks, so both nets of a node
+# see the same neighbours.
+GUARD = "guard"
+SPINES = ["vdd", "vss", "ap", "an", GUARD, "bpp", "bpn", GUARD, "ib"]
+PAIRS = [("ap", "an"), ("bpp", "bpn")]
 SLOW = {"foldp", "foldn", "ncas", "loadp", "loadn"}  # internal nodes of the cascodes at 1 nA
 ARRAY = ["gp", "f1a", "f2a", "f2b", "f1b", "gn"]  # after xca for node A and xcb for node B
 
@@ -322,19 +327,31 @@ def array(node):
 
 
 # CHANNELS
-def tracks(terminals, reach):
-    """Left-edge packing of spans out to spine or riser: {net: (left, right, track)}, slow nodes first and apart."""
+def tracks(terminals, reach, guards=None):
+    """Left-edge packing of spans out to spine or riser: {net: (left, right, track)}, slow nodes first and apart.
+    With guards ({node's first net: guard spine x}) each node takes four tracks: guard, p, n, guard."""
     spans = {}
     for x, _, net, *_ in terminals:
         left, right = spans.get(net, (reach.get(net, x), reach.get(net, x)))
         spans[net] = (min(left, x), max(right, x))
+    blocks = {}
+    for p, n in PAIRS if guards else []:
+        ends_ = [end for net in (p, n) if net in spans for end in spans.pop(net)]
+        if ends_:
+            ends_ += [reach[p], reach[n], guards[p]]
+            blocks[p] = spans[p] = (min(ends_), max(ends_))
     ends, found = [], {}
     for net, (left, right) in sorted(spans.items(), key=lambda item: (item[0].split(".")[-1] not in SLOW, item[1])):
-        size = 3 if net.split(".")[-1] in SLOW else 1
+        size = 4 if net in blocks else 3 if net.split(".")[-1] in SLOW else 1
         index = next(at for at in range(len(ends) + 1) if all(end + 1.0 < left for end in ends[at:at + size]))
         ends += [-1e9] * (index + size - len(ends))
         ends[index:index + size] = [right] * size
-        found[net] = (left, right, index + size // 2)
+        if net in blocks:
+            n = dict(PAIRS)[net]
+            found |= {f"{GUARD} {net} low": (left, right, index), net: (left, right, index + 1),
+                      n: (left, right, index + 2), f"{GUARD} {net} high": (left, right, index + 3)}
+        else:
+            found[net] = (left, right, index + size // 2)
     return found
 
 
@@ -417,10 +434,13 @@ def build(path):
     local = risers(parts, channels)
     shared = sorted((net for net, names in channels.items() if (len(names) > 1 or net in PORTS) and net not in local),
                     key=lambda net: (SPINES.index(net) if net in SPINES else len(SPINES), net))
+    order = [net for net in SPINES if net == GUARD or net in shared] + [net for net in shared if net not in SPINES]
     edges = [(min(level[1].dbbox().left for level in column), max(level[1].dbbox().right for level in column))
              for column in columns]
-    spine = {net: edges[0][1] - edges[0][0] + SPACE + PITCH * index for index, net in enumerate(shared)}
-    first, last = min(spine.values()), max(spine.values())
+    slots = [edges[0][1] - edges[0][0] + SPACE + PITCH * index for index in range(len(order))]
+    spine = {net: x for net, x in zip(order, slots) if net != GUARD}
+    guard_at = [x for net, x in zip(order, slots) if net == GUARD]
+    first, last = min(slots), max(slots)
     shift = {level[0]: -edges[index][0] + (last + SPACE if index else 0.0)
              for index, column in enumerate(columns) for level in column}
     straps = [x for node in "ab" for x, *_ in arrays[node][1]]
@@ -434,7 +454,8 @@ def build(path):
     # The left column's tracks cross the spines on Metal5, clear of the right column's Metal3.
     band = {level[0]: first - 1.0 for level in columns[0]}
     pitch = {name: CAP_PITCH if name.startswith("array") else PITCH for name in parts}
-    found = {name: tracks(terminals, spine | rising) for name, terminals in parts.items()}
+    guards = {p: next(x for x in guard_at if x > spine[n]) for p, n in PAIRS}
+    found = {name: tracks(terminals, spine | rising, None if name in band else guards) for name, terminals in parts.items()}
     height = {name: 1.0 + pitch[name] * max(index for _, _, index in found[name].values()) for name in parts}
 
     # BOTTOM TO TOP
@@ -461,13 +482,26 @@ def build(path):
         at[name] = route(bottom[name], moved, found[name], pitch[name], band.get(name))
 
     # RISERS, SPINES AND PORTS
+    reach = {}
     for net, x in (rising | spine).items():
         heights = [tracks_[net] for tracks_ in at.values() if net in tracks_]
-        vertical(top, "Metal4", x, min(heights), max(heights + [min(heights) + 0.5]), 0.3 if net in spine else 0.2)
+        reach[x] = (min(heights), max(heights + [min(heights) + 0.5]))
+        vertical(top, "Metal4", x, *reach[x], 0.3 if net in spine else 0.2)
         for name in (name for name in at if net in at[name]):
             via(top, x, at[name][net], *((4, 5) if name in band and net in spine else (3, 4)))
         if net in PORTS:
             top.shapes(layer["Metal4.label"]).insert(db.DText(net, x, (min(heights) + max(heights)) / 2))
+
+    # VSS GUARDS
+    # A guard spine spans both neighbours and joins every vss track and guard track that crosses it.
+    for x in guard_at:
+        heights = [y for side in (x - PITCH, x + PITCH) if side in reach for y in reach[side]]
+        for name in at:
+            for net, (left, right, _) in found[name].items():
+                if (net == "vss" or net.startswith(GUARD)) and left <= x <= right and name not in band:
+                    via(top, x, at[name][net], 3, 4)
+                    heights.append(at[name][net])
+        vertical(top, "Metal4", x, min(heights), max(heights), 0.3)
     layout.write(str(path))
 
 
