@@ -82,6 +82,6 @@ The figures of attempt 3, on the extracted core of the committed layout (`signof
 | cm_phase_margin_deg (stab) | 82.2 | 82.3 | 80.7 |
 | cm_error_mv (startup) | 6.3 | 5.2 | 38.1 |
 
-At ff_hot with vdd = 1.08 V the thd bench gives −53.71 dBc at 1 mV and −48.01 dBc at 2 mV at worst (+1 A), and the ac bench a peak gain of 19.49, 19.92 and 19.80 dB at −1, 0 and +1 A. At tt the noise bench gives 14.83 uVrms and the power bench 0.430 uW (13.65 uVrms and 0.414 uW before). No log holds a gmin stepping, source stepping or transient operating point note.
+At ff_hot with vdd = 1.08 V the thd bench gives −53.71 dBc at 1 mV and −48.01 dBc at 2 mV at worst (+1 A), and the ac bench a peak gain of 19.49, 19.92 and 19.80 dB at −1, 0 and +1 A. At tt the noise bench gives 14.83 uVrms and the power bench 0.430 uW (13.65 uVrms and 0.414 uW before). The offset bench (`--samples 30` at tt, schematic gm1 and comparator) gives 1.89 mV at 3 sigma for node B against 2.24 mV before, with gm1's own sigma at 0.65 mV, because the fixed sinks now spread 5/8 Itail over 75 um2. No log holds a gmin stepping, source stepping or transient operating point note.
 
 Node A's common mode at ff_hot now sits 38 mV below vcm after start-up, against 9.0 mV at worst in the last CI sign-off run, inside the 50 mV row. There the sink reference diode runs at 88 mV of Vgs (3 UT), so it is not quite saturated, while the sinks sit at 188 mV, and each sink finger carries 11% more than a diode finger. With 5/8 Itail in fixed sinks that excess is 0.5 nA in gm1, which the CMFB removes from its Itail/8 trim (0.68 nA left) by pulling node A down. A reference at twice the finger density (as the old single finger at Itail/4) would recover most of it, but five sink fingers at that density would carry 5/4 Itail.
