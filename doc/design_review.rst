@@ -10,9 +10,8 @@ reason for none, and a test or run that covers it. The long records named below
 are make targets outside CI, whose tables are in doc/records.
 
 Figures name their run. "The sign-off run" is `signoff run
-signoff/nonexcess.toml` inside this landing's CI on a clean clone, on the
-extracted core wherever the core is in the bench (the README's table of
-results lists its figures).
+signoff/nonexcess.toml` of this landing, on the extracted core wherever the
+core is in the bench. The datasheet gives its figures.
 
 .. list-table::
    :header-rows: 1
@@ -35,12 +34,14 @@ results lists its figures).
      - The offset budget counted only the input pairs, and the real 3 sigma
        offset at node B keeps the MSB wrongly at the fast crossing.
      - high
-     - The whole offset at node B (gm1 and the comparator) is held under
-       1.5 mV at 3 sigma, with folding sinks at most 1.25 times the pair
-       current. Case 1 below adds a gating row.
+     - The whole offset at node B (gm1 and the comparator) is to stay
+       under 1.5 mV at 3 sigma. The folding sinks carry 1.5 times the pair
+       current since the cascodes run at Itail/4, spread over five long
+       fingers (design note on THD under load). Case 1 below adds a gating
+       row.
      - offset bench over 30 seeds, gated by the project rows
-       node_b_offset and node_b_offset_noise, both still open at
-       2.24 mV (3 sigma, the sign-off run). The model's record of the
+       node_b_offset and node_b_offset_noise, both still open (the
+       datasheet gives the figure). The model's record of the
        offset (`make records-offset`) applies each of the 30 seeds in both
        signs at tt and at both crossings, and every search ends within 4%
        (code 5 or 6 at the fast crossing). The cal bench at that crossing
@@ -56,8 +57,8 @@ results lists its figures).
        headroom).
      - ac bench peak_gain_db at every corner, and the project row
        peak_gain_low_supply (ff_hot at 1.08 V, at least 19 dB at -1, 0 and
-       +1 A), 19.76 dB at worst in the sign-off run. The crossings are
-       in doc/crossings.rst.
+       +1 A), met in the sign-off run (figures in the datasheet). The
+       crossings are in doc/crossings.rst.
    * - 4
      - A model from gm, go and MIM capacitance alone misses the transistors
        by 2.1 dB near f0.
@@ -66,8 +67,8 @@ results lists its figures).
        OTA's gm and phase from the drawn core at the same corner, and
        input_ota, gm3 and the comparator from their own cells.
      - Locked row model_agreement from the model bench at every corner,
-       0.008 dB at worst in the sign-off run, with the model's and the
-       transistors' f0 and Q printed beside it.
+       met in the sign-off run, with the model's and the transistors' f0
+       and Q printed beside it (figures in the datasheet).
    * - 5
      - Three CMFB loops on node B add up, so each OTA's own margin says
        nothing about the core.
@@ -138,9 +139,9 @@ results lists its figures).
        has 0.6 mV of margin, 2 sigma of node B noise.
      - medium
      - Project row node_b_offset_noise holds the same offset at 0.9 mV
-       (3 sigma), which leaves about 4 sigma. It is open at 2.24 mV
-       (the sign-off run), so the case is not fixed. Voting over several edge pairs was not
-       built.
+       (3 sigma), which leaves about 4 sigma. It is still open in the
+       sign-off run, so the case is not fixed. Voting over several edge
+       pairs was not built.
      - offset bench, and the model's record of node B noise from .noise
        (142 to 150 uVrms), drawn at each strobe with ten seeds alone and
        with the offset (`make records-noise`). With noise and the 2.24 mV
@@ -160,7 +161,9 @@ results lists its figures).
        at ss_cold (design notes on the comparator's idle state, its gate
        leakage and the cal search's operating point).
      - Every channel row at ss_cold with load_a = 0 in the sign-off run,
-       with no nodeset and no transient-fallback note.
+       with no transient-fallback note. Every channel and core deck now
+       seeds Newton from a power-up transient (benches/powerup.ngs, design
+       notes on the power-up seed and on operating-point sensitivity).
    * - 12
      - A flat extracted netlist gives the stab bench no place to break a
        CMFB loop, and LVS refuses probe sources.
@@ -170,7 +173,7 @@ results lists its figures).
        channel.sp joins them, and the stab bench wires its own channel
        copy with a probe between them.
      - Locked row cmfb_stability on the extracted core at every corner,
-       80.6 degrees at worst in the sign-off run.
+       met in the sign-off run (figures in the datasheet).
    * - 13
      - The model's node capacitance and time step would miss the
        transistors by up to 1.8 dB.
@@ -181,9 +184,9 @@ results lists its figures).
        trapezoidal rule at 1 us. The drawn core's wiring halves gm1's
        internal pole, so gm1's and gm2's phase come from the drawn core
        too (design notes on the model's tail current and internal pole).
-     - model bench at every corner, 0.008 dB at worst in the sign-off run,
-       model f0 within 0.02% and Q within 0.2% of the transistors. The
-       pytest suite checks the model against its own equations.
+     - model bench at every corner, met in the sign-off run with the
+       model's f0 and Q beside the transistors' (figures in the datasheet).
+       The pytest suite checks the model against its own equations.
    * - 14
      - A core wired on Metal1 and Metal2 leaves the cap_cmim top plates
        open, and a via over a bottom plate shorts it.
@@ -219,21 +222,134 @@ Cal bench run time
 ------------------
 
 The search transient of the cal bench, one thread per run, in the sign-off run
-inside this landing's CI on a clean clone, with the machine's 8 cores shared (times printed by the bench as
-search_run_s, on the extracted core). No search log holds a time reversal.
+of this landing with the machine's 8 cores shared (times printed by the bench
+as search_run_s, on the extracted core). No search log holds a time reversal.
+The datasheet gives each run's code and f0.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Point
      - Search transient
-     - Found code, f0 error
    * - tt
-     - 147 s
-     - 14, -0.43%
+     - 179 s
    * - ss_cold
-     - 147 s
-     - 14, -0.99%
+     - 177 s
    * - ff_hot
-     - 144 s
-     - 13, -0.82%
+     - 184 s
+   * - ff_hot at 0 C (fast crossing)
+     - 216 s
+   * - ss_cold at 70 C (slow crossing)
+     - 192 s
+
+Balance of nodes A and B
+------------------------
+
+Each net of an integrating node has the same neighbours as its twin, so a
+disturbance on vss, vdd or a bias line reaches both alike. The table gives
+every neighbour above 1 fF from the extracted netlist of the drawn core
+(`make layout`, then `signoff extract signoff/gyrator.toml gyrator`), with a
+neighbour of the first net beside its mirror for the second (x2_sensen of bpp
+against x2_sensep of bpn). Every pair agrees within 10%. Below 1 fF a few
+neighbours still differ by more, the largest being each OTA's ncasl (0.95
+against 0.14 fF), each under 0.4% of the net's wiring. The floor plan is in
+the design note on the wiring of nodes A and B.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Neighbour
+     - First net (fF)
+     - Second net (fF)
+     - Difference
+   * - B (bpp, bpn)
+     - vss
+     - 198.4
+     - 200.0
+     - -0.8%
+   * -
+     - x1_tail
+     - 12.54
+     - 12.61
+     - -0.5%
+   * -
+     - x3_tail
+     - 5.37
+     - 5.45
+     - -1.4%
+   * -
+     - x2_sensen / x2_sensep
+     - 5.02
+     - 5.06
+     - -0.8%
+   * -
+     - vcm
+     - 3.11
+     - 3.32
+     - -6.4%
+   * -
+     - x2_ncas
+     - 2.27
+     - 2.32
+     - -2.0%
+   * -
+     - x3_ncas
+     - 1.95
+     - 2.00
+     - -2.6%
+   * -
+     - x1_foldn / x1_foldp
+     - 1.89
+     - 1.74
+     - +7.8%
+   * -
+     - x3_foldn / x3_foldp
+     - 1.22
+     - 1.18
+     - +3.0%
+   * -
+     - vdd
+     - 1.01
+     - 1.01
+     - -0.3%
+   * -
+     - every net but the pair
+     - 239.4
+     - 241.1
+     - -0.7%
+   * - A (ap, an)
+     - vss
+     - 175.6
+     - 176.9
+     - -0.7%
+   * -
+     - x2_tail
+     - 12.39
+     - 12.45
+     - -0.5%
+   * -
+     - x1_sensep / x1_sensen
+     - 4.88
+     - 4.92
+     - -0.7%
+   * -
+     - x1_ncas
+     - 2.32
+     - 2.27
+     - +2.0%
+   * -
+     - x2_foldn / x2_foldp
+     - 2.01
+     - 1.90
+     - +5.6%
+   * -
+     - vcm
+     - 1.70
+     - 1.72
+     - -1.1%
+   * -
+     - every net but the pair
+     - 204.7
+     - 205.6
+     - -0.4%

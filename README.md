@@ -11,24 +11,25 @@ nonexcess is the 1 kHz band-pass current-sense channel of a battery fuel gauge i
 
 ## Results
 
-The figures below come from the sign-off run `signoff run signoff/nonexcess.toml` inside `make test` of this landing's CI on a clean clone (.ci/run, 754 s on 8 cores), at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). Every channel bench simulates the gyrator core from its extracted layout and the other blocks (input_ota, DAC, comparator, kit buffers) from their schematics. The datasheet (doc/datasheet.md) gives every row at each corner with its source, the model's parameters and the main curves. Rows that are still open are in signoff/pending, and the crossings of the ranges beyond these three corners are in doc/crossings.rst.
+The datasheet (doc/datasheet.md) holds every figure, at each corner, with its source and its run: the sign-off runs `signoff run signoff/nonexcess.toml` and `signoff run signoff/gyrator.toml` at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). Every channel bench simulates the gyrator core from its extracted layout and the other blocks (input_ota, DAC, comparator, kit buffers) from their schematics. Rows that are still open are in signoff/pending, and the crossings of the ranges beyond these three corners are in doc/crossings.rst.
 
-| figure | specification | result, worst corner | source |
+| row | specification | status | bench, netlist |
 |---|---|---|---|
-| f0 after calibration, whole channel with the search | within 4% | -0.99% (ss_cold, code 14) | cal bench, extracted core |
-| pole Q, load -1, 0, +1 A, and under mismatch | 6 to 11 | 7.95 to 8.93 | ac bench, extracted core |
-| peak gain, load -1, 0, +1 A | 18.5 to 21.5 dB | 20.00 to 20.61 dB | ac bench, extracted core |
-| THD, 1 mV peak at f0 | at most -40 dBc | -48.5 dBc | thd bench, extracted core |
-| THD, 2 mV peak at f0 (stretch) | at most -40 dBc | -34.9 dBc, open | thd bench, extracted core |
-| input noise, 900 to 1100 Hz, tt | at most 40 uVrms | 13.65 uVrms | noise bench (.noise), extracted core |
-| supply power, calibration idle, tt | at most 1.8 uW (stretch 0.9) | 0.414 uW | power bench, extracted core |
-| DAC span below and above code 16, largest step | 30%, 30%, 2.5% | 33.8%, 31.5%, 2.33% | dac bench, schematic |
-| CMFB phase margin, start-up | 45 deg, 50 mV | 80.6 deg, 9.0 mV | stab and startup benches, extracted core |
-| model against transistors, 500 Hz to 2 kHz | at most 1.5 dB | 0.008 dB | model bench, SystemVerilog model against the extracted core |
-| search's bench around the model, reset test | 0 failures, 0 unknowns | 0, 0 (4 listed misses) | logic bench, Icarus |
-| search through sg13g2_stdcell, slow and fast, 5% derate | no violation, slack at least 0 | 0, setup 3124 ns, hold 0.178 ns | flow bench, ORFS |
-| offset at node B, 3 sigma, 30 seeds (own rows) | 1.5 mV, and 0.9 mV for noise room | 2.24 mV, open | offset bench, schematic |
-| drawn core: DRC, LVS, own rule script | clean | clean, 0.099 mm2 | `signoff run signoff/gyrator.toml`, `make layout_rules` |
+| f0 after calibration, whole channel with the search, at the three corners and at both crossings | within 4% | met | cal bench, extracted core |
+| pole Q, load -1, 0, +1 A, and under mismatch | 6 to 11 | met | ac bench, extracted core |
+| peak gain, load -1, 0, +1 A | 18.5 to 21.5 dB | met | ac bench, extracted core |
+| THD, 1 mV peak at f0, load -1, 0, +1 A | at most -40 dBc | met | thd bench, extracted core |
+| THD, 2 mV peak at f0 (stretch) | at most -40 dBc | met | thd bench, extracted core |
+| input noise, 900 to 1100 Hz, tt | at most 40 uVrms | met | noise bench (.noise), extracted core |
+| supply power, calibration idle, tt | at most 1.8 uW (stretch 0.9) | both met | power bench, extracted core |
+| DAC span below and above code 16, largest step, and under mismatch | 30%, 30%, 2.5% | met | dac bench, schematic |
+| CMFB phase margin, start-up | 45 deg, 50 mV | met | stab and startup benches, extracted core |
+| model against transistors, 500 Hz to 2 kHz | at most 1.5 dB | met | model bench, SystemVerilog model against the extracted core |
+| search's bench around the model, reset test | 0 failures, 0 unknowns | met, 4 listed misses | logic bench, Icarus |
+| search through sg13g2_stdcell, slow and fast, 5% derate | no violation, slack at least 0 | met | flow bench, ORFS |
+| internal pole of gm1 and gm2 in the drawn core (own rows) | at least 200 kHz | met | model bench, extracted core |
+| offset at node B, 3 sigma, 30 seeds (own rows) | 1.5 mV, and 0.9 mV for noise room | open | offset bench, schematic |
+| drawn core: DRC, LVS, core Q, own rule script | clean, 6 to 11 | met | `signoff run signoff/gyrator.toml`, `make layout_rules` |
 
 The planted faults are caught: gm3_two_units (gm3's tail at two bank units) fails the q row, gm2_four_units (gm2's tail at gm1's four units) fails the model's own Q row, both remade into the netlist and the layout, and search_state_reset fails the reset test. The layout fault bank_centre_unit fails LVS in the core's own configuration.
 
@@ -49,6 +50,25 @@ The planted faults are caught: gm3_two_units (gm3's tail at two bank units) fail
 | channel_model | rtl/channel_model.sv | real-number model of the channel for the search's bench and the long records |
 
 The DAC and the gyrator's mirror bank are regular arrays of equal units. circuits/dac.py and circuits/gyrator.py type them out, and the .sp files say so. Every other circuit is hand-written.
+
+### From a circuit to its row
+
+Pole Q shows the path that every row takes. Q is sqrt(gm1 gm2)/gm3, so it is set by the tail units of gm1, gm2 and gm3 (4, 16 and 1 bank units in circuits/gyrator.py, typed out into circuits/gyrator.sp) and by the drawn core's node capacitances. benches/ac.sp drives the whole channel at code 16 from the shunt model (benches/fixture.sp) after its power-up seed (benches/powerup.ngs), runs .ac and writes the band-pass magnitude to ac.txt. Its post script, `python3 -m measure ac`, finds the peak and the -3 dB points in measure/filter.py and prints `q`. The row q of signoff/nonexcess.limits.toml (the specification's 6 to 11) holds `ac.q` at every corner and at load_a of -1, 0 and +1 A, and q_mismatch holds it over 30 seeds. The drawn core alone has its own row, core_q, from benches/core_ac.sp in signoff/gyrator.toml.
+
+### Benches and blocks
+
+| bench | file | blocks it simulates | rows |
+|---|---|---|---|
+| ota_gain | benches/ota_gain.sp | ota | project figures only |
+| core_ac | benches/core_ac.sp | gyrator, input_ota, dac, comparator | core_q |
+| comparator | benches/comparator.sp | comparator | project figures only |
+| offset | benches/offset.sp | comparator, ota (gm1) | node_b_offset, node_b_offset_noise |
+| dac | benches/dac.sp | dac, with the bank and the comparator's bias input as its load | dac_span_low, dac_span_high, dac_step, dac_step_mismatch |
+| ac, thd, noise, power, stab, startup | benches/*.sp | the whole channel | q, q_mismatch, peak_gain, peak_gain_low_supply, thd, thd_2mv, noise, power, power_low, cmfb_stability, startup |
+| cal | benches/cal.py | the whole channel with rtl/calibration.sv in d_cosim | f0_calibrated, channel_typical, f0_calibrated_fast_crossing, f0_calibrated_slow_crossing |
+| model | benches/model.py | every block, then rtl/channel_model.sv in Icarus | model_agreement, model_q, gm1_pole, gm2_pole |
+| logic | tb/run.sh | rtl/calibration.sv around rtl/channel_model.sv | logic_bench, logic_reset |
+| flow | flow/run.sh | rtl/calibration.sv through the sg13g2_stdcell flow | flow_routing, flow_setup, flow_hold |
 
 ### Channel ports
 
@@ -77,7 +97,7 @@ The DAC and the gyrator's mirror bank are regular arrays of equal units. circuit
 | code[4:0] | bias code, 16 after reset |
 | busy, done | search running, search finished |
 
-For each bit from the MSB the search sets the trial bit, waits 12 tone periods and reads the comparator at one rising and one falling tone edge. A 1 at the rising edge and a 0 at the falling edge means the output leads, so f0 is above the tone and the bit is cleared. Any other pair keeps it. After the last bit the result and the code above it are read once more. A clear lead at the result or a clear lag above it restarts the search, at most three times, because a load step during a read can flip one decision. A clean search takes 91.5 ms.
+For each bit from the MSB the search sets the trial bit, waits 12 tone periods and reads the comparator at one rising and one falling tone edge. A 1 at the rising edge and a 0 at the falling edge means the output leads, so f0 is above the tone and the bit is cleared. Any other pair keeps it. After the last bit the result and the code above it are read once more. A clear lead at the result or a clear lag above it restarts the search, at most three times, because a load step during a read can flip one decision. The datasheet gives the length of a clean search.
 
 ## Using it
 

@@ -1,8 +1,10 @@
 # nonexcess datasheet
 
-nonexcess is the 1 kHz band-pass current-sense channel of a battery fuel gauge in IHP SG13G2, built on sg13_lv devices and cap_cmim capacitors. It takes the voltage across a 10 mOhm low-side battery shunt and passes the injected impedance tone with a pole Q of 8 and 20 dB of gain. A gyrator Gm-C biquad of weak-inversion OTAs does the filtering, so Q and gain follow from ratios of tail currents and capacitors. A 5-bit current DAC scales every OTA bias together, and a successive-approximation search in logic sets the DAC until the band-pass output crosses zero in phase with the tone. With calibration idle the channel draws 0.41 uW at 1.2 V.
+nonexcess is the 1 kHz band-pass current-sense channel of a battery fuel gauge in IHP SG13G2, built on sg13_lv devices and cap_cmim capacitors. It takes the voltage across a 10 mOhm low-side battery shunt and passes the injected impedance tone with a pole Q of 8 and 20 dB of gain. A gyrator Gm-C biquad of weak-inversion OTAs does the filtering, so Q and gain follow from ratios of tail currents and capacitors. A 5-bit current DAC scales every OTA bias together, and a successive-approximation search in logic sets the DAC until the band-pass output crosses zero in phase with the tone.
 
 ![band-pass response](bandpass.png)
+
+The plots come from doc/plots.py on runs of `signoff sim signoff/nonexcess.toml ac model --corner tt,ss_cold,ff_hot --at load_a=0 --samples 0` and of the cal bench at tt on this landing's circuits (extracted core), the same benches as the sign-off run below.
 
 ## Ports
 
@@ -34,52 +36,58 @@ The search (rtl/calibration.sv) runs on the 32 kHz system clock with a 1 kHz ton
 
 ## Results
 
-Every figure below comes from a whole run of `signoff run signoff/nonexcess.toml` (and `signoff run signoff/gyrator.toml` for core_q) on this landing's circuits, benches and logic, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). The landing's CI run on a clean clone gave the same figures in every row. "Extracted" means the gyrator core was simulated from its extracted layout, with input_ota, the DAC, the comparator and the kit's buffers from their schematics. "Schematic" means no drawn block was in the bench. Model rows come from the SystemVerilog model in Icarus, whose parameters the same run measured at the same corner.
+Every figure below comes from one whole run of `signoff run signoff/nonexcess.toml` and `signoff run signoff/gyrator.toml` (core_q) on this landing's circuits, benches and logic, before its CI run on a clean clone, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). Every bench that simulates the core or the channel reaches its operating point from a power-up transient that seeds Newton (benches/powerup.ngs). "Extracted" means the gyrator core was simulated from its extracted layout, with input_ota, the DAC, the comparator and the kit's buffers from their schematics. "Schematic" means no drawn block was in the bench. Model rows come from the SystemVerilog model in Icarus, whose parameters the same run measured at the same corner.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| f0 after calibration (f0_calibrated, channel_typical) | within 4% | -0.43% (code 14) | -0.99% (code 14) | -0.82% (code 13) | cal bench, whole channel with the search in d_cosim, extracted |
-| pole Q, load -1, 0, +1 A (q) | 6 to 11 | 8.34 to 8.42 | 8.33 to 8.34 | 7.95 to 7.98 | ac bench, extracted |
-| pole Q under mismatch, 30 seeds (q_mismatch) | 6 to 11 | 8.07 to 8.93 | | | ac bench, extracted |
-| peak gain, load -1, 0, +1 A (peak_gain) | 18.5 to 21.5 dB | 20.37 to 20.61 dB | 20.00 to 20.26 dB | 20.13 to 20.42 dB | ac bench, extracted |
-| THD at 1 mV peak, load -1, 0, +1 A (thd) | at most -40 dBc | -49.3 dBc | -48.5 dBc | -49.4 dBc | thd bench, extracted |
-| THD at 2 mV peak (thd_2mv, stretch) | at most -40 dBc | -38.5 dBc | -39.2 dBc | -34.9 dBc | thd bench, extracted, missed |
-| input noise, 900 to 1100 Hz (noise) | at most 40 uVrms | 13.65 uVrms | | | noise bench (.noise), extracted |
-| supply power, calibration idle (power, power_low) | at most 1.8 uW, stretch 0.9 uW | 0.414 uW | | | power bench (transient), extracted |
-| bias at code 0 below code 16 (dac_span_low) | at least 30% | 34.7% | 34.8% | 33.8% | dac bench, schematic |
-| bias at code 31 above code 16 (dac_span_high) | at least 30% | 32.5% | 32.6% | 31.5% | dac bench, schematic |
-| largest step (dac_step) | at most 2.5% | 2.19% | 2.20% | 2.14% | dac bench, schematic |
-| largest step under mismatch, 30 seeds (dac_step_mismatch) | at most 2.5% | 2.33% | | | dac bench, schematic |
-| CMFB phase margin, weaker loop (cmfb_stability) | at least 45 deg | 82.1 deg | 82.3 deg | 80.6 deg | stab bench, extracted |
-| common mode 10 ms after a supply ramp (startup) | at most 50 mV | 7.0 mV | 6.7 mV | 9.0 mV | startup bench, extracted |
-| model against transistors, 500 Hz to 2 kHz (model_agreement) | at most 1.5 dB | 0.006 dB | 0.008 dB | 0.006 dB | model bench: model in Icarus against the .ac, extracted |
+| f0 after calibration (f0_calibrated, channel_typical) | within 4% | -0.06% (code 14) | -0.70% (code 14) | -0.90% (code 12) | cal bench, whole channel with the search in d_cosim, extracted |
+| pole Q, load -1, 0, +1 A (q) | 6 to 11 | 8.14 to 8.21 | 8.09 to 8.14 | 7.90 to 7.94 | ac bench, extracted |
+| pole Q under mismatch, 30 seeds (q_mismatch) | 6 to 11 | 7.57 to 8.83 | | | ac bench, extracted |
+| peak gain, load -1, 0, +1 A (peak_gain) | 18.5 to 21.5 dB | 20.08 to 20.34 dB | 19.73 to 20.00 dB | 19.88 to 20.17 dB | ac bench, extracted |
+| THD at 1 mV peak, load -1, 0, +1 A (thd) | at most -40 dBc | -51.0 dBc | -50.0 dBc | -53.3 dBc | thd bench, extracted |
+| THD at 2 mV peak, load -1, 0, +1 A (thd_2mv, stretch) | at most -40 dBc | -45.5 dBc | -44.6 dBc | -47.6 dBc | thd bench, extracted |
+| input noise, 900 to 1100 Hz (noise) | at most 40 uVrms | 14.83 uVrms | | | noise bench (.noise), extracted |
+| supply power, calibration idle (power, power_low) | at most 1.8 uW, stretch 0.9 uW | 0.430 uW | | | power bench (transient), extracted |
+| bias at code 0 below code 16 (dac_span_low) | at least 30% | 34.7% | 34.8% | 33.7% | dac bench, schematic |
+| bias at code 31 above code 16 (dac_span_high) | at least 30% | 32.5% | 32.5% | 31.5% | dac bench, schematic |
+| largest step (dac_step) | at most 2.5% | 2.19% | 2.18% | 2.13% | dac bench, schematic |
+| largest step under mismatch, 30 seeds (dac_step_mismatch) | at most 2.5% | 2.35% | | | dac bench, schematic |
+| CMFB phase margin, weaker loop (cmfb_stability) | at least 45 deg | 82.2 deg | 82.3 deg | 80.7 deg | stab bench, extracted |
+| common mode 10 ms after a supply ramp (startup) | at most 50 mV | 6.3 mV | 5.2 mV | 38.1 mV | startup bench, extracted |
+| model against transistors, 500 Hz to 2 kHz (model_agreement) | at most 1.5 dB | 0.011 dB | 0.006 dB | 0.005 dB | model bench: model in Icarus against the .ac, extracted |
 | search's bench around the model (logic_bench) | 0 failures | 0 | | | logic bench, Icarus |
 | unknown outputs after reset (logic_reset) | 0 | 0 | | | logic bench, Icarus |
 | violations after routing (flow_routing) | 0 | 0 | | | flow bench, ORFS, sg13g2_stdcell |
 | setup slack, slow and fast, 5% derate (flow_setup) | at least 0 | 3124 ns | | | flow bench |
 | hold slack, slow and fast, 5% derate (flow_hold) | at least 0 | 0.178 ns | | | flow bench |
-| Q of the drawn core alone (core_q) | 6 to 11 | 8.48 | 8.41 | 8.14 | core_ac bench, extracted, signoff/gyrator.toml |
+| Q of the drawn core alone (core_q) | 6 to 11 | 8.22 | 8.19 | 7.95 | core_ac bench, the core fed by its DAC and loaded by the comparator, extracted, signoff/gyrator.toml |
 
 The project adds these rows of its own:
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| peak gain at 1.08 V, ff at 70 C, load -1, 0, +1 A (peak_gain_low_supply) | 19 to 21.5 dB | | | 19.76 to 20.19 dB | ac bench, extracted |
-| node B offset, 3 sigma of 30 seeds (node_b_offset) | within 1.5 mV | 2.24 mV | | | offset bench, schematic, missed |
-| the same offset with room for noise (node_b_offset_noise) | within 0.9 mV | 2.24 mV | | | offset bench, schematic, missed |
-| model Q at code 16 (model_q) | 6 to 11 | 8.44 | 8.39 | 8.00 | model bench |
+| peak gain at 1.08 V, ff at 70 C, load -1, 0, +1 A (peak_gain_low_supply) | 19 to 21.5 dB | | | 19.49 to 19.92 dB | ac bench, extracted |
+| f0 after calibration at the fast crossing, ff at 0 C, cap_cmim bcs (f0_calibrated_fast_crossing) | within 4% | | | -0.47% (code 5) | cal bench, extracted |
+| f0 after calibration at the slow crossing, ss at 70 C, cap_cmim wcs (f0_calibrated_slow_crossing) | within 4% | | -0.96% (code 26) | | cal bench, extracted |
+| internal pole of gm1 in the drawn core (gm1_pole) | at least 200 kHz | 275 kHz | 297 kHz | 264 kHz | model bench, extracted |
+| internal pole of gm2 in the drawn core (gm2_pole) | at least 200 kHz | 1059 kHz | 1155 kHz | 910 kHz | model bench, extracted |
+| node B offset, 3 sigma of 30 seeds (node_b_offset) | within 1.5 mV | 1.89 mV | | | offset bench, schematic, missed |
+| the same offset with room for noise (node_b_offset_noise) | within 0.9 mV | 1.89 mV | | | offset bench, schematic, missed |
+| model Q at code 16 (model_q) | 6 to 11 | 8.21 | 8.18 | 7.94 | model bench |
 
-Before calibration the centre at code 16 is 1040 Hz at tt, 1034 Hz at ss_cold and 1052 Hz at ff_hot (ac bench, extracted). This figure gates nothing.
+Before calibration the centre at code 16 is 1044 Hz at tt, 1037 Hz at ss_cold and 1074 Hz at ff_hot (transistors' .ac in the model bench, extracted). This figure gates nothing.
 
-The node B offset rows stay open after three sizing attempts, which are listed in signoff/pending. With 2.24 mV of offset the model's search still lands within 4% at the three corners and at all seven crossings (see the records below). It misses where f0 at code 16 lies about 30% or more above the tone: at targets 0 to 5 of the DAC sweep, and in 2 of 20 searches at the fast crossing once node B noise is added. The THD at 2 mV is limited by gm2's cascodes, which carry an eighth of the tail and nearly cut off under node A's DC at 1 A of load. Cascodes at a quarter of gm2's tail reach -43 to -46 dBc there, but each version tried lost the channel's operating point at ss_cold in some bench, so the row stays open (design note on THD under load).
+The node B offset rows stay open after three sizing attempts (design note on gm1's offset). The folding sinks at 1.5 times the pair current took the offset from 2.24 to 1.89 mV, because the fixed sinks spread 5/8 of the tail over 75 um2. The long records and the logic bench's listed misses still use the 2.24 mV of the earlier design. With that offset the model's search lands within 4% at the three corners and at all seven crossings, and it misses where f0 at code 16 lies about 30% or more above the tone: at targets 0 to 5 of the DAC sweep, and in 2 of 20 searches at the fast crossing once node B noise is added.
+
+The startup row has the least margin at ff_hot, where node A's common mode settles 38 mV below vcm. The sink reference diode of each loop OTA runs at only 3 UT of Vgs there, so each sink finger carries about 11% more than a diode finger, and gm1's CMFB takes that out of its trim by pulling node A down (design note on THD under load, section on cascodes at Itail/4).
 
 ## Calibration
 
-For each bit from the MSB, the search sets the trial bit, waits 12 tone periods and reads the comparator at one rising and one falling tone edge. A 1 at the rising edge and a 0 at the falling edge means that the output leads the tone, so f0 is above it and the bit is cleared. Any other pair keeps the bit. After the last bit, the result and the code above it are read again, and a contradicting read restarts the search (at most three searches). A clean search takes 92.6 ms, and the comparator is powered only while it runs. f0 is then judged with calibration idle.
+For each bit from the MSB, the search sets the trial bit, waits 12 tone periods and reads the comparator at one rising and one falling tone edge. A 1 at the rising edge and a 0 at the falling edge means that the output leads the tone, so f0 is above it and the bit is cleared. Any other pair keeps the bit. After the last bit, the result and the code above it are read again, and a contradicting read restarts the search (at most three searches). A clean search takes 92.6 ms (search_ms of the cal bench), and the comparator is powered only while it runs. f0 is then judged with calibration idle.
 
 ![calibration search at tt](calibration.png)
 
-The plot shows the search at tt in the cal bench, with the whole channel on transistors and the search in Icarus under d_cosim. The search ends at code 14, where f0 is 995.7 Hz.
+The plot shows the search at tt in the cal bench, with the whole channel on transistors and the search in Icarus under d_cosim. The search ends at code 14, where f0 is 999.4 Hz.
 
 ## Model
 
@@ -94,20 +102,20 @@ The model bench measures every parameter in the same run at the same corner. gm1
 
 | parameter at code 16 | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gm1 | 65.8 nS | 71.9 nS | 59.9 nS |
-| gm2 | 261.8 nS | 285.3 nS | 240.1 nS |
-| gm3 | 16.5 nS | 18.0 nS | 15.3 nS |
+| gm1 | 66.2 nS | 72.3 nS | 61.4 nS |
+| gm2 | 262.8 nS | 286.1 nS | 244.4 nS |
+| gm3 | 16.6 nS | 18.1 nS | 15.4 nS |
 | gin | 167.9 nS | 177.0 nS | 158.4 nS |
-| C_A | 20.00 pF | 21.96 pF | 18.05 pF |
-| C_B, calibration idle | 20.18 pF | 22.14 pF | 18.24 pF |
-| internal pole of gm1, drawn core | 161 kHz | 174 kHz | 149 kHz |
-| internal pole of gm2, drawn core | 653 kHz | 725 kHz | 465 kHz |
-| model f0, Q | 1039.9 Hz, 8.44 | 1034.2 Hz, 8.39 | 1052.5 Hz, 8.00 |
-| transistors' f0, Q | 1040.0 Hz, 8.43 | 1034.2 Hz, 8.38 | 1052.6 Hz, 7.99 |
+| C_A | 20.02 pF | 21.97 pF | 18.06 pF |
+| C_B, calibration idle | 20.21 pF | 22.17 pF | 18.27 pF |
+| model f0, Q | 1043.7 Hz, 8.21 | 1037.2 Hz, 8.18 | 1073.4 Hz, 7.94 |
+| transistors' f0, Q | 1043.9 Hz, 8.21 | 1037.2 Hz, 8.17 | 1073.5 Hz, 7.93 |
+
+The internal poles of gm1 and gm2 in the drawn core are the project rows gm1_pole and gm2_pole above.
 
 ![model against transistors](model.png)
 
-The drawn core's wiring loads gm1's fold nodes and halves its internal pole against the schematic cell (349 kHz at tt). A model built from the schematic OTAs had a Q 3 to 5% low.
+The drawn core's wiring loads gm1's fold nodes and lowers its internal pole against the schematic cell, so gm1's and gm2's phase come from the drawn core. A model built from the schematic OTAs had a Q 3 to 5% low (design note on the model's internal pole).
 
 ## Long records
 
@@ -123,6 +131,6 @@ Records too long for CI run the search in Icarus around the model, with paramete
 
 ## Drawn core
 
-The gyrator core (gm1, gm2, gm3, the tail mirror bank, the vcm replica and the cap_cmim arrays of nodes A and B) is drawn by layout/gyrator.py and takes 0.099 mm2. It passes the kit's DRC and LVS in `signoff run signoff/gyrator.toml`, and our own rule script (LU.b and wide-line spacing) finds no violation.
+The gyrator core (gm1, gm2, gm3, the tail mirror bank, the vcm replica and the cap_cmim arrays of nodes A and B) is drawn by layout/gyrator.py and takes 0.106 mm2 (gyrator.area_um2 of the sign-off run). The two nets of nodes A and B have mirrored neighbours, within 10% of each other in the extracted netlist (design review, section on the balance of nodes A and B). It passes the kit's DRC and LVS in `signoff run signoff/gyrator.toml`, and our own rule script (LU.b and wide-line spacing) finds no violation.
 
 ![drawn gyrator core](gyrator_layout.png)

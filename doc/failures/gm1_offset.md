@@ -9,3 +9,5 @@ Changes and what they cost:
 - Sinks 0.6 um by 200 um pulled the sink reference down by gate leakage and took the pole to 190 kHz. Sinks or trim devices at a lower current density than the cascode-bias replica collapsed the DC gain at ff_hot to 25 to 33 dB. A 24 um by 16 um pair took the pole under 200 kHz.
 
 The last sizing then failed the start-up row in the whole channel: node A's common mode sat 68 mV below vcm at ff_hot, from the operating point and after 10 ms alike, against 50 mV. The first sizing, which holds node A within 10 mV there, stands, and the offset rows stay open. The next step is more current in the folding node, or two trim units in series, with the CMFB range checked at ff_hot.
+
+The cascodes at Itail/4 later put the fixed sinks at five fingers of 0.15 by 100 um carrying 5/8 of the tail (design note on THD under load). Their larger area took the offset to 1.89 mV at 3 sigma (offset bench, 30 seeds at tt, schematic), still over both limits.

@@ -17,27 +17,4 @@ The core grew from 0.101 to 0.106 mm2 (gyrator.area_um2 of `signoff run signoff/
 
 ## Results
 
-Extracted netlist of the committed layout (`make layout`, then `signoff extract signoff/gyrator.toml gyrator`). Each row pairs a neighbour of the first net with its mirror for the second net (x2_sensen of bpp against x2_sensep of bpn, for example), and lists every neighbour above 1 fF:
-
-| node | neighbour of p / of n | p (fF) | n (fF) | difference |
-|---|---|---|---|---|
-| B (bpp / bpn) | vss | 198.4 | 200.0 | −0.8% |
-| | x1_tail | 12.54 | 12.61 | −0.5% |
-| | x3_tail | 5.37 | 5.45 | −1.4% |
-| | x2_sensen / x2_sensep | 5.02 | 5.06 | −0.8% |
-| | vcm | 3.11 | 3.32 | −6.4% |
-| | x2_ncas | 2.27 | 2.32 | −2.0% |
-| | x3_ncas | 1.95 | 2.00 | −2.6% |
-| | x1_foldn / x1_foldp | 1.89 | 1.74 | +7.8% |
-| | x3_foldn / x3_foldp | 1.22 | 1.18 | +3.0% |
-| | vdd | 1.01 | 1.01 | −0.3% |
-| | all but the pair itself | 239.4 | 241.1 | −0.7% |
-| A (ap / an) | vss | 175.6 | 176.9 | −0.7% |
-| | x2_tail | 12.39 | 12.45 | −0.5% |
-| | x1_sensep / x1_sensen | 4.88 | 4.92 | −0.7% |
-| | x1_ncas | 2.32 | 2.27 | +2.0% |
-| | x2_foldn / x2_foldp | 2.01 | 1.90 | +5.6% |
-| | vcm | 1.70 | 1.72 | −1.1% |
-| | all but the pair itself | 204.7 | 205.6 | −0.4% |
-
-Below 1 fF some neighbours still differ by more than 10%, the largest being each OTA's ncasl (0.95 against 0.14 fF on node B, 0.16 against 0.90 fF on node A) and the fold node of the other side of a pair (0.64 against 0.07 fF). Each is under 0.4% of the net's wiring. The coupling inside each pair is 125 fF (node B) and 105 fF (node A), and adds to the floating capacitors.
+Every neighbour above 1 fF of each net now matches its twin's within 10% in the extracted netlist, and the coupling inside each pair is 125 fF (node B) and 105 fF (node A), which adds to the floating capacitors. The design review keeps the table of each pair's capacitances (section on the balance of nodes A and B).

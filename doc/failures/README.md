@@ -1,0 +1,45 @@
+# Design failures
+
+Each note gives a failure met on the way, its cause and its fix.
+
+| note | failure |
+|---|---|
+| bench_reference_mirror.md | The bench's 50 nA reference sank 17% more through DIBL at the iref pin. |
+| cal_logic_path.md | The cal bench could not find the make-built logic, because ngspice lowers the case of deck strings. |
+| cal_search_operating_point.md | Any XSPICE device in the cal deck broke ngspice's stepping at ss_cold, so the search starts at power-up. |
+| cal_timestep_reference.md | The cal run stopped at a strobe on a bench reference node with almost no capacitance. |
+| channel_operating_point.md | The whole channel had no operating point while the idle comparator held two states and floating nodes. |
+| comparator_bias_mirror.md | The comparator's bias mirror ran 50% high through DIBL. |
+| comparator_gate_leakage.md | Gate leakage of the preamplifier pair on node B left two operating points to the fallback. |
+| comparator_idle_leakage.md | The idle comparator drew 35.6 nA at ff_hot through its bias switch and logic leakage. |
+| comparator_idle_state.md | The idle comparator missed one DC state in three places. |
+| comparator_miller.md | The preamplifier's Miller capacitance on node B would move f0 when cmp_en falls. |
+| comparator_preamplifier_headroom.md | The preamplifier lost gain at ff with wcs resistors. |
+| comparator_sr_offset.md | The SR latch loaded the latch nodes by its stored state and gave 0.5 mV of offset. |
+| core_bench_ideal_bias.md | The core bench on ideal bias and a fixed load sat off the channel's f0 and Q. |
+| dac_bench_loads.md | The DAC bench's stand-in loads put ib and icmp off their levels in the channel. |
+| dac_bench_vectors.md | The DAC bench lost its vectors between operating points. |
+| dac_switch_leakage.md | Branch switches and their inverters leaked through gate tunnelling and at ff_hot. |
+| damp_sinks_in_triode.md | gm3's folding sinks in triode at fs and ff hot raised Q and gain. |
+| f0_centre.md | The first core's centre was a quarter high, because the kit's slope factor is low. |
+| fold_node_wiring.md | Wiring on the folding nodes of the first drawn core raised Q to 19 and more. |
+| gate_leakage_references.md | Gate leakage of the long sinks starved the OTA references at ff_hot. |
+| gm1_offset.md | gm1's folding sinks set most of the node B offset. |
+| input_ota_headroom_ff_low_supply.md | input_ota ran out of headroom at fast corners on a 1.08 V supply. |
+| input_pair_headroom.md | input_ota's pair was crushed at ff_hot with its gates at the shunt. |
+| latch_flip_chgtol.md | A held latch flipped because its charge was under ngspice's chgtol. |
+| layout_first_drc.md | The first GDS of the core failed the kit's DRC in four ways. |
+| model_internal_pole.md | The model's Q was 3 to 5% low with the schematic OTAs' poles. |
+| model_linear_range.md | The model's tanh came from the clipped output, not the pair. |
+| model_tail_current.md | The model's f0 was 4% low with ideal tail currents. |
+| nmos_leakage_ff_hot.md | Long NMOS leakage at ff_hot made nA mirrors overshoot. |
+| node_wiring_balance.md | The two nets of nodes A and B had unequal wiring neighbours in the drawn core. |
+| operating_point_sensitivity.md | Whether ngspice reached the operating point at ss_cold from zero flipped with a few percent in one width. |
+| pcell_temp_file.md | Two layout builds at once lost the kit's PCell temporary file. |
+| powerup_seed.md | The first power-up seed collapsed the supply, kept the tone and hid the offset bench's vectors. |
+| python_bench_operating_point.md | The decks of the cal and model benches still solved their operating points from zero. |
+| search_strobe_runt.md | The search decoded a runt strobe at the first read of each trial. |
+| sinks_in_triode.md | A cascode gate on the sinks' own gate left them in triode. |
+| spine_band_short.md | A Metal3 track shorted bpn and vcm in the spine band. |
+| spine_coupling.md | The ap spine beside the bpn spine coupled node A to node B. |
+| thd_load_gm2_cascodes.md | gm2's cascodes at Itail/8 nearly cut off under node A's load DC, which set the 2 mV THD. |
