@@ -68,12 +68,16 @@ def test_core_ac_wires_the_channel_top():
     assert deck[start:start + len(top)] == top
 
 
-@pytest.fixture
-def bank():
-    spec = importlib.util.spec_from_file_location("bank", ROOT / "benches/bank.py")
+def bench_module(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / f"benches/{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+@pytest.fixture
+def bank():
+    return bench_module("bank")
 
 
 def test_bank_is_typed_out_from_the_core(bank):
@@ -93,10 +97,7 @@ def test_bank_refuses_a_core_without_diodes(bank, tmp_path):
 # CAL BENCH LOGIC
 @pytest.fixture
 def cal():
-    spec = importlib.util.spec_from_file_location("cal", ROOT / "benches/cal.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bench_module("cal")
 
 
 def test_cal_refuses_a_missing_build(cal, tmp_path, monkeypatch):
