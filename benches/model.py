@@ -45,8 +45,7 @@ def channel_deck(settings):
 .include {ROOT}/circuits/channel.sp
 .include {ROOT}/benches/fixture.sp
 
-.param powerup=0
-vdd vdd 0 {spice.ramped(float(settings['vdd']))}
+{spice.supply(float(settings['vdd']))}
 iload 0 shunt dc 0 ac 0.1
 xfixture shunt bpp bpn vdd fixture
 
@@ -86,8 +85,7 @@ vinn_{state} inn_{state} 0 {hold(levels['v(bpn)'])} ac {VIN_AC} 180
 .include {settings['netlist']}
 .include {ROOT}/benches/fixture.sp
 
-.param powerup=0
-vdd vdd 0 {spice.ramped(vdd)}
+{spice.supply(vdd)}
 {''.join(parts)}
 .control
 {spice.powerup("bias")}
@@ -170,8 +168,7 @@ def block_deck(settings, levels, netlist):
 .include {settings['header']}
 .include {settings['netlist']}
 
-.param powerup=0
-vdd vdd 0 {spice.ramped(float(settings['vdd']))}
+{spice.supply(float(settings['vdd']))}
 vvcm vcm 0 {hold(levels['v(xfixture.xchannel.vcm)'])}
 vsweep sweep 0 0
 {body}
@@ -227,8 +224,7 @@ cvcm_{driven} vcm_{driven} 0 30f
 .include {settings['netlist']}
 .include {ROOT}/benches/fixture.sp
 
-.param powerup=0
-vdd vdd 0 {spice.ramped(float(settings['vdd']))}
+{spice.supply(float(settings['vdd']))}
 {''.join(copies)}
 .control
 {spice.powerup("core")}

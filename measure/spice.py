@@ -45,6 +45,11 @@ def ramped(level):
     return f"pwl(0 {{{level:.9g} * (1 - powerup)}} 1m {level:.9g})"
 
 
+def supply(vdd):
+    """The powerup parameter and a supply vdd that ramps with it, as a deck's supply lines."""
+    return f".param powerup=0\nvdd vdd 0 {ramped(vdd)}"
+
+
 def failures(log):
     """Lines of an ngspice log that void its run: errors, and any fallback of the operating point."""
     return [line for line in log.splitlines() if ERROR.search(line) or FALLBACK.search(line)]
