@@ -14,9 +14,9 @@ from measure import filter, spice, table  # noqa: E402
 TONE_HZ = 1000.0
 HALF_CLOCK_S = 15.625e-6  # 32 kHz system clock
 FIRST_EDGE_S = 15.625e-6  # first tone edge of the cosimulation shell
-SEARCH_END_S = 96e-3      # past a clean search and its recheck (datasheet, Calibration)
+SEARCH_END_S = 104e-3     # past a clean search and its recheck (datasheet, Calibration)
 RAMP_S = 100e-6           # supply ramp at power-up
-PINS = "done busy tone cmp_en strobe d4 d3 d2 d1 d0"
+PINS = "done busy tone cmp_en clamp strobe d4 d3 d2 d1 d0"
 LOGIC = ROOT / "build/cal_cosim.vvp"
 LOGIC_SOURCES = [ROOT / "benches/cal_cosim.sv", ROOT / "rtl/calibration.sv"]
 
@@ -30,7 +30,7 @@ def circuit(settings, supply):
 .include {ROOT}/benches/fixture.sp
 
 vdd vdd 0 {supply}
-xfixture shunt d0 d1 d2 d3 d4 strobe cmp_en cmp bpp bpn vdd driven_fixture
+xfixture shunt d0 d1 d2 d3 d4 strobe clamp cmp_en cmp bpp bpn vdd driven_fixture
 """
 
 
@@ -56,9 +56,9 @@ def search_deck(settings):
 iload 0 shunt dc 0 sin(0 0.1 {TONE_HZ:g} {FIRST_EDGE_S:g})
 
 * LOGIC EVENTS
-* The logic's outputs change only at a tone edge (tone, strobe rising), at
-* the next rising clk (strobe falling) and at the rising clk after that
-* (code, cmp_en). The corners of this pulse put a time point exactly on each,
+* The logic's outputs change only at a tone edge (tone, strobe rising, clamp
+* falling) and at the next rising clk (strobe falling, clamp rising, code,
+* cmp_en, done). The corners of this pulse put a time point exactly on each,
 * so ngspice never steps across a logic event and the shim never steps back.
 vevents events 0 pulse(0 1 {FIRST_EDGE_S:g} {HALF_CLOCK_S:g} 1n {2 * HALF_CLOCK_S:g} {0.5 / TONE_HZ:g})
 revents events 0 1meg
@@ -68,8 +68,8 @@ revents events 0 1meg
 .model to_bits adc_bridge in_low={0.4 * vdd:g} in_high={0.6 * vdd:g}
 .model to_volts dac_bridge out_low=0 out_high={vdd:g} out_undef=0 t_rise=1n t_fall=1n
 abits [cmp] [cmp_bit] to_bits
-alogic [cmp_bit] [done_bit busy_bit tone_bit enable_bit strobe_bit code4 code3 code2 code1 code0] search
-avolts [done_bit busy_bit tone_bit enable_bit strobe_bit code4 code3 code2 code1 code0] [{PINS}] to_volts
+alogic [cmp_bit] [done_bit busy_bit tone_bit enable_bit clamp_bit strobe_bit code4 code3 code2 code1 code0] search
+avolts [done_bit busy_bit tone_bit enable_bit clamp_bit strobe_bit code4 code3 code2 code1 code0] [{PINS}] to_volts
 
 .control
 save {PINS} bpp bpn
@@ -95,6 +95,7 @@ def ac_deck(settings, code):
 iload 0 shunt dc 0 ac 0.1
 {sources}
 vstrobe strobe 0 0
+vclamp clamp vdd 0
 venable cmp_en 0 0
 
 .control

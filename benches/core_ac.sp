@@ -11,7 +11,7 @@ iload 0 shunt dc {load_a} ac 0.1 $ load current plus the 100 mA tone
 
 * BENCH SUPPORT
 * Reference, shunt model, code 16 with calibration idle, and the logic input on cmp.
-xsupport shunt sensep sensen iref d0 d1 d2 d3 d4 strobe cmp_en cmp vdd bench_support
+xsupport shunt sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en cmp vdd bench_support
 vss vss 0 0
 
 * CHANNEL TOP
@@ -25,11 +25,12 @@ xbuf2 code2 d2 vdd vss sg13g2_buf_1
 xbuf3 code3 d3 vdd vss sg13g2_buf_1
 xbuf4 code4 d4 vdd vss sg13g2_buf_1
 xbufs latch strobe vdd vss sg13g2_buf_1
+xbufk hold clamp vdd vss sg13g2_buf_1
 xbufe enable cmp_en vdd vss sg13g2_buf_1
 xdac iref code0 code1 code2 code3 code4 ib ivcm icmp vdd vss dac
 xcore ib ivcm bpp bpn ap an in_ib vcm cma cma cmb cmb vdd vss gyrator
 xinput sensep sensen bpp bpn in_ib vcm vdd vss input_ota
-xcmp bpp bpn latch enable icmp decision vdd vss comparator
+xcmp bpp bpn latch hold enable icmp decision vdd vss comparator
 xbufc cmp decision vdd vss sg13g2_buf_1
 cwib ib vss 20f
 cwvcm vcm vss 30f

@@ -41,15 +41,15 @@ vpvcm ivcm ivcml 0
 xnvcm ivcml ivcml 0 0 sg13_lv_nmos w=0.3u l=100u ng=2 $ the core's xmvd
 
 * COMPARATOR ON ICMP
-* Strobe low and enable through kit buffers as in the channel, inputs at node
-* B's level. Idle, the comparator opens the branch and parks icmp at vdd.
+* Strobe low and enable through kit buffers as in the channel, clamp held
+* with enable as while the search settles, inputs at node B's level. Idle, the comparator opens the branch and parks icmp at vdd.
 vpcmp icmp icmpl 0
 vstrobe strobein 0 0
 venable enablein 0 pulse(0 {vdd} {1m + 32 * hold + 10 * powerup} 20n 20n 1 2) $ after the first pass
 xbufs latch strobein vdd 0 sg13g2_buf_1
 xbufe enable enablein vdd 0 sg13g2_buf_1
 vnodeb nodeb 0 {node_b}
-xcmp nodeb nodeb latch enable icmpl decision vdd 0 comparator
+xcmp nodeb nodeb latch enable enable icmpl decision vdd 0 comparator
 xbufc cmp decision vdd 0 sg13g2_buf_1
 xlogic logic_in cmp vdd 0 sg13g2_buf_1
 

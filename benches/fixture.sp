@@ -29,24 +29,25 @@ cdrain drain 0 10p
 
 * IDLE LOGIC
 * Code 16 with the comparator off, as the logic leaves the pins after a
-* search; d4 follows the supply, also while it ramps.
-.subckt idle_logic d0 d1 d2 d3 d4 strobe cmp_en vdd
+* search; d4 and clamp follow the supply, also while it ramps.
+.subckt idle_logic d0 d1 d2 d3 d4 strobe clamp cmp_en vdd
 vd0 d0 0 0
 vd1 d1 0 0
 vd2 d2 0 0
 vd3 d3 0 0
 vd4 d4 vdd 0
 vstrobe strobe 0 0
+vclamp clamp vdd 0
 venable cmp_en 0 0
 .ends
 
 * BENCH SUPPORT
 * Reference, shunt, code 16 with calibration idle, and the logic input that
 * loads cmp. The stab bench wires its own channel copy to this.
-.subckt bench_support shunt sensep sensen iref d0 d1 d2 d3 d4 strobe cmp_en cmp vdd
+.subckt bench_support shunt sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en cmp vdd
 xreference iref reference
 xshunt shunt sensep sensen shunt_model
-xidle d0 d1 d2 d3 d4 strobe cmp_en vdd idle_logic
+xidle d0 d1 d2 d3 d4 strobe clamp cmp_en vdd idle_logic
 xlogic logic_in cmp vdd 0 sg13g2_buf_1
 .ends
 
@@ -54,16 +55,16 @@ xlogic logic_in cmp vdd 0 sg13g2_buf_1
 * The deck drives the battery current into shunt and supplies vdd. Inner
 * nets are reached as xfixture.xchannel.NET.
 .subckt fixture shunt bpp bpn vdd
-xsupport shunt sensep sensen iref d0 d1 d2 d3 d4 strobe cmp_en cmp vdd bench_support
-xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe cmp_en cmp bpp bpn vdd 0 channel
+xsupport shunt sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en cmp vdd bench_support
+xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en cmp bpp bpn vdd 0 channel
 .ends
 
 * DRIVEN FIXTURE
 * The channel with its reference, shunt and the logic input on cmp, for a bench
-* that drives the code, strobe and cmp_en itself.
-.subckt driven_fixture shunt d0 d1 d2 d3 d4 strobe cmp_en cmp bpp bpn vdd
+* that drives the code, strobe, clamp and cmp_en itself.
+.subckt driven_fixture shunt d0 d1 d2 d3 d4 strobe clamp cmp_en cmp bpp bpn vdd
 xreference iref reference
 xshunt shunt sensep sensen shunt_model
 xlogic logic_in cmp vdd 0 sg13g2_buf_1
-xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe cmp_en cmp bpp bpn vdd 0 channel
+xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en cmp bpp bpn vdd 0 channel
 .ends

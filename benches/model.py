@@ -74,7 +74,7 @@ xref_{state} iref_{state} reference
 xdac_{state} iref_{state} 0 0 0 0 vdd ib_{state} ivcm_{state} icmp_{state} vdd 0 dac
 vib_{state} ib_{state} 0 {hold(levels[f'v({INNER}.ib)'])}
 vivcm_{state} ivcm_{state} 0 {hold(levels[f'v({INNER}.ivcm)'])}
-xcmp_{state} inp_{state} inn_{state} 0 en_{state} icmp_{state} out_{state} vdd 0 comparator
+xcmp_{state} inp_{state} inn_{state} 0 en_{state} en_{state} icmp_{state} out_{state} vdd 0 comparator
 xbuf_{state} logic_{state} out_{state} vdd 0 sg13g2_buf_1
 ven_{state} en_{state} {enable} 0
 vinp_{state} inp_{state} 0 {hold(levels['v(bpp)'])} ac {VIN_AC}

@@ -1,43 +1,44 @@
-input-referred offset bench
-.include circuits/comparator.sp
-.include circuits/ota.sp
-
-.param vcm=0.82
+read residual: the double-sampled read of node B in the channel, at code 16
+.include benches/channel_includes.sp
 
 * The latch nodes hold only a few fC, under the default chgtol, so a time step
 * could flip a held latch without failing the truncation check.
 .option chgtol=1e-16
 
+* SUPPLY
 .param powerup=0 $ 1 ramps the supply from zero
 vdd vdd 0 pwl(0 {vdd * (1 - powerup)} 1m {vdd})
 
-* COMPARATOR
-iref dacref 0 50n
-xmdacref dacref dacref vdd vdd sg13_lv_pmos w=5u l=20u ng=5
-xmdacout ib dacref vdd vdd sg13_lv_pmos w=5u l=20u ng=5
+* READ TIMING
+* clamp falls at t1 and the strobe fires the latch at t2, half a tone period
+* later, and clamp rises when the strobe falls, as in the search.
+.param t1=20u t2=520u strobe_width=15.625u
 
-* Half the trial input sits on each of vpos and vneg.
-vcm cm 0 {vcm}
-vpos srcp cm dc 0
-vneg cm srcn dc 0
-rsrcp srcp inp 10meg
-rsrcn srcn inn 10meg
-cnodeb inp inn 15p
-cnodep inp 0 5p
-cnoden inn 0 5p
+* LOGIC PINS
+* Code 16 with the comparator enabled and clamp high, so the seeded operating
+* point is the state that the search settles in. clamp is written from vdd,
+* so it follows the supply while it ramps.
+vd0 d0 0 0
+vd1 d1 0 0
+vd2 d2 0 0
+vd3 d3 0 0
+vd4 d4 vdd 0
+venable cmp_en vdd 0
+vclamp clamp vdd pwl(0 0 {t1} 0 {t1 + 20n} {-vdd * (1 - powerup)}
++ {t2 + strobe_width} {-vdd * (1 - powerup)} {t2 + strobe_width + 20n} 0)
+vstrobe strobe 0 pwl(0 0 {t2} 0 {t2 + 20n} {vdd * (1 - powerup)}
++ {t2 + strobe_width} {vdd * (1 - powerup)} {t2 + strobe_width + 20n} 0)
 
-ven enin 0 {vdd}
-vclk clkin 0 pulse(0 {vdd * (1 - powerup)} 20u 20n 20n 15u 100u) $ no strobe while it powers up
-xbufen en enin vdd 0 sg13g2_buf_1
-xbufclk clk clkin vdd 0 sg13g2_buf_1
-xcmp inp inn clk en ib out vdd 0 comparator
-xbufout outbuf out vdd 0 sg13g2_buf_1
+* TRIAL DIFFERENCE
+* A step of battery current a quarter of a tone period before t2 rings node B
+* up to its first peak at t2, where it is flat. Each trial alters only the
+* step's size, so the mismatch draw of the run is kept.
+vamplitude amplitude 0 dc 0
+vshape shape 0 pwl(0 0 {t2 - 250u} 0 {t2 - 249u} {1 - powerup})
+bstep 0 shunt i = v(amplitude) * v(shape)
 
-* GM1
-* The outputs feed the inputs crossed, so the pair settles at the input
-* offset, where node B sits in the core. The tail takes gm1's 4 units.
-igm1 ibgm1 0 8n
-xgm1 gm1n gm1p gm1p gm1n ibgm1 cm cmgm1 cmgm1 vdd 0 ota
+* CHANNEL
+xfixture shunt d0 d1 d2 d3 d4 strobe clamp cmp_en cmp bpp bpn vdd driven_fixture
 
 .control
 if $?seeded
@@ -46,72 +47,62 @@ else
   quit
 end
 
-save out vdd gm1p gm1n
+save bpp bpn cmp vdd xfixture.xchannel.xcmp.tail
 
-* Each trial is a fresh transient from the operating point, so the inputs
-* start settled and no earlier decision is remembered. Only source values are
-* altered, which keeps the mismatch draw of the run. The 20 ns step limit
-* avoids a time step collapse at the strobe edge seen with seed 28, and a
-* trial that stops early voids the figure.
-let range = 5m
+* node B's own DC, which the read cancels, and the preamplifier's headroom
+op
+let node_b_dc_mv = (v(bpp) - v(bpn)) * 1e3
+let tail_vsd_mv = (v(vdd) - v(xfixture.xchannel.xcmp.tail)) * 1e3
+print node_b_dc_mv tail_vsd_mv
+
+* the search's vectors live in the constant plot, which every trial's plot sees
+setplot const
+
+* Each trial is a transient from the operating point that ends once the
+* latch has decided, before the strobe falls. The first trial has no step,
+* and each later one halves the interval that holds the flip.
+let range = 0.4
 let low = 0 - range
 let high = range
-let bracketed = 1
+let low_difference = 0
+let high_difference = 0
+let low_seen = 0
+let high_seen = 0
+let complete = 1
 let trial = 0
-while trial < 12
-  if trial eq 0
-    let input = low
+while trial < 8
+  let step = (low + high) / 2
+  alter vamplitude dc = $&step
+  tran 5u 528u 0 10u
+  if time[length(time) - 1] lt 527.9u
+    let complete = 0
   end
-  if trial eq 1
-    let input = high
-  end
-  if trial > 1
-    let input = (low + high) / 2
-  end
-  let half_input = input / 2
-  alter vpos dc = $&half_input
-  alter vneg dc = $&half_input
-  tran 0.1u 40u 0 20n
+  meas tran before_p find v(bpp) at=20u
+  meas tran before_n find v(bpn) at=20u
+  meas tran after_p find v(bpp) at=520u
+  meas tran after_n find v(bpn) at=520u
+  let difference = (after_p - after_n) - (before_p - before_n)
   let threshold = v(vdd)[0] / 2
-  let decision = v(out)[length(v(out)) - 1]
-  if time[length(time) - 1] lt 39.9u
-    let bracketed = 0
-  end
-  if trial eq 0
-    if decision > threshold
-      let bracketed = 0
-    end
-  end
-  if trial eq 1
-    if decision < threshold
-      let bracketed = 0
-    end
-  end
-  if trial > 1
-    if decision > threshold
-      let high = input
-    else
-      let low = input
-    end
+  if v(cmp)[length(v(cmp)) - 1] > threshold
+    let high = step
+    let high_difference = difference
+    let high_seen = 1
+  else
+    let low = step
+    let low_difference = difference
+    let low_seen = 1
   end
   let trial = trial + 1
 end
 
-* the variable keeps the figure across plots
-op
-let gm1_offset_mv = (v(gm1n) - v(gm1p)) * 1e3
-print gm1_offset_mv
-set gm1_offset = "$&gm1_offset_mv"
-
-if bracketed eq 1
-  let comparator_offset_mv = (low + high) / 2 * 1e3
-  print comparator_offset_mv
-
-* The comparator reads node B's signal plus gm1's offset against its own.
-  let node_b_offset_mv = comparator_offset_mv - $gm1_offset
-  print node_b_offset_mv
+* The read flips between the last two steps of opposite decisions; the
+* figure is node B's difference between the edges there.
+if complete * low_seen * high_seen eq 1
+  let node_b_offset_mv = (low_difference + high_difference) / 2 * 1e3
+  let resolution_mv = (high_difference - low_difference) * 1e3
+  print node_b_offset_mv resolution_mv
 else
-  echo "no comparator figure: offset outside +/-5 mV or a trial stopped early"
+  echo "no residual figure: the read did not flip within the step range, or a trial stopped early"
 end
 .endc
 .end

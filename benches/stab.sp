@@ -13,18 +13,19 @@ iload 0 shunt dc 0
 * sense and trim ports with a probe between them: a 0 V source in series and
 * a 0 A source into the trim side. A voltage and a current injection there
 * give the loop gain whatever the impedances (double injection).
-.subckt channel_open sensep sensen iref d0 d1 d2 d3 d4 strobe cmp_en cmp bpp bpn vdd vss
+.subckt channel_open sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en cmp bpp bpn vdd vss
 xbuf0 code0 d0 vdd vss sg13g2_buf_1
 xbuf1 code1 d1 vdd vss sg13g2_buf_1
 xbuf2 code2 d2 vdd vss sg13g2_buf_1
 xbuf3 code3 d3 vdd vss sg13g2_buf_1
 xbuf4 code4 d4 vdd vss sg13g2_buf_1
 xbufs latch strobe vdd vss sg13g2_buf_1
+xbufk hold clamp vdd vss sg13g2_buf_1
 xbufe enable cmp_en vdd vss sg13g2_buf_1
 xdac iref code0 code1 code2 code3 code4 ib ivcm icmp vdd vss dac
 xcore ib ivcm bpp bpn ap an in_ib vcm cma_sense cma_trim cmb_sense cmb_trim vdd vss gyrator
 xinput sensep sensen bpp bpn in_ib vcm vdd vss input_ota
-xcmp bpp bpn latch enable icmp decision vdd vss comparator
+xcmp bpp bpn latch hold enable icmp decision vdd vss comparator
 xbufc cmp decision vdd vss sg13g2_buf_1
 vprobea cma_sense cma_trim dc 0
 iprobea vss cma_trim dc 0
@@ -37,8 +38,8 @@ cwinib in_ib vss 10f
 cwivcm ivcm vss 10f
 .ends
 
-xsupport shunt sensep sensen iref d0 d1 d2 d3 d4 strobe cmp_en cmp vdd bench_support
-xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe cmp_en cmp bpp bpn vdd 0 channel_open
+xsupport shunt sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en cmp vdd bench_support
+xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en cmp bpp bpn vdd 0 channel_open
 
 .control
 if $?seeded

@@ -1,4 +1,4 @@
-.subckt channel sensep sensen iref d0 d1 d2 d3 d4 strobe cmp_en cmp bpp bpn vdd vss
+.subckt channel sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en cmp bpp bpn vdd vss
 
 * LOGIC BUFFERS
 xbuf0 code0 d0 vdd vss sg13g2_buf_1
@@ -7,6 +7,7 @@ xbuf2 code2 d2 vdd vss sg13g2_buf_1
 xbuf3 code3 d3 vdd vss sg13g2_buf_1
 xbuf4 code4 d4 vdd vss sg13g2_buf_1
 xbufs latch strobe vdd vss sg13g2_buf_1
+xbufk hold clamp vdd vss sg13g2_buf_1
 xbufe enable cmp_en vdd vss sg13g2_buf_1
 
 * BIAS
@@ -17,7 +18,7 @@ xcore ib ivcm bpp bpn ap an in_ib vcm cma cma cmb cmb vdd vss gyrator
 xinput sensep sensen bpp bpn in_ib vcm vdd vss input_ota
 
 * READOUT
-xcmp bpp bpn latch enable icmp decision vdd vss comparator
+xcmp bpp bpn latch hold enable icmp decision vdd vss comparator
 xbufc cmp decision vdd vss sg13g2_buf_1
 
 * wire-load estimates

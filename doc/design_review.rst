@@ -5,8 +5,12 @@ The plan was reviewed before design by reading and hand arithmetic, and a
 second reading of the plan and the specification added three cases (C1 to C3).
 A later review of the plan's additions after the first cut ran (idle nodes,
 input_ota's headroom, breakpoints, the drawn core, the model, the logic's bench)
-added findings 11 to 16. Every finding below has a fix in the design or a
-reason for none, and a test or run that covers it. The long records named below
+added findings 11 to 16, and a review of the additions after the
+specification's rows stood (the double-sampled read, the operating point from
+power-up, the cascodes at Itail/4, the 10 kHz channel and the tracking mode)
+added findings 17 to 21. Every finding below has a fix in the design or a
+reason for none, and a test or run that covers it, or says which later part
+brings that test. The long records named below
 are make targets outside CI, whose tables are in doc/records.
 
 Figures name their run. "The sign-off run" is `signoff run
@@ -217,6 +221,55 @@ core is in the bench. The datasheet gives its figures.
        benches/cal.py.
      - cal bench run time at each corner (table below), with no time
        reversal in its logs.
+   * - 17
+     - The search cannot see the 10 kHz channel's own mismatch. At 64 um2
+       a tail mirror mismatches by 1.3%, and the 1 kHz spread that the
+       shared code trims out lands on the 10 kHz channel with the opposite
+       sign, so about one part in ten misses the 4% row.
+     - high
+     - Both channels' tail mirrors (xmpb, xmpt) grow to about 500 um2 a
+       device, none on a signal node, and the ratio's mismatch is budgeted
+       at 1.5% at 3 sigma.
+     - Waits for the 10 kHz channel (signoff/pending, channel_10khz): a
+       project row on the ratio of the two centres at code 16 over 30
+       seeds, and the model's calibration record with the 10 kHz f0.
+   * - 18
+     - Shortening every 10 kHz device to a quarter removes its OTAs' gain
+       (about 36 dB), which takes Q to 5.7 and peak gain to 17.1 dB.
+     - high
+     - Only the input pairs and the folding-node cascodes are shortened.
+       Loads, load cascodes, sinks and references keep their length at
+       three times the width, and the pole target is 100 times f0 with the
+       wiring counted.
+     - Waits for the 10 kHz channel: a project row on the 10 kHz OTAs' DC
+       gain (at least 60 dB) and the locked q_10k and peak_gain_10k rows.
+   * - 19
+     - The DAC step is 2.9% of f0 at the fast crossing (code 5), so the
+       ratio's errors can take the 10 kHz channel to -4.6% there.
+     - high
+     - The budget is kept per code. A half step, toggling the LSB on every
+       clock, is the fallback that keeps the 5-bit DAC.
+     - The 1 kHz rows at both crossings (f0_calibrated_fast_crossing,
+       f0_calibrated_slow_crossing) are in the sign-off run. The 10 kHz
+       rows there and the model's record over the mismatch seeds wait for
+       the 10 kHz channel.
+   * - 20
+     - Switching the 10 kHz bank's gates onto the shared ib line (about
+       1 pC into 7 pF) pulls it down by 0.15 V and leaves about 2 mV of
+       transient at node B against the read's 1.5 mV residual.
+     - medium
+     - The 10 kHz bank's gates stay on ib, and series switches on the
+       source side break its branches.
+     - Waits for the 10 kHz channel: the power bench prints ib's step at
+       both en10k edges.
+   * - 21
+     - A tracking recheck sets the code to c + 1 for 14 tone periods,
+       which moves the live f0 by up to 2.9% for about 25 ms.
+     - medium
+     - busy stays high through each check so the gauge discards that
+       time, and the interval is set for 5 K of drift.
+     - Waits for the tracking mode (later work): the model's
+       temperature-ramp record with tracking.
 
 Cal bench run time
 ------------------

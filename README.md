@@ -4,7 +4,7 @@ nonexcess is the 1 kHz band-pass current-sense channel of a battery fuel gauge i
 
 ```
  shunt ──► input_ota ──► gyrator (node B = band-pass) ──► comparator ──► calibration (SystemVerilog)
- model        ▲              ▲  ratioed tail mirrors          ▲ strobe, cmp_en        │ code[4:0]
+ model        ▲              ▲  ratioed tail mirrors          ▲ strobe, clamp, cmp_en │ code[4:0]
               └──────────────┴──────────── dac ◄──────────────┴───────────────────────┘
  iref (bench) ─────────────────────────────► dac
 ```
@@ -44,7 +44,7 @@ The planted faults are caught: gm3_two_units (gm3's tail at two bank units) fail
 | input_ota | circuits/input_ota.sp | input transconductor, PMOS pair with its n-well on vdd, gates at the shunt |
 | gyrator | circuits/gyrator.sp, layout/gyrator.py | gm1, gm2, gm3, the cap_cmim nodes A and B, the tail mirror bank and the vcm replica; drawn, and simulated from its extraction |
 | dac | circuits/dac.sp | 5-bit binary-weighted current DAC, (30 + code) units of 2 nA, source-side switches |
-| comparator | circuits/comparator.sp | PMOS preamplifier, StrongARM latch and SR latch, preamplifier enable |
+| comparator | circuits/comparator.sp | PMOS preamplifier, cap_cmim coupling capacitors with clamp switches, StrongARM latch and SR latch; reads node B by correlated double sampling |
 | channel | circuits/channel.sp | the top, with the logic's outputs and the comparator's output through sg13g2 buffers |
 | calibration | rtl/calibration.sv | successive-approximation search of the code against the tone phase |
 | channel_model | rtl/channel_model.sv | real-number model of the channel for the search's bench and the long records |
@@ -62,7 +62,7 @@ Pole Q shows the path that every row takes. Q is sqrt(gm1 gm2)/gm3, so it is set
 | ota_gain | benches/ota_gain.sp | ota | project figures only |
 | core_ac | benches/core_ac.sp | gyrator, input_ota, dac, comparator | core_q |
 | comparator | benches/comparator.sp | comparator | project figures only |
-| offset | benches/offset.sp | comparator, ota (gm1) | node_b_offset, node_b_offset_noise |
+| offset | benches/offset.sp | the whole channel, reads driven by the bench | node_b_offset, node_b_offset_noise |
 | dac | benches/dac.sp | dac, with the bank and the comparator's bias input as its load | dac_span_low, dac_span_high, dac_step, dac_step_mismatch |
 | ac, thd, noise, power, stab, startup | benches/*.sp | the whole channel | q, q_mismatch, peak_gain, peak_gain_low_supply, thd, thd_2mv, noise, power, power_low, cmfb_stability, startup |
 | cal | benches/cal.py | the whole channel with rtl/calibration.sv in d_cosim | f0_calibrated, channel_typical, f0_calibrated_fast_crossing, f0_calibrated_slow_crossing |
@@ -78,8 +78,9 @@ Pole Q shows the path that every row takes. Q is sqrt(gm1 gm2)/gm3, so it is set
 | iref | in | 50 nA reference, sunk by the system |
 | d0 to d4 | in | bias code from the search, d4 the MSB |
 | strobe | in | latch clock from the search |
+| clamp | in | holds the latch side of the coupling capacitors, released at the first edge of a read |
 | cmp_en | in | comparator enable, high while the search runs |
-| cmp | out | comparator decision, 1 when bpp is above bpn |
+| cmp | out | comparator decision, 1 when node B (bpp - bpn) rose from the fall of clamp to the strobe |
 | bpp, bpn | out | band-pass output (node B) |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
@@ -92,12 +93,23 @@ Pole Q shows the path that every row takes. Q is sqrt(gm1 gm2)/gm3, so it is set
 | tone | 1 kHz tone reference, edges on falling clk |
 | start | a rising edge starts a search |
 | cmp | comparator decision |
-| strobe | latch clock, high from each read edge of the tone to the next rising clk |
+| strobe | latch clock, high from the second edge of each read to the next rising clk |
+| clamp | low from the first edge of each read until its strobe falls, high otherwise |
 | cmp_en | comparator enable, high while busy |
 | code[4:0] | bias code, 16 after reset |
 | busy, done | search running, search finished |
 
-For each bit from the MSB the search sets the trial bit, waits 12 tone periods and reads the comparator at one rising and one falling tone edge. A 1 at the rising edge and a 0 at the falling edge means the output leads, so f0 is above the tone and the bit is cleared. Any other pair keeps it. After the last bit the result and the code above it are read once more. A clear lead at the result or a clear lag above it restarts the search, at most three times, because a load step during a read can flip one decision. The datasheet gives the length of a clean search.
+The comparator reads node B by correlated double sampling. While clamp is high the latch side of each coupling capacitor is held, so the capacitor stores the preamplifier's output. clamp falls at one tone edge and the strobe fires the latch at the next, so cmp is the sign of V_B(t2) - V_B(t1). Node B's DC, the preamplifier's offset and the clamp level cancel, and at opposite edges of a tone the signal doubles.
+
+For each bit from the MSB the search sets the trial bit, waits 12 tone periods with clamp high and makes two reads: from a rising to a falling edge, and, after one more clamped period, from a falling to a rising edge. A trial takes 14 tone periods.
+
+| read from rising to falling | read from falling to rising | meaning | action |
+|---|---|---|---|
+| 0 | 1 | output leads, f0 above the tone | clear the bit |
+| 1 | 0 | output lags, f0 below the tone | keep the bit |
+| equal | equal | within the dead band | keep the bit |
+
+After the last bit the result and the code above it are read once more. A lead at the result or a lag above it restarts the search, at most three times, because a load step during a read can flip one decision. The datasheet gives the length of a clean search.
 
 ## Using it
 
