@@ -1,4 +1,4 @@
-.subckt comparator inp inn clk en ib out vdd vss
+.subckt comparator inp inn clk clamp en ib out vdd vss
 
 * ENABLE AND STROBE GATING
 * Logic gates use L = 0.5 um, because minimum-length devices leak tens of nA
@@ -13,6 +13,17 @@ xmnandkeep nandmid en vdd vdd sg13_lv_pmos w=0.3u l=0.5u $ holds the stack node 
 xmclkp clki clkn vdd vdd sg13_lv_pmos w=2u l=0.5u $ drives latch tail and four resets
 xmclkn clki clkn vss vss sg13_lv_nmos w=1u l=0.5u $ drives latch tail and four resets
 
+* CLAMP GATING
+* clampi is high while clamp is high or en is low, so the idle latch inputs
+* stay clamped whatever the logic leaves on clamp.
+xmclinvp clampn clamp vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ logic inverter
+xmclinvn clampn clamp vss vss sg13_lv_nmos w=0.3u l=0.5u $ logic inverter
+xmclnandp1 clampi clampn vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ logic nand
+xmclnandp2 clampi en vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ logic nand
+xmclnandn1 clampi clampn clampmid vss sg13_lv_nmos w=0.6u l=0.5u $ logic nand, stacked
+xmclnandn2 clampmid en vss vss sg13_lv_nmos w=0.6u l=0.5u $ logic nand, stacked
+xmclkeep clampmid en vdd vdd sg13_lv_pmos w=0.3u l=0.5u $ holds the stack node at vdd while idle
+
 * BIAS
 * The series switch opens the DAC branch when en is low, so its 50 nA stops
 * instead of flowing to vss while calibration is idle.
@@ -23,6 +34,11 @@ xmboff nb enb vss vss sg13_lv_nmos w=0.3u l=1u $ holds the mirror off
 xmbmir pb nb vss vss sg13_lv_nmos w=0.5u l=20u $ 1:1 copy, long against drain bias
 xmbpdio pb pb vdd vdd sg13_lv_pmos w=2u l=2u $ tail mirror unit
 xmbpoff pb en vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ holds the tail off
+
+* CLAMP REFERENCE
+xmrsrc vref pb vdd vdd sg13_lv_pmos w=2u l=2u $ one tail unit, 55 nA
+xmrdio vref vref vss vss sg13_lv_nmos w=0.5u l=2u $ sets the latch input level
+xmroff vref enb vss vss sg13_lv_nmos w=0.3u l=1u $ holds the reference at vss while idle
 
 * PREAMPLIFIER
 * While idle a diode trickles 0.5 nA (tt, in the channel) into the tail. It
@@ -35,8 +51,8 @@ xmtrickle tail tail vdd vdd sg13_lv_pmos w=0.15u l=40u $ long and narrow, 27 nA 
 * 416 um2 a side they leaked 0.47 nA each to the grounded drains at ff_hot
 * while idle, which took gm2's trim current and left the whole channel's
 * operating point to source or transient stepping there and at ss_cold.
-xmin1 pre_n inp tail tail sg13_lv_pmos w=40u l=2.6u ng=4 $ weak inversion, 104 um2 against offset and gate leakage
-xmin2 pre_p inn tail tail sg13_lv_pmos w=40u l=2.6u ng=4 $ weak inversion, 104 um2 against offset and gate leakage
+xmin1 pre_n inp tail tail sg13_lv_pmos w=40u l=0.5u ng=4 $ provisional
+xmin2 pre_p inn tail tail sg13_lv_pmos w=40u l=0.5u ng=4 $ provisional
 
 * Each input also sees the in-phase output through the overlap of a dummy of
 * half the pair width, which cancels the Miller part of the pair's drain overlap
@@ -51,11 +67,18 @@ xmneut2 pre_n inn pre_n vdd sg13_lv_pmos w=20u l=0.13u ng=2 $ overlap equals hal
 xrload1 pre_n vss vss rppd w=0.65u l=2400u $ 0.95 MOhm, gain 14 at 0.55 uA with the 104 um2 pair, 1560 um2 for match
 xrload2 pre_p vss vss rppd w=0.65u l=2400u $ 0.95 MOhm, gain 14 at 0.55 uA with the 104 um2 pair, 1560 um2 for match
 
+* COUPLING AND CLAMP
+* The top plates face the latch, so the bottom plate's parasitic loads the preamplifier.
+xccp latp pre_p cap_cmim w=25u l=25u $ provisional
+xccn latn pre_n cap_cmim w=25u l=25u $ provisional
+xmclp latp clampi vref vss sg13_lv_nmos w=0.3u l=2u $ provisional
+xmcln latn clampi vref vss sg13_lv_nmos w=0.3u l=2u $ provisional
+
 * STRONGARM LATCH
 xmltail ltail clki vss vss sg13_lv_nmos w=1u l=1u $ long against leakage while idle
 xmltailoff ltail en vdd vdd sg13_lv_pmos w=0.3u l=1u $ holds the latch tail at vdd while idle, at vss the input pair leaked 290 nA at ff_hot
-xmlin1 dp pre_p ltail vss sg13_lv_nmos w=24u l=2u ng=8 $ 48 um2, offset under preamplifier gain
-xmlin2 dn pre_n ltail vss sg13_lv_nmos w=24u l=2u ng=8 $ 48 um2, offset under preamplifier gain
+xmlin1 dp latp ltail vss sg13_lv_nmos w=8u l=1u ng=4 $ provisional
+xmlin2 dn latn ltail vss sg13_lv_nmos w=8u l=1u ng=4 $ provisional
 xmlxn1 sa sb dp vss sg13_lv_nmos w=8u l=1u ng=4 $ cross pair, 8 um2 for match
 xmlxn2 sb sa dn vss sg13_lv_nmos w=8u l=1u ng=4 $ cross pair, 8 um2 for match
 xmlxp1 sa sb vdd vdd sg13_lv_pmos w=8u l=1u ng=4 $ cross pair, 8 um2 for match
@@ -94,6 +117,10 @@ xmsrn4 outb out vss vss sg13_lv_nmos w=0.3u l=0.5u $ logic nor
 cwpre_p pre_p vss 5f
 cwpre_n pre_n vss 5f
 cwtail tail vss 5f
+cwlatp latp vss 3f
+cwlatn latn vss 3f
+cwvref vref vss 3f
+cwclampi clampi vss 3f
 cwdp dp vss 2f
 cwdn dn vss 2f
 cwsa sa vss 3f
