@@ -1,8 +1,8 @@
 `timescale 1ns/1ns
 // Cosimulation shell around the calibration search, with its clock, tone and start.
 module cal_cosim (
-  input  logic [0:0] from_analog,  // cmp
-  output logic [9:0] to_analog     // done busy tone cmp_en strobe code[4:0], MSB on the first pin
+  input  logic [0:0]  from_analog,  // cmp
+  output logic [10:0] to_analog    // done busy tone cmp_en clamp strobe code[4:0], MSB on the first pin
 );
 
   localparam int HALF_CLOCK_NS = 15625;  // 32 kHz
@@ -15,7 +15,7 @@ module cal_cosim (
   logic       tone = 1'b0;
   logic [3:0] tone_count = 4'd0;
 
-  logic       strobe, cmp_en, busy, done;
+  logic       strobe, clamp, cmp_en, busy, done;
   logic [4:0] code;
 
   // CLOCK AND TONE
@@ -43,12 +43,13 @@ module cal_cosim (
     .start  (start),
     .cmp    (from_analog[0]),
     .strobe (strobe),
+    .clamp  (clamp),
     .cmp_en (cmp_en),
     .code   (code),
     .busy   (busy),
     .done   (done)
   );
 
-  assign to_analog = {done, busy, tone, cmp_en, strobe, code};
+  assign to_analog = {done, busy, tone, cmp_en, clamp, strobe, code};
 
 endmodule

@@ -13,6 +13,7 @@ module model_sweep #(
 
   logic [4:0] code = 5'd16;
   logic       strobe = 1'b0;
+  logic       clamp = 1'b1;
   logic       cmp_en = 1'b0;
   string      path;
 
@@ -31,7 +32,7 @@ module model_sweep #(
     int  samples = 0;
     logic cmp;
 
-    channel_model model (.vin, .code, .strobe, .cmp_en, .cmp, .va, .vb);
+    channel_model model (.vin, .code, .strobe, .clamp, .cmp_en, .cmp, .va, .vb);
 
     // SOURCE
     // The model reads vin after this update at each step.

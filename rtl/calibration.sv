@@ -1,6 +1,6 @@
 // Successive-approximation search of the bias code against the tone phase.
 module calibration #(
-  parameter int SETTLE_PERIODS = 12,  // tone periods before each read
+  parameter int SETTLE_PERIODS = 12,  // tone periods with clamp high before the reads
   parameter int MAX_SEARCHES = 3      // searches before done is given anyway
 ) (
   input  logic       clk,     // 32 kHz system clock
@@ -9,18 +9,35 @@ module calibration #(
   input  logic       start,
   input  logic       cmp,
   output logic       strobe,
+  output logic       clamp,   // comparator's latch inputs held while high
   output logic       cmp_en,
   output logic [4:0] code,
   output logic       busy,
   output logic       done
 );
 
-  typedef enum logic [2:0] {IDLE, SETTLE, READ_RISE, READ_FALL, DECIDE, FINISHED} state_t;
+  // STATE CODES
+  // Consecutive states differ in one bit, so the clamp and strobe decode sees
+  // one state change at a time. The end of a search (FALL_HOLD to IDLE)
+  // changes two bits, and with the tone high at that edge both codes between
+  // them decode clamp high and the strobe low. The attribute keeps synthesis
+  // from recoding the states.
+  typedef enum logic [2:0] {
+    IDLE      = 3'b000,
+    SETTLE    = 3'b001,
+    RISE_OPEN = 3'b011,
+    RISE_HOLD = 3'b111,
+    GAP       = 3'b110,
+    FALL_OPEN = 3'b100,
+    FALL_HOLD = 3'b101
+  } state_t;
 
+  (* fsm_encoding = "none" *)
   state_t     state;
+  logic       finished;
   logic       tone_q;
   logic       start_q;
-  logic       rise_read;
+  logic       first_read;     // rising-to-falling read
   logic       checking;       // rechecking the final code and the code above
   logic       check_upper;
   logic [4:0] result;
@@ -36,18 +53,40 @@ module calibration #(
   wire tone_rose = tone & ~tone_q;
   wire tone_fell = ~tone & tone_q;
 
-  // The latch evaluates from the tone edge to the next rising clk edge, so the
-  // clock latency adds no phase to the read. Only the two read edges of a
-  // trial strobe, which keeps the latch's kickback off node B while it settles.
-  assign strobe = (state == READ_RISE && tone_rose) || (state == READ_FALL && tone_fell);
+  // CLAMP AND STROBE
+  // Both are decoded from tone, tone_q and the state, so clamp falls within a
+  // gate delay of the read's first tone edge and the latch fires within a gate
+  // delay of the second. The clock latency adds no phase. Each *_OPEN state is
+  // entered where the tone level already holds clamp high, and each *_HOLD
+  // state where clamp and strobe are 0 on both sides of the edge, so neither
+  // output can pass a runt pulse whichever of state and tone_q switches first.
+  always_comb begin
+    clamp  = 1'b1;
+    strobe = 1'b0;
+    case (state)
+      RISE_OPEN: clamp = ~tone;
+      RISE_HOLD: begin
+        clamp  = 1'b0;
+        strobe = tone_fell;
+      end
+      FALL_OPEN: clamp = tone;
+      FALL_HOLD: begin
+        clamp  = 1'b0;
+        strobe = tone_rose;
+      end
+      default: ;
+    endcase
+  end
 
   assign cmp_en = busy;
-  assign busy   = (state != IDLE) && (state != FINISHED);
-  assign done   = (state == FINISHED);
+  assign busy   = (state != IDLE);
+  assign done   = finished;
 
-  // decision table: rising 1 and falling 0 means the output leads
-  wire leads = rise_read & ~cmp;
-  wire lags  = ~rise_read & cmp;
+  // DECISION TABLE
+  // A read gives the sign of V_B(t2) - V_B(t1). Rising-to-falling 0 and
+  // falling-to-rising 1 means the output leads. Equal reads keep the bit.
+  wire leads = ~first_read & cmp;
+  wire lags  = first_read & ~cmp;
 
   // trial codes
   wire [4:0] bit_mask = 5'd1 << bit_index;
@@ -67,16 +106,18 @@ module calibration #(
       bit_index   <= 3'd4;
       periods     <= 4'd0;
       searches    <= 2'd0;
-      rise_read   <= 1'b0;
+      first_read  <= 1'b0;
       checking    <= 1'b0;
       check_upper <= 1'b0;
+      finished    <= 1'b0;
     end else begin
       start_q <= start;
 
       case (state)
-        IDLE, FINISHED:
+        IDLE:
           if (start && !start_q) begin
             state     <= SETTLE;
+            finished  <= 1'b0;
             code      <= 5'd16;
             bit_index <= 3'd4;
             periods   <= 4'd0;
@@ -84,56 +125,66 @@ module calibration #(
             checking  <= 1'b0;
           end
 
-        // The read state is entered at the tone's fall before the read, not
-        // at the last settling rise. There tone_q and the state would change
-        // on the same clk edge, and the strobe decode could give a runt pulse.
+        // The rise that ended the last read counts as the first period, so a
+        // trial is 14 periods long. After a start the count begins at 0, so
+        // the first trial settles at least 12 periods too.
         SETTLE: begin
           if (tone_rose && periods != SETTLE_PERIODS) periods <= periods + 4'd1;
-          if (tone_fell && periods == SETTLE_PERIODS) state <= READ_RISE;
+          if (tone_fell && periods == SETTLE_PERIODS) state <= RISE_OPEN;
         end
+
+        RISE_OPEN:
+          if (tone_rose) state <= RISE_HOLD;
 
         // cmp was latched by this edge's strobe, half a clk period earlier
-        READ_RISE:
+        RISE_HOLD:
+          if (tone_fell) begin
+            first_read <= cmp;
+            state      <= GAP;
+          end
+
+        GAP:
+          if (tone_rose) state <= FALL_OPEN;
+
+        FALL_OPEN:
+          if (tone_fell) state <= FALL_HOLD;
+
+        // The decision is taken where the strobe falls, so the next code
+        // settles from the same edge as clamp.
+        FALL_HOLD:
           if (tone_rose) begin
-            rise_read <= cmp;
-            state     <= READ_FALL;
-          end
+            periods <= 4'd1;
+            state   <= SETTLE;
 
-        READ_FALL:
-          if (tone_fell) state <= DECIDE;
+            if (!checking) begin
+              if (bit_index != 3'd0) begin
+                code      <= next_try;
+                bit_index <= bit_index - 3'd1;
+              end else begin
+                // recheck the result and the code above, because a load step
+                // during one read can flip a decision
+                code        <= decided;
+                result      <= decided;
+                checking    <= 1'b1;
+                check_upper <= 1'b0;
+              end
 
-        DECIDE: begin
-          periods <= 4'd0;
-          state   <= SETTLE;
+            end else if (contradicts && searches != MAX_SEARCHES) begin
+              code      <= 5'd16;
+              bit_index <= 3'd4;
+              searches  <= searches + 2'd1;
+              checking  <= 1'b0;
 
-          if (!checking) begin
-            if (bit_index != 3'd0) begin
-              code      <= next_try;
-              bit_index <= bit_index - 3'd1;
+            end else if (!contradicts && !check_upper && result != 5'd31) begin
+              code        <= result + 5'd1;
+              check_upper <= 1'b1;
+
             end else begin
-              // recheck the result and the code above, because a load step
-              // during one read can flip a decision
-              code        <= decided;
-              result      <= decided;
-              checking    <= 1'b1;
-              check_upper <= 1'b0;
+              code     <= result;
+              finished <= 1'b1;
+              state    <= IDLE;
             end
-
-          end else if (contradicts && searches != MAX_SEARCHES) begin
-            code      <= 5'd16;
-            bit_index <= 3'd4;
-            searches  <= searches + 2'd1;
-            checking  <= 1'b0;
-
-          end else if (!contradicts && !check_upper && result != 5'd31) begin
-            code        <= result + 5'd1;
-            check_upper <= 1'b1;
-
-          end else begin
-            code  <= result;
-            state <= FINISHED;
           end
-        end
 
         default: state <= IDLE;
       endcase

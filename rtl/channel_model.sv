@@ -6,8 +6,9 @@ module channel_model #(
   input  real        vin,      // shunt voltage, V
   input  logic [4:0] code,
   input  logic       strobe,
+  input  logic       clamp,    // latch inputs held while high
   input  logic       cmp_en,
-  output logic       cmp,      // 1 when node B is above the comparator threshold
+  output logic       cmp,      // 1 when V_B(t2) - V_B(t1) is above the residual
   output real        va,       // node A, differential, V
   output real        vb        // node B, differential, V
 );
@@ -24,8 +25,8 @@ module channel_model #(
   real c_a, c_b, c_b_enabled;    // c_b with the comparator idle and enabled
   real pole1, pole2, pole3, pole_in;
   real range1, range2, range3, range_in;
-  real offset = 0.0;             // comparator threshold referred to node B, V
-  real noise = 0.0;              // rms noise at node B at each strobe, V
+  real residual = 0.0;           // V_B(t2) - V_B(t1) at which a read flips, V
+  real noise = 0.0;              // rms noise at node B at one instant, V
   int  seed = 1;
   bit  loaded = 1'b0;
 
@@ -34,8 +35,11 @@ module channel_model #(
   real vin_last = 0.0;
   real va_last = 0.0;
   real vb_last = 0.0;
-  real strobe_at;
+  real strobe_at, release_at;    // ns
   bit  strobe_pending = 1'b0;
+  bit  release_pending = 1'b0;
+  bit  released = 1'b0;          // V_B(t1) held since clamp fell
+  real vb_t1, n1;
 
   initial begin
     string path;
@@ -85,7 +89,7 @@ module channel_model #(
         "range2":      range2 = value;
         "range3":      range3 = value;
         "range_in":    range_in = value;
-        "offset":      begin offset = value; given--; end
+        "residual":    begin residual = value; given--; end
         "noise":       begin noise = value; given--; end
         "seed":        begin seed = int'(value); given--; end
         default:       $fatal(1, "channel_model: unknown parameter %0s in %s", name, path);
@@ -107,6 +111,21 @@ module channel_model #(
     real scale;
     scale = (30.0 + code) / 46.0;
     return scale * $sqrt((gm1 * gm2 + go_a * (gm3 + go_b)) / (c_a * c_b)) / (2.0 * PI);
+  endfunction
+
+  // NOISE CORRELATION
+  // Node B's noise is band-pass, so at a lag dt its correlation is that of the
+  // pole pair at the present code with the comparator enabled.
+  function automatic real correlation(input real dt);
+    real scale, f0, q;
+    scale = (30.0 + code) / 46.0;
+    f0 = scale * $sqrt((gm1 * gm2 + go_a * (gm3 + go_b)) / (c_a * c_b_enabled)) / (2.0 * PI);
+    q = 2.0 * PI * f0 / (scale * ((gm3 + go_b) / c_b_enabled + go_a / c_a));
+    return $exp(-PI * f0 * dt / q) * $cos(2.0 * PI * f0 * dt);
+  endfunction
+
+  function automatic real gaussian();
+    return $dist_normal(seed, 0, 1000000) / 1.0e6;
   endfunction
 
   // OTA
@@ -143,8 +162,7 @@ module channel_model #(
     real scale, cb;
     real g1, g2, g3, gi, ga, gb, p1, p2, p3, pin;
     real t1, t2, t3, tin, u1, u2, u3, uin;
-    real va_next, vb_next, n1, n2, n3, nin;
-    real when, fraction, level;
+    real va_next, vb_next, next1, next2, next3, next_in;
 
     // every OTA bias follows the DAC, (30 + code) of 46 units
     scale = (30.0 + code) / 46.0;
@@ -158,7 +176,7 @@ module channel_model #(
     p2 = pole2 * scale;
     p3 = pole3 * scale;
     pin = pole_in * scale;
-    cb = cmp_en ? c_b_enabled : c_b;
+    cb = (cmp_en === 1'b1) ? c_b_enabled : c_b;   // Icarus gives 0.0 for an unknown cmp_en
 
     // targets at the start of the step
     t1 = drive(g1, range1, vb);
@@ -166,7 +184,7 @@ module channel_model #(
     t3 = drive(g3, range3, vb);
     tin = drive(gi, range_in, vin_last);
     uin = drive(gi, range_in, vin);
-    nin = lag(iin, pin, tin, uin);
+    next_in = lag(iin, pin, tin, uin);
 
     va_next = 2.0 * va - va_last;
     vb_next = 2.0 * vb - vb_last;
@@ -174,37 +192,77 @@ module channel_model #(
       u1 = drive(g1, range1, vb_next);
       u2 = drive(g2, range2, va_next);
       u3 = drive(g3, range3, vb_next);
-      n1 = lag(i1, p1, t1, u1);
-      n2 = lag(i2, p2, t2, u2);
-      n3 = lag(i3, p3, t3, u3);
+      next1 = lag(i1, p1, t1, u1);
+      next2 = lag(i2, p2, t2, u2);
+      next3 = lag(i3, p3, t3, u3);
 
       // C_A dV_A/dt = gm1 V_B - go_A V_A
       // C_B dV_B/dt = gin V_in - gm2 V_A - gm3 V_B - go_B V_B
-      va_next = integrate(va, c_a, ga, i1, n1);
-      vb_next = integrate(vb, cb, gb, iin - i2 - i3, nin - n2 - n3);
+      va_next = integrate(va, c_a, ga, i1, next1);
+      vb_next = integrate(vb, cb, gb, iin - i2 - i3, next_in - next2 - next3);
     end
 
     va_last = va;
     vb_last = vb;
     va = va_next;
     vb = vb_next;
-    i1 = n1;
-    i2 = n2;
-    i3 = n3;
-    iin = nin;
+    i1 = next1;
+    i2 = next2;
+    i3 = next3;
+    iin = next_in;
     vin_last = vin;
 
-    // COMPARATOR
-    // Node B is read at the strobe edge, between the two time points around it.
+    compare();
+  endtask
+
+  // COMPARATOR
+  // Node B is taken at clamp's fall (t1) and at the strobe (t2), each between
+  // the two time points around its edge. The noise at the two instants is
+  // correlated through node B's band-pass.
+  task automatic compare();
+    real vb_t2, n2, n, rho, dt;
+
+    if (release_pending) begin
+      vb_t1 = at_edge(release_at);
+      n1 = noise * gaussian();
+      released = 1'b1;
+      release_pending = 1'b0;
+    end
+
     if (strobe_pending) begin
-      when = $realtime;
-      fraction = 1.0 - (when - strobe_at) / STEP_NS;
-      level = vb_last + fraction * (vb - vb_last);
-      if (noise > 0) level += noise * $dist_normal(seed, 0, 1000000) / 1.0e6;
-      cmp = cmp_en && (level + offset > 0.0);
+      if (released) begin
+        dt = (strobe_at - release_at) * 1e-9;
+        rho = correlation(dt);
+        vb_t2 = at_edge(strobe_at);
+        n = noise * gaussian();
+        n2 = rho * n1 + $sqrt(1.0 - rho * rho) * n;
+        cmp = cmp_en && (vb_t2 + n2 - vb_t1 - n1 > residual);
+        released = 1'b0;
+      end else begin
+        // no release before the strobe, so the latch sees its clamped inputs
+        cmp = cmp_en && (0.0 > residual);
+      end
       strobe_pending = 1'b0;
     end
   endtask
+
+  // node B at an edge within the step just taken
+  function automatic real at_edge(input real at);
+    real fraction;
+    fraction = 1.0 - ($realtime - at) / STEP_NS;
+    return vb_last + fraction * (vb - vb_last);
+  endfunction
+
+  always @(negedge clamp)
+    if (cmp_en) begin
+      release_at = $realtime;
+      release_pending = 1'b1;
+    end
+
+  always @(posedge clamp) begin
+    released = 1'b0;
+    release_pending = 1'b0;
+  end
 
   always @(posedge strobe) begin
     strobe_at = $realtime;

@@ -13,9 +13,9 @@ module record_tb;
     run.name = "record";
     run.path = path;
 
-    if ($value$plusargs("offset=%f", value)) begin
-      run.offset = value;
-      run.set_offset = 1'b1;
+    if ($value$plusargs("residual=%f", value)) begin
+      run.residual = value;
+      run.set_residual = 1'b1;
     end
     if ($value$plusargs("noise=%f", value)) begin
       run.noise = value;

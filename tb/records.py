@@ -17,12 +17,12 @@ WORKERS = 3
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 FAST, SLOW = "ff_hot,temp=0", "ss_cold,temp=70"   # crossings with f0 furthest above and below the tone
 POINTS = CORNERS + [SLOW, FAST, "ff_hot,vdd=1.08", "ss_bcs", "ff_wcs", "sf_hot_low", "fs_hot_low"]
-OFFSET_3SIGMA_MV = 2.24       # node B offset, 3 sigma over 30 seeds at tt
+RESIDUAL_3SIGMA_MV = 1.5      # the specification's limit for the read's residual at 3 sigma
 TONE_LIMIT_PCT = 4.0
-FIRST_READ_MS = 14.016        # rising read of the first trial, from a traced search at tt
-TRIAL_MS = 13.0               # twelve settling periods and the read period
+FIRST_READ_MS = 14.016        # clamp's fall for the first read of the first trial, from a traced search
+TRIAL_MS = 14.0               # twelve settling periods and the two reads
 SEARCH_TRIALS = 7             # five bits and the two rechecks
-AFTER_MS = 150.0              # a load step after the search, which ends near 92 ms
+AFTER_MS = 150.0              # a load step after the search, which ends near 100 ms
 
 
 # RUNS
@@ -139,8 +139,8 @@ def table(header, rows):
     return ["| " + " | ".join(header) + " |", "|" + "---|" * len(header), *("| " + " | ".join(row) + " |" for row in rows)]
 
 
-def offsets_mv():
-    """Node B offsets of the offset bench's 30 seeds at tt."""
+def residuals_mv():
+    """Residuals of the read, node_b_offset_mv of the offset bench's 30 seeds at tt."""
     folder = BUILD / "offset_tt" / "spec" / "offset"
     logs = sorted(folder.glob("tt_sample_*/run.log"), key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
     if not logs:
@@ -166,51 +166,52 @@ def models_at(points):
 
 def spread(program):
     models = models_at(POINTS)
-    jobs = [((point, offset), models[point][0], {"offset": f"{offset * 1e-3:g}"})
-            for point in POINTS for offset in (0.0, OFFSET_3SIGMA_MV, -OFFSET_3SIGMA_MV)]
+    jobs = [((point, residual), models[point][0], {"residual": f"{residual * 1e-3:g}"})
+            for point in POINTS for residual in (0.0, RESIDUAL_3SIGMA_MV, -RESIDUAL_3SIGMA_MV)]
     results = searches(program, jobs)
     rows, misses = [], []
     for point in POINTS:
         model = models[point][1]
         rows.append([point, f"{model['f0_hz']:.1f}", f"{model['transistor_f0_hz']:.1f}", f"{model['q']:.2f}",
                      f"{model['max_error_db']:.3f}",
-                     *(cell(results[point, offset]) for offset in (0.0, OFFSET_3SIGMA_MV, -OFFSET_3SIGMA_MV))])
-        misses += [f"{point}, offset {offset:+.2f} mV: {cell(results[point, offset])}"
-                   for offset in (0.0, OFFSET_3SIGMA_MV, -OFFSET_3SIGMA_MV) if not results[point, offset]["met"]]
+                     *(cell(results[point, residual]) for residual in (0.0, RESIDUAL_3SIGMA_MV, -RESIDUAL_3SIGMA_MV))])
+        misses += [f"{point}, residual {residual:+.2f} mV: {cell(results[point, residual])}"
+                   for residual in (0.0, RESIDUAL_3SIGMA_MV, -RESIDUAL_3SIGMA_MV) if not results[point, residual]["met"]]
     body = [
         "The model bench ran at each point through `signoff sim benches/crossings.toml model` on the extracted core, "
-        "and the search ran in Icarus around the model with those parameters, a 1 mV tone and the node B offset "
-        f"of the offset bench at 3 sigma ({OFFSET_3SIGMA_MV} mV) in both signs. The f0 error is the model's "
+        "and the search ran in Icarus around the model with those parameters, a 1 mV tone and the read's residual "
+        f"at the specification's 3 sigma limit ({RESIDUAL_3SIGMA_MV} mV) in both signs. The f0 error is the model's "
         "small-signal centre at the found code with calibration idle, against the 1 kHz tone.",
         "",
         *table(["point", "model f0 at code 16 (Hz)", "transistor f0 at code 16 (Hz)", "model Q", "model error (dB)",
-                "no offset", f"+{OFFSET_3SIGMA_MV} mV", f"-{OFFSET_3SIGMA_MV} mV"], rows),
+                "no residual", f"+{RESIDUAL_3SIGMA_MV} mV", f"-{RESIDUAL_3SIGMA_MV} mV"], rows),
     ]
     return write("calibration_spread", "Calibration over the process spread", "make records-spread", body, misses)
 
 
-def offset(program):
-    seeds = offsets_mv()
+def residual(program):
+    seeds = residuals_mv()
     points = ["tt", FAST, SLOW]
     models = {point: model_at(point)[0] for point in points}
-    jobs = [((point, seed, sign), models[point], {"offset": f"{sign * value * 1e-3:g}"})
+    jobs = [((point, seed, sign), models[point], {"residual": f"{sign * value * 1e-3:g}"})
             for point in points for seed, value in seeds for sign in (1, -1)]
     results = searches(program, jobs)
     rows, misses = [], []
     for seed, value in seeds:
         keys = [(point, seed, sign) for point in points for sign in (1, -1)]
         rows.append(fill([str(seed), f"{value:+.3f}"], results, keys, misses,
-                         lambda key: f"seed {key[1]}, offset {key[2] * value:+.3f} mV at {key[0]}"))
+                         lambda key: f"seed {key[1]}, residual {key[2] * value:+.3f} mV at {key[0]}"))
     body = [
-        "The offset bench ran its 30 seeds at tt through `signoff sim signoff/nonexcess.toml offset` (node B offset, "
-        "the comparator's less gm1's, on schematics). Each seed's offset was applied in the model's comparator in "
-        "both signs, at tt and at the fast and slow crossings, whose parameters come from the model bench there. "
-        "The offset was drawn at tt only, and the crossings reuse it.",
+        "The offset bench ran its 30 seeds at tt through `signoff sim signoff/nonexcess.toml offset`, whose "
+        "node_b_offset_mv is the difference V_B(t2) - V_B(t1) at which a double-sampled read flips. Each seed's "
+        "residual was applied in the model's comparator in both signs, at tt and at the fast and slow crossings, "
+        "whose parameters come from the model bench there. The residual was drawn at tt only, and the crossings "
+        "reuse it.",
         "",
-        *table(["seed", "offset (mV)", *(f"{point} {sign}" for point in points for sign in ("as drawn", "reversed"))],
+        *table(["seed", "residual (mV)", *(f"{point} {sign}" for point in points for sign in ("as drawn", "reversed"))],
                rows),
     ]
-    return write("offset", "Node B offset in both signs", "make records-offset", body, misses)
+    return write("offset", "Residual of the read in both signs", "make records-offset", body, misses)
 
 
 def noise(program):
@@ -225,8 +226,10 @@ def noise(program):
         sigma[point] = float(found[-1]) * 1e-6
     models = {point: model_at(point)[0] for point in points}
     seeds = range(1, 11)
-    cases = [(0.0, "no offset"), (OFFSET_3SIGMA_MV, f"+{OFFSET_3SIGMA_MV} mV"), (-OFFSET_3SIGMA_MV, f"-{OFFSET_3SIGMA_MV} mV")]
-    jobs = [((point, seed, value), models[point], {"noise": f"{sigma[point]:g}", "seed": seed, "offset": f"{value * 1e-3:g}"})
+    cases = [(0.0, "no residual"), (RESIDUAL_3SIGMA_MV, f"+{RESIDUAL_3SIGMA_MV} mV"),
+             (-RESIDUAL_3SIGMA_MV, f"-{RESIDUAL_3SIGMA_MV} mV")]
+    jobs = [((point, seed, value), models[point],
+             {"noise": f"{sigma[point]:g}", "seed": seed, "residual": f"{value * 1e-3:g}"})
             for point in points for seed in seeds for value, _ in cases]
     results = searches(program, jobs)
     rows, misses = [], []
@@ -244,9 +247,10 @@ def noise(program):
         "Node B noise is the output noise of the channel over 10 Hz to 1 MHz from .noise "
         "(`signoff sim benches/crossings.toml node_b_noise`, calibration idle, extracted core). ngspice has no "
         "periodic noise analysis, so this is an estimate, and the comparator's own input noise is not in it. The model "
-        "draws it at each strobe with seeds 1 to 10, alone and with the 3 sigma offset in both signs.",
+        "draws it at clamp's fall and at the strobe of each read, correlated through node B's band-pass, with seeds "
+        "1 to 10, alone and with the 3 sigma residual in both signs.",
         "",
-        *table(["point", "node B noise (uVrms)", "offset", "searches met", "f0 error (%)", "most searches"], rows),
+        *table(["point", "node B noise (uVrms)", "residual", "searches met", "f0 error (%)", "most searches"], rows),
     ]
     return write("noise", "Node B noise", "make records-noise", body, misses)
 
@@ -256,6 +260,8 @@ def load_step(program):
     models = {point: model_at(point)[0] for point in points}
     moments = [(f"trial {trial}, before the reads", FIRST_READ_MS + TRIAL_MS * trial - 0.1) for trial in range(SEARCH_TRIALS)]
     moments += [(f"trial {trial}, mid settling", FIRST_READ_MS + TRIAL_MS * trial - 6.0) for trial in range(SEARCH_TRIALS)]
+    moments += [(f"trial {trial}, in the first read", FIRST_READ_MS + TRIAL_MS * trial + 0.25)
+                for trial in range(SEARCH_TRIALS)]
     jobs = [((point, label, amps), models[point], {"load_step_a": amps, "load_step_ms": f"{at:.3f}"})
             for point in points for label, at in moments for amps in (1, -1)]
     results = searches(program, jobs)
@@ -287,9 +293,10 @@ def load_step(program):
             if abs(100 * (centre - 1)) > TONE_LIMIT_PCT:
                 misses.append(f"{point}, {amps:+d} A after the search: f0 {100 * (centre - 1):+.2f}% at the load")
     body = [
-        "A 1 A load step (10 mV across the shunt) was applied once in each search, 0.1 ms before the rising read of "
-        "a trial or 6 ms before it, in each of the seven trials of a search with no restart. The rising read of "
-        f"trial k falls at {FIRST_READ_MS} + {TRIAL_MS:g} k ms. Parameters come from the model bench at each point.",
+        "A 1 A load step (10 mV across the shunt) was applied once in each search, in each of the seven trials of a "
+        "search with no restart: 0.1 ms or 6 ms before clamp falls for the trial's first read, or 0.25 ms after it, "
+        f"halfway through that read. clamp falls for the first read of trial k at {FIRST_READ_MS} + {TRIAL_MS:g} k ms. "
+        "Parameters come from the model bench at each point.",
         "",
         *table(["step", *(f"{point} {amps:+d} A" for point in points for amps in (1, -1))], rows),
         "",
@@ -308,28 +315,28 @@ def load_step(program):
 
 def dac_range(program):
     models = {point: model_at(point)[0] for point in CORNERS}
-    offsets = (0.0, OFFSET_3SIGMA_MV, -OFFSET_3SIGMA_MV)
-    jobs = [((point, target, value), models[point], {"target": target, "offset": f"{value * 1e-3:g}"})
-            for point in CORNERS for target in range(32) for value in offsets]
+    residuals = (0.0, RESIDUAL_3SIGMA_MV, -RESIDUAL_3SIGMA_MV)
+    jobs = [((point, target, value), models[point], {"target": target, "residual": f"{value * 1e-3:g}"})
+            for point in CORNERS for target in range(32) for value in residuals]
     results = searches(program, jobs)
     rows, misses = [], []
     for target in range(32):
-        keys = [(point, target, value) for point in CORNERS for value in offsets]
+        keys = [(point, target, value) for point in CORNERS for value in residuals]
         rows.append(fill([str(target)], results, keys, misses,
-                         lambda key: f"{key[0]}, target {key[1]}, offset {key[2]:+.2f} mV"))
+                         lambda key: f"{key[0]}, target {key[1]}, residual {key[2]:+.2f} mV"))
     body = [
         "Both node capacitors of the model were scaled so that the target code's f0 falls on the 1 kHz tone, at the "
-        "parameters of each corner from the model bench, with no offset and with the 3 sigma node B offset in both "
-        "signs. Targets 0 to 5 put f0 at code 16 more than 30% above the tone, beyond the fast crossing.",
+        "parameters of each corner from the model bench, with no residual and with the 3 sigma residual of the read "
+        "in both signs. Targets 0 to 5 put f0 at code 16 more than 30% above the tone, beyond the fast crossing.",
         "",
         *table(["target", *(f"{point} {label}" for point in CORNERS
-                            for label in ("no offset", f"+{OFFSET_3SIGMA_MV}", f"-{OFFSET_3SIGMA_MV}"))], rows),
+                            for label in ("no residual", f"+{RESIDUAL_3SIGMA_MV}", f"-{RESIDUAL_3SIGMA_MV}"))], rows),
     ]
     return write("dac_range", "Tones across the DAC range", "make records-dac-range", body, misses)
 
 
 def main(argv):
-    records = {"spread": spread, "offset": offset, "noise": noise, "load-step": load_step, "dac-range": dac_range}
+    records = {"spread": spread, "offset": residual, "noise": noise, "load-step": load_step, "dac-range": dac_range}
     if len(argv) != 2 or argv[1] not in records:
         sys.exit(f"usage: python3 tb/records.py {{{','.join(records)}}}")
     records[argv[1]](build())

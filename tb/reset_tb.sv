@@ -7,19 +7,19 @@ module reset_tb;
   logic       tone = 1'b0;
   logic       start = 1'b0;
   logic       cmp;            // left unknown on purpose
-  logic       strobe, cmp_en, busy, done;
+  logic       strobe, clamp, cmp_en, busy, done;
   logic [4:0] code;
   int         unknowns = 0;
 
   calibration search (
-    .clk, .rst_n, .tone, .start, .cmp, .strobe, .cmp_en, .code, .busy, .done
+    .clk, .rst_n, .tone, .start, .cmp, .strobe, .clamp, .cmp_en, .code, .busy, .done
   );
 
   // Icarus 13 gave $isunknown true on this known vector, so the XOR reduction is used.
   task automatic count(string when);
-    if (^{strobe, cmp_en, code, busy, done} === 1'bx) begin
-      $display("unknown output %s: strobe %b cmp_en %b code %b busy %b done %b",
-               when, strobe, cmp_en, code, busy, done);
+    if (^{strobe, clamp, cmp_en, code, busy, done} === 1'bx) begin
+      $display("unknown output %s: strobe %b clamp %b cmp_en %b code %b busy %b done %b",
+               when, strobe, clamp, cmp_en, code, busy, done);
       unknowns++;
     end
   endtask

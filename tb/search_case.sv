@@ -10,16 +10,16 @@ module search_case ();
   localparam int  MAX_FORCED = 8;
 
   // SETTINGS
-  // Set by the parent before go rises. Offset, noise and seed replace the
+  // Set by the parent before go rises. Residual, noise and seed replace the
   // parameter file's own values only where their flags are set.
   string name = "case";
   string path = "";
   string forced = "-";         // trial:reads pairs, for example 5:10,12:10
   string verdict = "FAIL";     // MISS for a listed miss
-  real   offset = 0.0;
+  real   residual = 0.0;
   real   noise = 0.0;
   int    seed = 1;
-  bit    set_offset = 1'b0;
+  bit    set_residual = 1'b0;
   bit    set_noise = 1'b0;
   bit    set_seed = 1'b0;
   real   target = -1.0;        // code whose f0 is moved onto the tone, none if negative
@@ -44,23 +44,24 @@ module search_case ();
 
   // CHANNEL AND SEARCH
   logic [0:0] cmp;
-  logic [9:0] pins;
+  logic [10:0] pins;
   logic       model_cmp;
   real        vin = 0.0;
   real        va, vb;
 
-  wire       done   = pins[9];
-  wire       busy   = pins[8];
-  wire       tone   = pins[7];
-  wire       cmp_en = pins[6];
+  wire       done   = pins[10];
+  wire       busy   = pins[9];
+  wire       tone   = pins[8];
+  wire       cmp_en = pins[7];
+  wire       clamp  = pins[6];
   wire       strobe = pins[5];
   wire [4:0] code   = pins[4:0];
 
   cal_cosim shell (.from_analog(cmp), .to_analog(pins));
 
-  channel_model model (.vin, .code, .strobe, .cmp_en, .cmp(model_cmp), .va, .vb);
+  channel_model model (.vin, .code, .strobe, .clamp, .cmp_en, .cmp(model_cmp), .va, .vb);
 
-  search_scoreboard board (.code, .strobe, .tone, .cmp(cmp[0]), .cmp_en, .busy, .done);
+  search_scoreboard board (.code, .strobe, .clamp, .tone, .cmp(cmp[0]), .cmp_en, .busy, .done);
 
   // SHUNT VOLTAGE
   // No #0 here, so the model's step at the same time sees the new value.
@@ -82,11 +83,12 @@ module search_case ();
 
   // Each read is replaced 1 ns after its strobe rises, well before the
   // search samples cmp at the next rising clk. The value holds until the
-  // next trial's first read, since the decision reads cmp one clk later.
+  // next trial's first read. The first read of a trial strobes at a falling
+  // tone edge, the second at a rising one.
   always @(posedge strobe) begin : replace
     int slot;
     #1;
-    if (strobe && tone) begin
+    if (strobe && !tone) begin
       slot = -1;
       for (int k = 0; k < forced_count; k++)
         if (forced_trial[k] == strobe_trials) slot = k;
@@ -158,7 +160,7 @@ module search_case ();
     end
     $fclose(file);
     model.load(path);
-    if (set_offset) model.offset = offset;
+    if (set_residual) model.residual = residual;
     if (set_noise) model.noise = noise;
     if (set_seed) model.seed = seed;
     if (load_step_ms >= 0.0) step_ns = load_step_ms * 1e6;

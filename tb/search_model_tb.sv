@@ -12,7 +12,7 @@ module search_model_tb #(
   int    finished = 0;
 
   // CASE LIST
-  // One case a line: name, corner, offset (mV), noise (mV rms), seed, target
+  // One case a line: name, corner, residual (mV), noise (mV rms), seed, target
   // code or -, forced reads or -, and miss or -. The corner names the
   // parameter file model_<corner>.txt in +model_dir. A case marked miss is a
   // listed miss: it still runs and prints its failures, which count apart.
@@ -42,12 +42,12 @@ module search_model_tb #(
 
     initial begin
       string line, name, corner, target, forced, listed;
-      real   offset_mv, noise_mv, code, limit_ms;
+      real   residual_mv, noise_mv, code, limit_ms;
       int    seed;
 
       wait (lines_read);
       line = lines[k];
-      if ($sscanf(line, "%s %s %f %f %d %s %s %s", name, corner, offset_mv, noise_mv, seed, target, forced, listed) != 8 ||
+      if ($sscanf(line, "%s %s %f %f %d %s %s %s", name, corner, residual_mv, noise_mv, seed, target, forced, listed) != 8 ||
           (listed != "-" && listed != "miss"))
         $fatal(1, "search_model_tb: unreadable case line: %0s", line);
       if (target == "-") code = -1.0;
@@ -56,10 +56,10 @@ module search_model_tb #(
 
       bench.name = name;
       bench.path = {model_dir, "/model_", corner, ".txt"};
-      bench.offset = offset_mv * 1e-3;
+      bench.residual = residual_mv * 1e-3;
       bench.noise = noise_mv * 1e-3;
       bench.seed = seed;
-      bench.set_offset = 1'b1;
+      bench.set_residual = 1'b1;
       bench.set_noise = 1'b1;
       bench.set_seed = 1'b1;
       bench.target = code;

@@ -3,6 +3,7 @@
 module search_scoreboard (
   input logic [4:0] code,
   input logic       strobe,
+  input logic       clamp,
   input logic       tone,
   input logic       cmp,
   input logic       cmp_en,
@@ -14,7 +15,8 @@ module search_scoreboard (
   localparam int  SETTLE_PERIODS = 12;
   localparam int  MAX_SEARCHES = 3;
   localparam real TONE_PERIOD_NS = 1.0e6;
-  localparam real EDGE_SLACK_NS = 1.0;
+  localparam real HALF_CLOCK_NS = 15625.0;
+  localparam real EDGE_SLACK_NS = 1.0;    // gate delay allowed after a tone edge
 
   typedef enum logic [2:0] {IDLE, SEARCH, RESULT_CHECK, UPPER_CHECK, FINISHED} phase_t;
 
@@ -32,9 +34,13 @@ module search_scoreboard (
   logic [4:0] expected;        // code of the next trial, or the final code
   logic [4:0] result;
   logic [4:0] trial_code;
-  logic       rise_read, fall_read;
-  bit         reading = 1'b0;  // between the two reads of a trial
-  realtime    settle_from, changed_at, tone_at, rise_at;
+  logic       first_read, second_read;
+  int         reads = 0;       // reads of the trial so far
+  bit         reading = 1'b0;  // from the trial's first release to its last strobe
+  bit         released = 1'b0; // clamp low
+  bit         strobed = 1'b0;  // a strobe since clamp fell
+  realtime    settle_from, changed_at, tone_at, first_at;
+  realtime    release_at, strobe_fell_at, clamp_rose_at;
   realtime    glitch_at;
   logic [4:0] glitch_code;
 
@@ -65,17 +71,19 @@ module search_scoreboard (
   endtask
 
   // DECISION TABLE
-  // Rising 1 and falling 0 leads (f0 above the tone), rising 0 and falling 1
-  // lags, and equal reads sit in the dead band. Only a lead clears a bit. In
-  // the recheck a lead at the result or a lag at the code above contradicts it.
+  // The first read runs from a rising tone edge to a falling one, the second
+  // from a falling edge to a rising one. Reads 0 and 1 lead (f0 above the
+  // tone), 1 and 0 lag, and equal reads sit in the dead band. Only a lead
+  // clears a bit. In the recheck a lead at the result or a lag at the code
+  // above contradicts it.
   task automatic decide();
     logic       leads, lags;
     logic [4:0] kept;
     phase_t     was;
     string      action;
 
-    leads = rise_read && !fall_read;
-    lags  = !rise_read && fall_read;
+    leads = !first_read && second_read;
+    lags  = first_read && !second_read;
     was   = phase;
 
     case (phase)
@@ -118,8 +126,8 @@ module search_scoreboard (
     endcase
 
     if (trace)
-      $display("TRACE %0s: trial %0d at %0s, %0s code %0d, reads %b%b, %0s, next %0s %0d", label, trials - 1, ms(rise_at),
-               was == SEARCH ? "search" : was == RESULT_CHECK ? "result" : "upper", trial_code, rise_read, fall_read,
+      $display("TRACE %0s: trial %0d at %0s, %0s code %0d, reads %b%b, %0s, next %0s %0d", label, trials - 1, ms(first_at),
+               was == SEARCH ? "search" : was == RESULT_CHECK ? "result" : "upper", trial_code, first_read, second_read,
                action, phase == FINISHED ? "final" : "code", expected);
   endtask
 
@@ -135,20 +143,67 @@ module search_scoreboard (
       fail($sformatf("busy rose again at %0s", ms($realtime)));
     end
 
+  // The code changes with the strobe's fall, half a clk after the tone edge
+  // that ends a trial, and must hold from the first release to the last strobe.
   always @(code) begin
     changed_at = $realtime;
-    if (reading) fail($sformatf("code changed to %0d between the reads of trial %0d", code, trials - 1));
+    if (reading) fail($sformatf("code changed to %0d during the reads of trial %0d", code, trials - 1));
     if (done_seen) fail($sformatf("code changed to %0d after done, at %0s", code, ms($realtime)));
   end
 
   always @(tone) tone_at = $realtime;
 
+  // RELEASE
+  // clamp must fall exactly on a tone edge, a rising one for the first read
+  // of a trial and a falling one for the second.
+  always @(negedge clamp) begin : releases
+    realtime settled;
+    release_at = $realtime;
+    released = 1'b1;
+    strobed = 1'b0;
+
+    if (release_at - tone_at > EDGE_SLACK_NS)
+      fail($sformatf("clamp fell at %0s, %.3f us after the tone edge", ms(release_at), (release_at - tone_at) / 1e3));
+    if (phase == IDLE || phase == FINISHED) begin
+      fail($sformatf("clamp fell at %0s with no trial due", ms(release_at)));
+      disable releases;
+    end
+
+    if (reads == 0) begin
+      if (!tone) fail($sformatf("first release of trial %0d at %0s is not at a rising tone edge", trials, ms(release_at)));
+      settled = release_at - (changed_at > settle_from ? changed_at : settle_from);
+      if (settled < SETTLE_PERIODS * TONE_PERIOD_NS - HALF_CLOCK_NS - EDGE_SLACK_NS)
+        fail($sformatf("trial %0d released at %0s after %.3f tone periods of settling", trials, ms(release_at),
+                       settled / TONE_PERIOD_NS));
+      if (code !== expected)
+        fail($sformatf("trial %0d at %0s runs code %0d where the table gives %0d", trials, ms(release_at), code, expected));
+      trial_code = code;
+      first_at = release_at;
+      trials++;
+      reading = 1'b1;
+    end else begin
+      if (tone) fail($sformatf("second release of trial %0d at %0s is not at a falling tone edge", trials - 1, ms(release_at)));
+      if (release_at - first_at > 1.5 * TONE_PERIOD_NS + EDGE_SLACK_NS)
+        fail($sformatf("second release of trial %0d at %0s is not the period after the first read", trials - 1,
+                       ms(release_at)));
+    end
+  end
+
+  // clamp must rise with the strobe's fall and at no other time
+  always @(posedge clamp) begin
+    clamp_rose_at = $realtime;
+    if (released && !strobed) fail($sformatf("clamp rose at %0s before its strobe", ms($realtime)));
+    released = 1'b0;
+  end
+
   // READS
   // A strobe is taken as a read only if it is still high 1 ns later. A
   // zero-width strobe points to a hazard in the strobe decode, and it is
-  // counted once per case.
-  always @(posedge strobe) begin : reads
-    realtime at, settled;
+  // counted once per case. cmp is taken 1 ns before the strobe's due fall,
+  // the next rising clk, because cmp_en can fall on that edge after the last
+  // read and clear cmp in the same time step.
+  always @(posedge strobe) begin : strobes
+    realtime at;
     at = $realtime;
     #(EDGE_SLACK_NS);
 
@@ -160,47 +215,53 @@ module search_scoreboard (
       glitches++;
 
     end else begin
+      strobed = 1'b1;
       if (at - tone_at > EDGE_SLACK_NS) fail($sformatf("strobe at %0s is off the tone edge", ms(at)));
       if (!cmp_en) fail($sformatf("strobe at %0s with cmp_en low", ms(at)));
+      if (clamp !== 1'b0 || !released) fail($sformatf("strobe at %0s with clamp high", ms(at)));
+      else if (at - release_at < TONE_PERIOD_NS / 2 - EDGE_SLACK_NS || at - release_at > TONE_PERIOD_NS / 2 + EDGE_SLACK_NS)
+        fail($sformatf("strobe at %0s comes %.3f ms after clamp fell, not 0.5 ms", ms(at), (at - release_at) / 1e6));
 
-      if (phase == IDLE || phase == FINISHED) begin
-        fail($sformatf("strobe at %0s with no trial due", ms(at)));
+      if (phase == IDLE || phase == FINISHED || !reading) begin
+        fail($sformatf("strobe at %0s with no read due", ms(at)));
         @(negedge strobe);
 
-      end else if (tone) begin
-        if (reading) fail($sformatf("second rising-edge read in trial %0d, at %0s", trials - 1, ms(at)));
-        settled = at - (changed_at > settle_from ? changed_at : settle_from);
-        if (settled < SETTLE_PERIODS * TONE_PERIOD_NS)
-          fail($sformatf("trial %0d read at %0s after %.3f tone periods of settling", trials, ms(at), settled / TONE_PERIOD_NS));
-        if (code !== expected)
-          fail($sformatf("trial %0d at %0s runs code %0d where the table gives %0d", trials, ms(at), code, expected));
-        trial_code = code;
-        rise_at = at;
-        trials++;
-        reading = 1'b1;
-        @(negedge strobe) rise_read = cmp;
-        if (rise_read !== 1'b0 && rise_read !== 1'b1) fail($sformatf("trial %0d read cmp %b at %0s", trials - 1, cmp, ms(at)));
-
-      end else if (!reading) begin
-        fail($sformatf("falling-edge read at %0s with no rising-edge read", ms(at)));
-        @(negedge strobe);
+      end else if (reads == 0) begin
+        if (tone) fail($sformatf("first read of trial %0d strobes at %0s, not at a falling tone edge", trials - 1, ms(at)));
+        reads = 1;
+        read_at_fall(at, first_read);
+        if (first_read !== 1'b0 && first_read !== 1'b1) fail($sformatf("trial %0d read cmp %b at %0s", trials - 1, cmp, ms(at)));
 
       end else begin
-        if (at - rise_at > TONE_PERIOD_NS / 2 + EDGE_SLACK_NS)
-          fail($sformatf("trial %0d falling-edge read at %0s is not the tone fall after its rising-edge read", trials - 1, ms(at)));
-        @(negedge strobe) fall_read = cmp;
-        if (fall_read !== 1'b0 && fall_read !== 1'b1) fail($sformatf("trial %0d read cmp %b at %0s", trials - 1, cmp, ms(at)));
+        if (!tone) fail($sformatf("second read of trial %0d strobes at %0s, not at a rising tone edge", trials - 1, ms(at)));
         reading = 1'b0;
-        settle_from = $realtime;
+        read_at_fall(at, second_read);
+        if (second_read !== 1'b0 && second_read !== 1'b1) fail($sformatf("trial %0d read cmp %b at %0s", trials - 1, cmp, ms(at)));
+        reads = 0;
+        settle_from = strobe_fell_at;
         decide();
       end
     end
   end
 
-  // END OF THE SEARCH
-  // The outputs settle 1 ns after done, since they change in the same update.
-  always @(posedge done) begin
+  // Called 1 ns after the strobe rose at a read; returns cmp at the strobe's fall.
+  task automatic read_at_fall(input realtime at, output logic value);
+    #(HALF_CLOCK_NS - 2 * EDGE_SLACK_NS);
+    value = cmp;
+    if (strobe) @(negedge strobe);
+    strobe_fell_at = $realtime;
+    if (strobe_fell_at - at < HALF_CLOCK_NS - EDGE_SLACK_NS || strobe_fell_at - at > HALF_CLOCK_NS + EDGE_SLACK_NS)
+      fail($sformatf("strobe at %0s lasted %.3f us, not to the next rising clk", ms(at), (strobe_fell_at - at) / 1e3));
     #(EDGE_SLACK_NS);
+    if (clamp !== 1'b1 || clamp_rose_at < strobe_fell_at)
+      fail($sformatf("clamp did not rise with the strobe's fall at %0s", ms(strobe_fell_at)));
+  endtask
+
+  // END OF THE SEARCH
+  // done rises with the last strobe's fall, so it is judged 2 ns later, after
+  // the scoreboard's own decision on that read.
+  always @(posedge done) begin
+    #(2 * EDGE_SLACK_NS);
     done_seen = 1'b1;
     if (phase != FINISHED)
       fail($sformatf("done rose at %0s while the table expects code %0d in trial %0d", ms($realtime), expected, trials));

@@ -1,3 +1,4 @@
+import importlib.util
 import re
 import subprocess
 from pathlib import Path
@@ -37,7 +38,7 @@ def planted(tmp_path, old, new):
 
 def run_bench(tmp_path, models, cases, calibration=ROOT / "rtl/calibration.sv", *plusargs):
     listing = tmp_path / "cases.txt"
-    listing.write_text("# name corner offset_mv noise_mv seed target forced listed\n" + "".join(line + "\n" for line in cases))
+    listing.write_text("# name corner residual_mv noise_mv seed target forced listed\n" + "".join(line + "\n" for line in cases))
     program = tmp_path / "search_model.vvp"
     subprocess.run(["iverilog", "-g2012", f"-Psearch_model_tb.CASES={len(cases)}", "-o", str(program),
                     *(str(ROOT / path) for path in BENCH), str(calibration)], check=True)
@@ -56,14 +57,14 @@ def failures(done):
 
 
 def test_swapped_lead_and_lag_are_caught(tmp_path, models):
-    bug = planted(tmp_path, "wire leads = rise_read & ~cmp;", "wire leads = ~rise_read & cmp;")
+    bug = planted(tmp_path, "wire leads = ~first_read & cmp;", "wire leads = first_read & ~cmp;")
     done = run_bench(tmp_path, models, ["tt tt 0 0 1 - - -"], bug, "+limit_ms=30")
     assert failures(done) > 0
     assert re.search(r"(?m)^FAIL tt: trial 1 .* runs code 24 where the table gives 8$", done.stdout), done.stdout
 
 
 def test_tie_that_clears_is_caught(tmp_path, models):
-    bug = planted(tmp_path, "= leads ? (code & ~bit_mask) : code;", "= (leads || rise_read == cmp) ? (code & ~bit_mask) : code;")
+    bug = planted(tmp_path, "= leads ? (code & ~bit_mask) : code;", "= (leads || first_read == cmp) ? (code & ~bit_mask) : code;")
     done = run_bench(tmp_path, models, ["tie tt 0 0 1 - 0:11 -"], bug, "+limit_ms=30")
     assert failures(done) > 0
     assert re.search(r"(?m)^FAIL tie: trial 1 .* runs code 8 where the table gives 24$", done.stdout), done.stdout
@@ -115,7 +116,7 @@ def test_record_line(tmp_path, models):
 
 
 def test_far_final_code_fails_the_f0_check(tmp_path, models):
-    bug = planted(tmp_path, "code  <= result;", "code  <= 5'd31;")
+    bug = planted(tmp_path, "code     <= result;", "code     <= 5'd31;")
     done = run_bench(tmp_path, models, ["far tt 0 0 1 - - -"], bug)
     assert failures(done) > 0
     assert re.search(r"(?m)^FAIL far: code 31 has f0 \S+ Hz, \S+% from the tone", done.stdout), done.stdout
@@ -130,8 +131,45 @@ def test_incomplete_parameter_file_stops_the_run(tmp_path, models):
 
 
 def test_listed_miss_counts_apart(tmp_path, models):
-    bug = planted(tmp_path, "code  <= result;", "code  <= 5'd31;")
+    bug = planted(tmp_path, "code     <= result;", "code     <= 5'd31;")
     done = run_bench(tmp_path, models, ["far tt 0 0 1 - - miss", "near tt 0 0 1 - - -"], bug)
     assert failures(done) > 0
     assert re.search(r"(?m)^MISS far: code 31 has f0 ", done.stdout), done.stdout
     assert re.search(r"(?m)^listed_misses = 1$", done.stdout), done.stdout
+
+
+def test_unequal_reads_in_both_orders(tmp_path, models):
+    done = run_bench(tmp_path, models, ["lead tt 0 0 1 - 0:01 -", "lag tt 0 0 1 - 0:10 -"], ROOT / "rtl/calibration.sv",
+                     "+limit_ms=20", "+trace")
+    assert re.search(r"(?m)^TRACE lead: trial 0 .* code 16, reads 01, clear bit 4, next code 8$", done.stdout), done.stdout
+    assert re.search(r"(?m)^TRACE lag: trial 0 .* code 16, reads 10, keep bit 4, next code 24$", done.stdout), done.stdout
+
+
+def test_late_release_is_caught(tmp_path, models):
+    copy = tmp_path / "rtl/calibration.sv"
+    copy.parent.mkdir()
+    copy.write_text((ROOT / "rtl/calibration.sv").read_text())
+    subprocess.run(["patch", "-s", "-p1", "-i", str(ROOT / "tests/faults/clamp_late.patch")], cwd=tmp_path, check=True)
+    done = run_bench(tmp_path, models, ["late tt 0 0 1 - - -"], copy, "+limit_ms=20")
+    assert failures(done) > 0
+    assert re.search(r"(?m)^FAIL late: clamp fell at 15.531 ms, 15.625 us after the tone edge$", done.stdout), done.stdout
+    assert re.search(r"(?m)^FAIL late: strobe at 16.016 ms comes 0.484 ms after clamp fell", done.stdout), done.stdout
+
+
+def test_strobe_with_clamp_high_is_caught(tmp_path, models):
+    bug = planted(tmp_path, "      RISE_HOLD: begin\n        clamp  = 1'b0;", "      RISE_HOLD: begin\n        clamp  = ~tone;")
+    done = run_bench(tmp_path, models, ["high tt 0 0 1 - - -"], bug, "+limit_ms=20")
+    assert failures(done) > 0
+    assert re.search(r"(?m)^FAIL high: clamp rose at 14.516 ms before its strobe$", done.stdout), done.stdout
+    assert re.search(r"(?m)^FAIL high: strobe at 14.516 ms with clamp high$", done.stdout), done.stdout
+
+
+def test_records_search_runs_on_a_committed_model(tmp_path, monkeypatch):
+    spec = importlib.util.spec_from_file_location("records", ROOT / "tb/records.py")
+    records = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(records)
+    monkeypatch.setattr(records, "BUILD", tmp_path)
+    program = records.build()
+    result = records.search(program, ROOT / "tests/cases/model_tt.txt", residual=f"{records.RESIDUAL_3SIGMA_MV * 1e-3:g}",
+                            noise="0.0003", seed=3)
+    assert result["ran"] and result["met"], result

@@ -235,3 +235,87 @@ def test_model_refuses_a_missing_or_unknown_parameter(tmp_path):
     done = sweep(tmp_path, unknown, tones=2)
     assert done.returncode != 0 or "FATAL" in done.stdout + done.stderr
     assert not any(line.startswith("tone ") for line in done.stdout.splitlines())
+
+
+# THE DOUBLE-SAMPLED READ
+HARNESS = """`timescale 1ns/1ps
+module read_harness;
+  real        vin = 0.0;
+  real        va, vb, residual;
+  logic [4:0] code = 5'd16;
+  logic       strobe = 1'b0, clamp = 1'b1, cmp_en = 1'b1;
+  logic       cmp;
+
+  channel_model model (.vin, .code, .strobe, .clamp, .cmp_en, .cmp, .va, .vb);
+
+  always #1000 vin = 1e-3 * $sin(2.0 * 3.141592653589793 * 1000.0 * $realtime * 1e-9);
+
+  task automatic read(input real t1_ns, input bit unclamp);
+    #(t1_ns - $realtime);
+    if (unclamp) clamp = 1'b0;
+    #500000 strobe = 1'b1;
+    #15625 strobe = 1'b0;
+    clamp = 1'b1;
+    #2000 $write("%b", cmp);
+  endtask
+
+  initial begin
+    #1 if ($value$plusargs("residual=%f", residual)) model.residual = residual;
+    $display("rho %.9e", model.correlation(5e-4));
+    read(40e6, 1'b1);
+    read(41.5e6, 1'b1);
+    read(43e6, 1'b0);
+    $display("");
+    $finish;
+  end
+endmodule
+"""
+
+
+def quality_factor(p):
+    w0 = math.sqrt((p["gm1"] * p["gm2"] + p["go_a"] * (p["gm3"] + p["go_b"])) / (p["c_a"] * p["c_b_enabled"]))
+    return w0 / (2 * math.pi), w0 / ((p["gm3"] + p["go_b"]) / p["c_b_enabled"] + p["go_a"] / p["c_a"])
+
+
+def read_model(tmp_path, parameters, *plusargs):
+    path = tmp_path / "parameters.txt"
+    path.write_text("".join(f"{name} {value:.6e}\n" for name, value in parameters.items()))
+    (tmp_path / "read_harness.sv").write_text(HARNESS)
+    program = tmp_path / "read.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(tmp_path / "read_harness.sv"),
+                    str(ROOT / "rtl/channel_model.sv")], check=True)
+    return subprocess.run(["vvp", "-n", str(program), f"+model={path}", *plusargs], capture_output=True, text=True)
+
+
+def reads(done):
+    assert done.returncode == 0 and "FATAL" not in done.stdout, done.stdout + done.stderr
+    lines = done.stdout.splitlines()
+    return float(lines[0].split()[1]), lines[1]
+
+
+def test_read_of_a_leading_output(tmp_path):
+    # below f0 node B leads the tone, so V_B at the tone's rise is positive
+    gain = complex(linear_response(1000.0, PARAMETERS))
+    assert gain.imag > 0
+    rho, found = reads(read_model(tmp_path, PARAMETERS))
+    assert found == "010"
+    centre, quality = quality_factor(PARAMETERS)
+    assert rho == pytest.approx(math.exp(-math.pi * centre * 5e-4 / quality) * math.cos(2 * math.pi * centre * 5e-4), rel=1e-6)
+
+
+@pytest.mark.parametrize("residual, expected", [(0.05, "000"), (-0.05, "111"), (0.002, "010")])
+def test_residual_against_both_reads(tmp_path, residual, expected):
+    # twice V_B at the tone edge is near 10 mV, so 50 mV of residual ties both reads
+    done = read_model(tmp_path, PARAMETERS, f"+residual={residual}")
+    assert reads(done)[1] == expected
+
+
+def test_residual_and_noise_are_read_from_the_file(tmp_path):
+    done = read_model(tmp_path, dict(PARAMETERS, residual=-0.05, noise=1e-4, seed=5))
+    assert reads(done)[1] == "111"
+
+
+def test_offset_is_no_longer_a_parameter(tmp_path):
+    done = read_model(tmp_path, dict(PARAMETERS, offset=1e-3))
+    assert done.returncode != 0 or "FATAL" in done.stdout + done.stderr
+    assert "rho" not in done.stdout

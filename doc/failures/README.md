@@ -32,6 +32,7 @@ Each note gives a failure met on the way, its cause and its fix.
 | model_internal_pole.md | The model's Q was 3 to 5% low with the schematic OTAs' poles. |
 | model_linear_range.md | The model's tanh came from the clipped output, not the pair. |
 | model_tail_current.md | The model's f0 was 4% low with ideal tail currents. |
+| model_unknown_enable.md | An unknown cmp_en in the reset fault gave node B no capacitance in the model. |
 | nmos_leakage_ff_hot.md | Long NMOS leakage at ff_hot made nA mirrors overshoot. |
 | node_wiring_balance.md | The two nets of nodes A and B had unequal wiring neighbours in the drawn core. |
 | operating_point_sensitivity.md | Whether ngspice reached the operating point at ss_cold from zero flipped with a few percent in one width. |
