@@ -43,11 +43,11 @@ module search_case ();
   real        tone_gain = 0.0;
 
   // CHANNEL AND SEARCH
-  logic [0:0] cmp;
+  logic [0:0]  cmp;
   logic [10:0] pins;
-  logic       model_cmp;
-  real        vin = 0.0;
-  real        va, vb;
+  logic        model_cmp;
+  real         vin = 0.0;
+  real         va, vb;
 
   wire       done   = pins[10];
   wire       busy   = pins[9];
