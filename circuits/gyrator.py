@@ -23,8 +23,11 @@ REST = """\
 * COMMON-MODE REFERENCE
 * vcm sits one pair Vsg and one tail Vsd below vdd. The tail replica shares the pair
 * replica's gate, and their size ratio sets its Vsd near 6 UT at every corner.
-xmvd ivcm ivcm vss vss sg13_lv_nmos w=0.3u l=100u ng=2 $ two bank units, 4 nA
-xmvs vcm ivcm vss vss sg13_lv_nmos w=0.3u l=100u ng=2 $ two bank units, 4 nA
+* Each replica sink is drawn apart at the bank unit's size, so each is its own instance.
+xmvd_1 ivcm ivcm vss vss sg13_lv_nmos w=0.15u l=100u $ bank unit, one of two for 4 nA
+xmvd_2 ivcm ivcm vss vss sg13_lv_nmos w=0.15u l=100u $ bank unit, one of two for 4 nA
+xmvs_1 vcm ivcm vss vss sg13_lv_nmos w=0.15u l=100u $ bank unit, one of two for 4 nA
+xmvs_2 vcm ivcm vss vss sg13_lv_nmos w=0.15u l=100u $ bank unit, one of two for 4 nA
 xmvp vcm vcm vtail vtail sg13_lv_pmos w=6u l=4u $ gm2 pair density at 4 nA
 xmvt vtail vcm vdd vdd sg13_lv_pmos w=0.3u l=20u $ weak device, sets the tail headroom
 

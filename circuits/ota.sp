@@ -1,31 +1,50 @@
 .subckt ota inp inn outp outn ib vcm sense trim vdd vss
 
 * The floor plan in layout/gyrator.py places these devices by their instance
-* names, so a renamed device must be renamed there too.
+* names, so a renamed device must be renamed there too. Every device that the
+* layout draws apart (each quarter of a quad, each sink in a stack) is its own
+* single-finger instance here, because the kit's mismatch model draws one width
+* error for each instance, fingers and all.
 
 * TAIL MIRROR
 xmpb ib ib vdd vdd sg13_lv_pmos w=16u l=4u ng=8 $ eight 2/4 units, 1:1 with the tail
 xmpt tail ib vdd vdd sg13_lv_pmos w=16u l=4u ng=8 $ long L, so the tail matches the diode at 6 UT of Vsd
 
 * INPUT PAIR
-xmp1 foldn inp tail tail sg13_lv_pmos w=24u l=4u ng=4 $ weak inversion, gate area for offset
-xmp2 foldp inn tail tail sg13_lv_pmos w=24u l=4u ng=4 $ weak inversion, gate area for offset
+* Each side is 24 um by 4 um in four quarters of the common-centroid quad.
+xmp1_1 foldn inp tail tail sg13_lv_pmos w=6u l=4u $ quarter of the side, weak inversion, gate area for offset
+xmp1_2 foldn inp tail tail sg13_lv_pmos w=6u l=4u $ quarter of the side, weak inversion, gate area for offset
+xmp1_3 foldn inp tail tail sg13_lv_pmos w=6u l=4u $ quarter of the side, weak inversion, gate area for offset
+xmp1_4 foldn inp tail tail sg13_lv_pmos w=6u l=4u $ quarter of the side, weak inversion, gate area for offset
+xmp2_1 foldp inn tail tail sg13_lv_pmos w=6u l=4u $ quarter of the side, weak inversion, gate area for offset
+xmp2_2 foldp inn tail tail sg13_lv_pmos w=6u l=4u $ quarter of the side, weak inversion, gate area for offset
+xmp2_3 foldp inn tail tail sg13_lv_pmos w=6u l=4u $ quarter of the side, weak inversion, gate area for offset
+xmp2_4 foldp inn tail tail sg13_lv_pmos w=6u l=4u $ quarter of the side, weak inversion, gate area for offset
 
 * FOLDING SINKS
 * Each fold node sinks 1.5 times the pair current (5/8 Itail fixed, Itail/8 trim), so
 * its cascode and load run at Itail/4. The reference stays at Itail/4, because gate
 * leakage of the long sinks took up to a quarter of an Itail/8 reference at ff_hot.
 xmpr nbias ib vdd vdd sg13_lv_pmos w=4u l=4u ng=2 $ two units, Itail/4
-xmnr nbias nbias vss vss sg13_lv_nmos w=0.3u l=100u ng=2 $ two sink fingers, Itail/8 each
-xmfp foldp nbias vss vss sg13_lv_nmos w=0.75u l=100u ng=5 $ five sink fingers, 5/8 Itail
-xmfn foldn nbias vss vss sg13_lv_nmos w=0.75u l=100u ng=5 $ five sink fingers, 5/8 Itail
+xmnr_1 nbias nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of two for the reference
+xmnr_2 nbias nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of two for the reference
+xmfp_1 foldp nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of five for 5/8 Itail
+xmfp_2 foldp nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of five for 5/8 Itail
+xmfp_3 foldp nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of five for 5/8 Itail
+xmfp_4 foldp nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of five for 5/8 Itail
+xmfp_5 foldp nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of five for 5/8 Itail
+xmfn_1 foldn nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of five for 5/8 Itail
+xmfn_2 foldn nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of five for 5/8 Itail
+xmfn_3 foldn nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of five for 5/8 Itail
+xmfn_4 foldn nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of five for 5/8 Itail
+xmfn_5 foldn nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of five for 5/8 Itail
 
 * CASCODE BIAS
 * The stack puts the fold node about one sink Vgs above vss, which the long sinks
 * need in moderate inversion. A cascode gate on nbias left them in triode.
 xmpc ncas ib vdd vdd sg13_lv_pmos w=2u l=4u $ one unit, Itail/8
 xmnc2 ncas ncas ncasl vss sg13_lv_nmos w=0.25u l=2.5u $ 20 times the cascode density, lifts the fold node
-xmnc1 ncasl ncasl vss vss sg13_lv_nmos w=0.15u l=200u $ sink replica at twice the sink finger density
+xmnc1 ncasl ncasl vss vss sg13_lv_nmos w=0.15u l=200u $ sink replica at twice the sink density
 
 * CASCODES AND LOADS
 xmcp outp ncas foldp vss sg13_lv_nmos w=2u l=0.5u $ wide, weak inversion for the fold pole
@@ -36,15 +55,28 @@ xmlp loadp ib vdd vdd sg13_lv_pmos w=4u l=4u ng=2 $ two units, Itail/4
 xmln loadn ib vdd vdd sg13_lv_pmos w=4u l=4u ng=2 $ two units, Itail/4
 
 * COMMON-MODE FEEDBACK
+* Each sense device is 4 um by 4 um in four quarters of its quad.
 xmsp sensep ib vdd vdd sg13_lv_pmos w=2u l=4u $ one unit, Itail/8
 xmsn sensen ib vdd vdd sg13_lv_pmos w=2u l=4u $ one unit, Itail/8
-xmsp1 vss outp sensep sensep sg13_lv_pmos w=4u l=4u $ same current density as the pair
-xmsp2 sense vcm sensep sensep sg13_lv_pmos w=4u l=4u $ same current density as the pair
-xmsn1 vss outn sensen sensen sg13_lv_pmos w=4u l=4u $ same current density as the pair
-xmsn2 sense vcm sensen sensen sg13_lv_pmos w=4u l=4u $ same current density as the pair
+xmsp1_1 vss outp sensep sensep sg13_lv_pmos w=1u l=4u $ quarter, same current density as the pair
+xmsp1_2 vss outp sensep sensep sg13_lv_pmos w=1u l=4u $ quarter, same current density as the pair
+xmsp1_3 vss outp sensep sensep sg13_lv_pmos w=1u l=4u $ quarter, same current density as the pair
+xmsp1_4 vss outp sensep sensep sg13_lv_pmos w=1u l=4u $ quarter, same current density as the pair
+xmsp2_1 sense vcm sensep sensep sg13_lv_pmos w=1u l=4u $ quarter, same current density as the pair
+xmsp2_2 sense vcm sensep sensep sg13_lv_pmos w=1u l=4u $ quarter, same current density as the pair
+xmsp2_3 sense vcm sensep sensep sg13_lv_pmos w=1u l=4u $ quarter, same current density as the pair
+xmsp2_4 sense vcm sensep sensep sg13_lv_pmos w=1u l=4u $ quarter, same current density as the pair
+xmsn1_1 vss outn sensen sensen sg13_lv_pmos w=1u l=4u $ quarter, same current density as the pair
+xmsn1_2 vss outn sensen sensen sg13_lv_pmos w=1u l=4u $ quarter, same current density as the pair
+xmsn1_3 vss outn sensen sensen sg13_lv_pmos w=1u l=4u $ quarter, same current density as the pair
+xmsn1_4 vss outn sensen sensen sg13_lv_pmos w=1u l=4u $ quarter, same current density as the pair
+xmsn2_1 sense vcm sensen sensen sg13_lv_pmos w=1u l=4u $ quarter, same current density as the pair
+xmsn2_2 sense vcm sensen sensen sg13_lv_pmos w=1u l=4u $ quarter, same current density as the pair
+xmsn2_3 sense vcm sensen sensen sg13_lv_pmos w=1u l=4u $ quarter, same current density as the pair
+xmsn2_4 sense vcm sensen sensen sg13_lv_pmos w=1u l=4u $ quarter, same current density as the pair
 * The loop leaves the cell as sense and trim, which the level above joins, so
 * a bench can break it with no probe inside the drawn core.
-xmnt trim trim vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, the sink finger density
+xmnt trim trim vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, the sink density
 xmtp foldp trim vss vss sg13_lv_nmos w=0.15u l=100u $ trim sink, 1:1 with the diode
 xmtn foldn trim vss vss sg13_lv_nmos w=0.15u l=100u $ trim sink, 1:1 with the diode
 

@@ -5,8 +5,16 @@ xmpb ib ib vdd vdd sg13_lv_pmos w=4u l=4u ng=2 $ two 2/4 units, 1:1 with the tai
 xmpt tail ib vdd vdd sg13_lv_pmos w=4u l=4u ng=2 $ long L, so the tail matches the diode at 6 UT of Vsd
 
 * INPUT PAIR
-xmp1 foldn inp tail tail sg13_lv_pmos w=6u l=4u ng=2 $ weak inversion
-xmp2 foldp inn tail tail sg13_lv_pmos w=6u l=4u ng=2 $ weak inversion
+* Each side is 6 um by 4 um in four quarters of the common-centroid quad, each its own
+* instance as in the layout, so that each draws its own mismatch.
+xmp1_1 foldn inp tail tail sg13_lv_pmos w=1.5u l=4u $ quarter of the side, weak inversion
+xmp1_2 foldn inp tail tail sg13_lv_pmos w=1.5u l=4u $ quarter of the side, weak inversion
+xmp1_3 foldn inp tail tail sg13_lv_pmos w=1.5u l=4u $ quarter of the side, weak inversion
+xmp1_4 foldn inp tail tail sg13_lv_pmos w=1.5u l=4u $ quarter of the side, weak inversion
+xmp2_1 foldp inn tail tail sg13_lv_pmos w=1.5u l=4u $ quarter of the side, weak inversion
+xmp2_2 foldp inn tail tail sg13_lv_pmos w=1.5u l=4u $ quarter of the side, weak inversion
+xmp2_3 foldp inn tail tail sg13_lv_pmos w=1.5u l=4u $ quarter of the side, weak inversion
+xmp2_4 foldp inn tail tail sg13_lv_pmos w=1.5u l=4u $ quarter of the side, weak inversion
 
 * FOLDING SINKS BY REPLICA
 xmpr nbias ib vdd vdd sg13_lv_pmos w=3u l=4u $ 3/4 of the tail, one sink's current

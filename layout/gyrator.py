@@ -26,20 +26,24 @@ GAP = 3.0         # between groups, over the 1.8 um NWell space of unlike nets
 SPACE = 2.0       # between a part and a channel
 
 # FLOOR PLAN
-# Row groups from left to right, each (body, lower row, upper row) at one x. A tuple is a pair in common
-# centroid, ABBA in the upper row over BAAB in the lower one with a dummy at each end, and body None is an
-# NMOS group on the substrate. Each OTA's sinks stand under its input pair to keep the folding nodes short,
-# paired sinks in two columns with the drains between and a two-finger pair as a quad (AB over BA).
-INPUT, SENSE_P, SENSE_N = ("xmp1", "xmp2"), ("xmsp1", "xmsp2"), ("xmsn1", "xmsn2")
-OTA = {"rows": [("vdd", ["xmpr"], ["xmsp", "xmsn"]), ("sensep", SENSE_P, SENSE_P), ("sensen", SENSE_N, SENSE_N),
-                ("tail", INPUT, INPUT), (None, ["xmcp", "xmcn", "xmnc2"], []),
-                ("vdd", ["xmpc", "xmpb"], ["xmpt", "xmlp", "xmln"]), ("loadp", ["xmkp"], []), ("loadn", ["xmkn"], [])],
-       "sinks": [("xmfp", "xmfn"), ("xmtp", "xmtn"), ("xmnr", "xmnt")]}
-OTA_DAMP = {"rows": [("tail", INPUT, INPUT), (None, ["xmcp", "xmcn", "xmnc2"], []),
+# Row groups from left to right, each (body, lower row, upper row) at one x. A list is drawn as one PCell a
+# device, fingers and all. A tuple is a quad of a pair in common centroid, BAAB in the lower row under ABBA
+# in the upper one, one single-finger device a place and a dummy at each end. Body None is an NMOS group on
+# the substrate. Each OTA's sinks stand under its input pair to keep the folding nodes short, paired sinks
+# in two columns with the drains between.
+INPUT = ("xmp2_1", "xmp1_1", "xmp1_2", "xmp2_2"), ("xmp1_3", "xmp2_3", "xmp2_4", "xmp1_4")
+SENSE_P = ("xmsp2_1", "xmsp1_1", "xmsp1_2", "xmsp2_2"), ("xmsp1_3", "xmsp2_3", "xmsp2_4", "xmsp1_4")
+SENSE_N = ("xmsn2_1", "xmsn1_1", "xmsn1_2", "xmsn2_2"), ("xmsn1_3", "xmsn2_3", "xmsn2_4", "xmsn1_4")
+FOLD = ("xmfp_1", "xmfp_2", "xmfp_3", "xmfp_4", "xmfp_5"), ("xmfn_1", "xmfn_2", "xmfn_3", "xmfn_4", "xmfn_5")
+OTA = {"rows": [("vdd", ["xmpr"], ["xmsp", "xmsn"]), ("sensep", *SENSE_P), ("sensen", *SENSE_N), ("tail", *INPUT),
+                (None, ["xmcp", "xmcn", "xmnc2"], []), ("vdd", ["xmpc", "xmpb"], ["xmpt", "xmlp", "xmln"]),
+                ("loadp", ["xmkp"], []), ("loadn", ["xmkn"], [])],
+       "sinks": [FOLD, (("xmtp",), ("xmtn",)), (("xmnr_1", "xmnr_2"), ("xmnt",))]}
+OTA_DAMP = {"rows": [("tail", *INPUT), (None, ["xmcp", "xmcn", "xmnc2"], []),
                      ("vdd", ["xmpr", "xmpc", "xmlp", "xmln"], ["xmpb", "xmpt"]), ("loadp", ["xmkp"], []),
                      ("loadn", ["xmkn"], [])],
             "sinks": ["xmfp", "xmfn", "xmnr"]}
-REPLICA = {"rows": [("vtail", ["xmvp"], []), ("vdd", ["xmvt"], [])], "sinks": ["xmvd", "xmvs"]}
+REPLICA = {"rows": [("vtail", ["xmvp"], []), ("vdd", ["xmvt"], [])], "sinks": ["xmvd_1", "xmvd_2", "xmvs_1", "xmvs_2"]}
 PLAN = {"x1": OTA, "x2": OTA, "x3": OTA_DAMP, "": REPLICA}
 BIAS = "xmnc1"  # of each OTA, 200 um long
 # Bank and vcm replica at the left, bias stack and OTAs at the right, node B below and node A above
@@ -92,7 +96,7 @@ def check_plan():
     wanted = [("", f"xc{node}{unit}") for node in "ab" for unit in ARRAY]
     for instance, plan in PLAN.items():
         names = [name for _, *halves in plan["rows"] for half in halves for name in half]
-        names += [name for entry in plan["sinks"] for name in ((entry,) if isinstance(entry, str) else entry)]
+        names += [name for entry in plan["sinks"] for name in ((entry,) if isinstance(entry, str) else sum(entry, ()))]
         if instance:
             if instance not in GYRATOR:
                 sys.exit(f"layout/gyrator.py: the floor plan places {instance}, which circuits/gyrator.sp lacks")
@@ -185,20 +189,27 @@ def mos(cell, device, x, w, ng):
     return x + made.dbbox().right, terminals, made.dbbox().top
 
 
-def group(cell, found, rename, body, names, x, half):
+def single(found, name):
+    """A device that the layout draws apart from its neighbours, which must be one finger in the netlist."""
+    if found[name][7] != 1:
+        sys.exit(f"layout/gyrator.py: {name} is drawn as single-finger devices, so each must be its own "
+                 f"instance, but the netlist gives it ng={found[name][7]}")
+    return found[name]
+
+
+def group(cell, found, rename, body, names, x):
     """A well, or the substrate, with its devices and a tie strip under them. Returns the right edge and terminals."""
     if isinstance(names, tuple):
-        first, second = (found[name] for name in names)
-        dummy = (rename(body),) * 4 + first[4:7] + (1,)
-        order = "ABBA" if half == "upper" else "BAAB"
-        units = [(dummy, 4)] + [((first, second)[letter == "B"], 4) for letter in order] + [(dummy, 4)]
+        first = single(found, names[0])
+        dummy = (rename(body),) * 4 + first[4:]
+        devices = [dummy] + [single(found, name) for name in names] + [dummy]
     else:
-        units = [(found[name], 1) for name in names]
+        devices = [found[name] for name in names]
     terminals, right, reach = [], x + 1.2, 0.0
-    for device, split in units:
+    for device in devices:
         if body:
             assert device[3] == rename(body), device
-        right, more, height = mos(cell, device, right, device[5] / split, device[7] if split == 1 else 1)
+        right, more, height = mos(cell, device, right, device[5], device[7])
         terminals += more
         reach = max(reach, height)
         right += 0.8
@@ -224,7 +235,7 @@ def rows(instances):
             right = x
             for (half, cell), names in zip(cells.items(), halves):
                 if names:
-                    end, more = group(cell, found, rename, body, names, x, half)
+                    end, more = group(cell, found, rename, body, names, x)
                     terminals[half] += more
                     right = max(right, end)
             x = right + GAP
@@ -286,9 +297,8 @@ def bank_units():
 
 
 def units(found, names):
-    """Stack units of the named devices, one per finger."""
-    return [found[name][:2] + (found[name][5] / found[name][7], found[name][6])
-            for name in names for _ in range(found[name][7])]
+    """Stack units of the named devices, one device a unit."""
+    return [device[:2] + device[5:7] for device in (single(found, name) for name in names)]
 
 
 def sinks(instance):
@@ -298,7 +308,7 @@ def sinks(instance):
         if isinstance(entry, str):
             columns[1].extend(units(found, [entry]))
             continue
-        first, second = (units(found, [name]) for name in entry)
+        first, second = (units(found, side) for side in entry)
         for index, pair in enumerate(zip(first, second)):
             columns[0].append(pair[index % 2])
             columns[1].append(pair[1 - index % 2])
