@@ -1,0 +1,40 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+KLAYOUT_PATH = os.environ.get("KLAYOUT_PATH", f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/klayout")
+
+SINK = "xmnr_2 nbias nbias vss vss sg13_lv_nmos w=0.15u l=100u"
+
+
+def build(tmp_path, old, new):
+    """Runs the layout script on a copy of the project whose circuits/ota.sp has old replaced by new."""
+    for folder in ("circuits", "layout"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    ota = tmp_path / "circuits/ota.sp"
+    assert old in ota.read_text()
+    ota.write_text(ota.read_text().replace(old, new))
+    (tmp_path / "tmp").mkdir()
+    environment = os.environ | {"KLAYOUT_PATH": KLAYOUT_PATH, "TMPDIR": str(tmp_path / "tmp")}
+    return subprocess.run([PYTHON_EXE, str(tmp_path / "layout/gyrator.py"), str(tmp_path / "gyrator.gds")],
+                          capture_output=True, text=True, env=environment, cwd=tmp_path)
+
+
+# DEVICES DRAWN APART
+# A device that the layout draws as several single-finger devices must be as many instances in the schematic,
+# because the kit's mismatch model draws one width error for each instance.
+@pytest.mark.parametrize("old, new, says", [
+    (SINK, SINK.replace("w=0.15u", "w=0.3u") + " ng=2", "xmnr_2 is drawn as single-finger devices"),
+    (SINK, SINK.replace("xmnr_2", "xmnr"), "places xmnr_2 in x1 (ota)"),
+    ("xmp1_4 foldn", "xmp1_5 foldn", "places xmp1_4 in x1 (ota)"),
+], ids=["merged_sinks", "renamed_sink", "renamed_quarter"])
+def test_layout_stops_on_a_schematic_unlike_the_drawing(tmp_path, old, new, says):
+    result = build(tmp_path, old, new)
+    assert result.returncode != 0
+    assert says in result.stderr
+    assert not (tmp_path / "gyrator.gds").exists()
