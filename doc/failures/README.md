@@ -21,6 +21,7 @@ Each note gives a failure met on the way, its cause and its fix.
 | dac_bench_vectors.md | The DAC bench lost its vectors between operating points. |
 | dac_switch_leakage.md | Branch switches and their inverters leaked through gate tunnelling and at ff_hot. |
 | damp_sinks_in_triode.md | gm3's folding sinks in triode at fs and ff hot raised Q and gain. |
+| drawn_devices_mismatch.md | Sinks and quad quarters drawn apart were multi-finger instances in the schematic, which drew too little mismatch. |
 | f0_centre.md | The first core's centre was a quarter high, because the kit's slope factor is low. |
 | fold_node_wiring.md | Wiring on the folding nodes of the first drawn core raised Q to 19 and more. |
 | gate_leakage_references.md | Gate leakage of the long sinks starved the OTA references at ff_hot. |

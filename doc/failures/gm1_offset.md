@@ -11,3 +11,5 @@ Changes and what they cost:
 The last sizing then failed the start-up row in the whole channel: node A's common mode sat 68 mV below vcm at ff_hot, from the operating point and after 10 ms alike, against 50 mV. The first sizing, which holds node A within 10 mV there, stands, and the offset rows stay open. The next step is more current in the folding node, or two trim units in series, with the CMFB range checked at ff_hot.
 
 The cascodes at Itail/4 later put the fixed sinks at five fingers of 0.15 by 100 um carrying 5/8 of the tail (design note on THD under load). Their larger area took the offset to 1.89 mV at 3 sigma (offset bench, 30 seeds at tt, schematic), still over both limits.
+
+The schematic then wrote the sinks as multi-finger instances, which the kit's mismatch model draws as one width error each, while the layout draws every finger apart. With one instance for each drawn device the same bench gives 2.91 mV at 3 sigma (note on the mismatch of devices drawn apart).
