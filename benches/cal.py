@@ -14,7 +14,7 @@ from measure import filter, spice, table  # noqa: E402
 TONE_HZ = 1000.0
 HALF_CLOCK_S = 15.625e-6  # 32 kHz system clock
 FIRST_EDGE_S = 15.625e-6  # first tone edge of the cosimulation shell
-SEARCH_END_S = 104e-3     # past a clean search and its recheck (datasheet, Calibration)
+SEARCH_LIMIT_S = 300e-3   # three searches, the most that the logic makes (datasheet, Calibration)
 RAMP_S = 100e-6           # supply ramp at power-up
 PINS = "done busy tone cmp_en clamp strobe d4 d3 d2 d1 d0"
 LOGIC = ROOT / "build/cal_cosim.vvp"
@@ -71,15 +71,24 @@ abits [cmp] [cmp_bit] to_bits
 alogic [cmp_bit] [done_bit busy_bit tone_bit enable_bit clamp_bit strobe_bit code4 code3 code2 code1 code0] search
 avolts [done_bit busy_bit tone_bit enable_bit clamp_bit strobe_bit code4 code3 code2 code1 code0] [{PINS}] to_volts
 
+* END OF THE SEARCH
+* The run stops about 20 us after done rises, once every logic output has
+* settled, so a restarted search runs on and a clean one costs no more.
+rdone done done_late 1meg
+cdone done_late 0 10p
+
 .control
-save {PINS} bpp bpn
-tran 5u {SEARCH_END_S:g} 0 10u uic
+save {PINS} bpp bpn done_late
+stop when v(done_late) > {0.9 * vdd:g}
+tran 5u {SEARCH_LIMIT_S:g} 0 10u uic
 let node_b = v(bpp) - v(bpn)
 set wr_singlescale
 set wr_vecnames
-wrdata trajectory.txt d4 d3 d2 d1 d0 tone cmp_en node_b
+wrdata trajectory.txt d4 d3 d2 d1 d0 tone cmp_en clamp node_b
 meas tran done_s when v(done)={vdd / 2:g} rise=1
-{chr(10).join(f"meas tran final_{pin} find v({pin}) at={SEARCH_END_S * 0.999:g}" for pin in PINS.split())}
+let last = length(time) - 1
+{chr(10).join(f"let final_{pin} = v({pin})[last]" for pin in PINS.split())}
+print {" ".join(f"final_{pin}" for pin in PINS.split())}
 .endc
 .end
 """

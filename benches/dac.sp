@@ -38,7 +38,8 @@ xbank ibl 0 bank
 
 * VCM REPLICA DIODE
 vpvcm ivcm ivcml 0
-xnvcm ivcml ivcml 0 0 sg13_lv_nmos w=0.3u l=100u ng=2 $ the core's xmvd
+xnvcm_1 ivcml ivcml 0 0 sg13_lv_nmos w=0.15u l=100u $ the core's xmvd_1
+xnvcm_2 ivcml ivcml 0 0 sg13_lv_nmos w=0.15u l=100u $ the core's xmvd_2
 
 * COMPARATOR ON ICMP
 * Strobe low and enable through kit buffers as in the channel, clamp held

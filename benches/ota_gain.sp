@@ -10,8 +10,10 @@ iibs ibs vss 8n
 * COMMON-MODE REFERENCE
 * Same devices as the core's vcm generator, so the pair sees its own input common mode.
 iivcm vdd ivcm 4n
-xmvd ivcm ivcm vss vss sg13_lv_nmos w=0.3u l=100u ng=2
-xmvs vcm ivcm vss vss sg13_lv_nmos w=0.3u l=100u ng=2
+xmvd_1 ivcm ivcm vss vss sg13_lv_nmos w=0.15u l=100u
+xmvd_2 ivcm ivcm vss vss sg13_lv_nmos w=0.15u l=100u
+xmvs_1 vcm ivcm vss vss sg13_lv_nmos w=0.15u l=100u
+xmvs_2 vcm ivcm vss vss sg13_lv_nmos w=0.15u l=100u
 xmvp vcm vcm vtail vtail sg13_lv_pmos w=6u l=4u
 xmvt vtail vcm vdd vdd sg13_lv_pmos w=0.3u l=20u
 

@@ -55,7 +55,7 @@ def bandpass(runs, out):
 
 def calibration(runs, out):
     columns = table.read_table(folder(runs, "cal", "tt") / "trajectory.txt",
-                               ["time", "d4", "d3", "d2", "d1", "d0", "cmp_en", "node_b"])
+                               ["time", "d4", "d3", "d2", "d1", "d0", "cmp_en", "clamp", "node_b"])
     vdd = max(columns["d4"].max(), columns["cmp_en"].max())
     code = sum((columns[f"d{bit}"] > vdd / 2) * (1 << bit) for bit in range(5))
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.3), sharex=True)
@@ -65,7 +65,13 @@ def calibration(runs, out):
     top.set_title("Calibration search at tt, whole channel in d_cosim")
     top.grid(True, alpha=0.3)
     bottom.plot(1e3 * columns["time"], 1e3 * columns["node_b"], linewidth=0.5)
-    bottom.set_ylabel("node B (mV)")
+
+    # reads, from each fall of clamp to its rise, while the comparator is on
+    reading = (columns["clamp"] < vdd / 2) & (columns["cmp_en"] > vdd / 2)
+    edges = np.flatnonzero(np.diff(reading.astype(int)))
+    for start, end in zip(edges[::2], edges[1::2]):
+        bottom.axvspan(1e3 * columns["time"][start], 1e3 * columns["time"][end], color="tab:orange", alpha=0.3, linewidth=0)
+    bottom.set_ylabel("node B (mV), reads shaded")
     bottom.set_xlabel("time (ms)")
     bottom.grid(True, alpha=0.3)
     figure.tight_layout()
