@@ -33,17 +33,18 @@ vbias icmp ibcmp 0 $ probe, bias current
 
 * NODE B MODEL
 * Half the differential input sits on each of vpos and vneg. Each read holds a
-* DC level and steps between the fall of clamp and the strobe; the level is
-* +5 mV for reads 0 to 4 and -5 mV from read 5. Read 0 has no step and gives
-* the hold drift. Steps: +1, -1, +0.3, -0.3, -1, +1, -0.3, +0.3 mV in reads 1
-* to 8, and +1 mV in read 9 with en low.
+* DC level and steps between the fall of clamp and the strobe. Read 0 holds
+* zero and gives the hold drift, reads 1 to 4 sit on +5 mV and reads 5 to 9 on
+* -5 mV. The steps are +1, -1, +0.3, -0.3, -1, +1, -0.3 and +0.3 mV in reads 1
+* to 8, and +1 mV in read 9 with en low. The operating point sees zero, so the
+* two sides of the coupling .ac stay symmetric.
 .param t1=1.5m
 .param period=2m
 .param settle=10u
 .param back=20u
 .csparam t1={t1}
 .csparam period={period}
-vpos srcp vcm ac 0.5 pwl(0 2.5m
+vpos srcp vcm ac 0.5 pwl(0 0 {shift + t1 + 0.5m + back} 0 {shift + t1 + 0.5m + back + 1u} 2.5m
 + {shift + t1 + 1 * period + settle} 2.5m {shift + t1 + 1 * period + settle + 1u} 3m
 + {shift + t1 + 1 * period + 0.5m + back} 3m {shift + t1 + 1 * period + 0.5m + back + 1u} 2.5m
 + {shift + t1 + 2 * period + settle} 2.5m {shift + t1 + 2 * period + settle + 1u} 2m
@@ -104,7 +105,7 @@ let vcm_v = v(vcm)
 print vcm_v tail_vsd_mv tail_vsd_ut
 
 * PREAMPLIFIER
-save inp inn xcmp.pre_p xcmp.pre_n vprobep#branch vproben#branch
+save inp inn xcmp.pre_p xcmp.pre_n xcmp.latp xcmp.latn vprobep#branch vproben#branch
 ac dec 40 10 10meg
 let h = (v(xcmp.pre_p) - v(xcmp.pre_n)) / (v(inp) - v(inn))
 let hdb = db(h)
@@ -122,9 +123,30 @@ let phase_1k_deg = -ph1k
 let input_cap_pf = cin1k * 1e12
 print gain_db bw_khz phase_1k_deg input_cap_pf
 
+* COUPLING
+* With clamp high the switch conductance sits in the imaginary part of
+* pre/lat and the real part is (Cc + Cin) / Cc, so the divider needs no
+* operating point with floating latch inputs. A DC input at the operating
+* point turns a little of the signal into common mode, which the clamped
+* side does not attenuate, and spoils each side's figure.
+let divider_p = 1 / real(v(xcmp.pre_p) / v(xcmp.latp))
+let divider_n = 1 / real(v(xcmp.pre_n) / v(xcmp.latn))
+let divider = 1 / real((v(xcmp.pre_p) - v(xcmp.pre_n)) / (v(xcmp.latp) - v(xcmp.latn)))
+meas ac divider_p10k find divider_p at=10k
+meas ac divider_n10k find divider_n at=10k
+meas ac divider10k find divider at=10k
+let ratio_p = divider_p10k / (1 - divider_p10k)
+let ratio_n = divider_n10k / (1 - divider_n10k)
+let coupling_ratio = ratio_p
+if ratio_n < ratio_p
+  let coupling_ratio = ratio_n
+end
+let latch_gain = 10 ^ (gain_db / 20) * divider10k
+print coupling_ratio
+
 * DECISIONS
 save clk clamp en out vdd vsupply#branch vbias#branch xcmp.latp xcmp.latn inp inn
-tran 1u 20.2m
+tran 1u 20.2m 0 5u
 let half = v(vdd)[0] / 2
 let high = 0.9 * v(vdd)[0]
 let t2read6 = t1 + 6 * period + 0.4e-3
@@ -148,7 +170,8 @@ let hold_to = t1 + 0.499e-3
 let held = v(xcmp.latp) - v(xcmp.latn)
 meas tran held_start find held at=$&hold_from
 meas tran held_end find held at=$&hold_to
-let held_change = held_end - held_start
+let hold_drift_mv = (held_end - held_start) / ac1.latch_gain * 1e3
+print hold_drift_mv
 
 * one sample after every strobe, on the 1 us grid of the transient
 linearize out vdd
@@ -165,24 +188,5 @@ while k < 9
   let k = k + 1
 end
 print errors
-
-* COUPLING
-* With clamp held low the latch inputs float on the coupling capacitors, and
-* the .ac gives the divider and the gain from node B to the latch side.
-let clamp_low = 0 - v(vdd)[0]
-alter vclampoff dc = $&clamp_low
-save inp inn xcmp.pre_p xcmp.pre_n xcmp.latp xcmp.latn
-ac lin 1 1k 1k
-let ap = mag(v(xcmp.latp) / v(xcmp.pre_p))
-let an = mag(v(xcmp.latn) / v(xcmp.pre_n))
-let ratio_p = ap / (1 - ap)
-let ratio_n = an / (1 - an)
-let coupling_ratio = ratio_p
-if ratio_n < ratio_p
-  let coupling_ratio = ratio_n
-end
-let latch_gain = mag((v(xcmp.latp) - v(xcmp.latn)) / (v(inp) - v(inn)))
-let hold_drift_mv = tran1.held_change / latch_gain * 1e3
-print coupling_ratio latch_gain hold_drift_mv
 .endc
 .end

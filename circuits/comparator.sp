@@ -37,48 +37,53 @@ xmbpoff pb en vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ holds the tail off
 
 * CLAMP REFERENCE
 xmrsrc vref pb vdd vdd sg13_lv_pmos w=2u l=2u $ one tail unit, 55 nA
-xmrdio vref vref vss vss sg13_lv_nmos w=0.5u l=2u $ sets the latch input level
+xmrdio vref vref vss vss sg13_lv_nmos w=0.3u l=20u $ long and narrow, 0.26 to 0.38 V for the latch pair
 xmroff vref enb vss vss sg13_lv_nmos w=0.3u l=1u $ holds the reference at vss while idle
 
 * PREAMPLIFIER
-* While idle a diode trickles 0.5 nA (tt, in the channel) into the tail. It
-* holds the tail a little above node B, with the pair in weak inversion as when
-* active. A tail pulled to vss accumulated the gates and moved f0 by 2%, and a
-* floating tail left the operating point to leakage.
+* While idle a diode trickles a fraction of a nA (tt, in the channel) into the
+* tail. It holds the tail a little above node B, with the pair in weak inversion
+* as when active. A tail pulled to vss accumulated the gates and moved f0 by 2%,
+* and a floating tail left the operating point to leakage.
 xmtail tail pb vdd vdd sg13_lv_pmos w=40u l=2u ng=20 $ 20 units, 1.1 uA
 xmtrickle tail tail vdd vdd sg13_lv_pmos w=0.15u l=40u $ long and narrow, 27 nA at most at ff_hot
 * The pair's gates sit on node B, so their tunnelling current loads it. At
 * 416 um2 a side they leaked 0.47 nA each to the grounded drains at ff_hot
 * while idle, which took gm2's trim current and left the whole channel's
 * operating point to source or transient stepping there and at ss_cold.
-xmin1 pre_n inp tail tail sg13_lv_pmos w=40u l=0.5u ng=4 $ provisional
-xmin2 pre_p inn tail tail sg13_lv_pmos w=40u l=0.5u ng=4 $ provisional
+* Node B sits one replica Vsg and one tail Vsd below vdd, so the pair's Vsg
+* takes the tail's headroom. Its offset cancels in the double-sampled read,
+* so it is short and wide for a low Vsg.
+xmin1 pre_n inp tail tail sg13_lv_pmos w=120u l=0.5u ng=12 $ W/L 240, tail Vsd 4.9 UT at least, 60 um2
+xmin2 pre_p inn tail tail sg13_lv_pmos w=120u l=0.5u ng=12 $ W/L 240, tail Vsd 4.9 UT at least, 60 um2
 
 * Each input also sees the in-phase output through the overlap of a dummy of
 * half the pair width, which cancels the Miller part of the pair's drain overlap
 * at any gain and turns a differential kick from the latch into common mode.
-xmneut1 pre_p inp pre_p vdd sg13_lv_pmos w=20u l=0.13u ng=2 $ overlap equals half the pair's, channel off
-xmneut2 pre_n inn pre_n vdd sg13_lv_pmos w=20u l=0.13u ng=2 $ overlap equals half the pair's, channel off
+xmneut1 pre_p inp pre_p vdd sg13_lv_pmos w=60u l=0.13u ng=6 $ overlap equals half the pair's, channel off
+xmneut2 pre_n inn pre_n vdd sg13_lv_pmos w=60u l=0.13u ng=6 $ overlap equals half the pair's, channel off
 
 * In weak inversion the gain is the load drop over n Ut, so the drop cannot
 * shrink without the gain. The outputs sit 0.22 V under the tail at ff, 70 C
 * with wcs rppd and node B at 0.65 V. At 1.25 MOhm the pair went into triode
 * there and the gain fell to 10.7 dB.
-xrload1 pre_n vss vss rppd w=0.65u l=2400u $ 0.95 MOhm, gain 14 at 0.55 uA with the 104 um2 pair, 1560 um2 for match
-xrload2 pre_p vss vss rppd w=0.65u l=2400u $ 0.95 MOhm, gain 14 at 0.55 uA with the 104 um2 pair, 1560 um2 for match
+xrload1 pre_n vss vss rppd w=0.65u l=2400u $ 0.95 MOhm, gain 14 at 0.55 uA, 1560 um2 for match
+xrload2 pre_p vss vss rppd w=0.65u l=2400u $ 0.95 MOhm, gain 14 at 0.55 uA, 1560 um2 for match
 
 * COUPLING AND CLAMP
-* The top plates face the latch, so the bottom plate's parasitic loads the preamplifier.
-xccp latp pre_p cap_cmim w=25u l=25u $ provisional
-xccn latn pre_n cap_cmim w=25u l=25u $ provisional
-xmclp latp clampi vref vss sg13_lv_nmos w=0.3u l=2u $ provisional
-xmcln latn clampi vref vss sg13_lv_nmos w=0.3u l=2u $ provisional
+* While clampi is high the latch inputs sit at vref and each capacitor stores
+* its preamplifier output. The top plates face the latch, so the bottom
+* plate's parasitic loads the preamplifier instead.
+xccp latp pre_p cap_cmim w=18u l=18u $ 0.49 pF, 18 to 24 times the latch input
+xccn latn pre_n cap_cmim w=18u l=18u $ 0.49 pF, 18 to 24 times the latch input
+xmclp latp clampi vref vss sg13_lv_nmos w=0.3u l=2u $ long against leakage and charge injection
+xmcln latn clampi vref vss sg13_lv_nmos w=0.3u l=2u $ long against leakage and charge injection
 
 * STRONGARM LATCH
 xmltail ltail clki vss vss sg13_lv_nmos w=1u l=1u $ long against leakage while idle
 xmltailoff ltail en vdd vdd sg13_lv_pmos w=0.3u l=1u $ holds the latch tail at vdd while idle, at vss the input pair leaked 290 nA at ff_hot
-xmlin1 dp latp ltail vss sg13_lv_nmos w=8u l=1u ng=4 $ provisional
-xmlin2 dn latn ltail vss sg13_lv_nmos w=8u l=1u ng=4 $ provisional
+xmlin1 dp latp ltail vss sg13_lv_nmos w=8u l=1u ng=4 $ 8 um2, offset under preamplifier gain, small against the coupling capacitor
+xmlin2 dn latn ltail vss sg13_lv_nmos w=8u l=1u ng=4 $ 8 um2, offset under preamplifier gain, small against the coupling capacitor
 xmlxn1 sa sb dp vss sg13_lv_nmos w=8u l=1u ng=4 $ cross pair, 8 um2 for match
 xmlxn2 sb sa dn vss sg13_lv_nmos w=8u l=1u ng=4 $ cross pair, 8 um2 for match
 xmlxp1 sa sb vdd vdd sg13_lv_pmos w=8u l=1u ng=4 $ cross pair, 8 um2 for match

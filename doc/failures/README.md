@@ -9,13 +9,16 @@ Each note gives a failure met on the way, its cause and its fix.
 | cal_search_operating_point.md | Any XSPICE device in the cal deck broke ngspice's stepping at ss_cold, so the search starts at power-up. |
 | cal_timestep_reference.md | The cal run stopped at a strobe on a bench reference node with almost no capacitance. |
 | channel_operating_point.md | The whole channel had no operating point while the idle comparator held two states and floating nodes. |
+| comparator_bench_coupling.md | The comparator bench's coupling .ac had no operating point with clamp low, and each side's figure read common mode. |
 | comparator_bias_mirror.md | The comparator's bias mirror ran 50% high through DIBL. |
+| comparator_clamp_reference.md | The first clamp reference put the latch inputs at 0.22 V, and a decision took 100 ns. |
 | comparator_gate_leakage.md | Gate leakage of the preamplifier pair on node B left two operating points to the fallback. |
 | comparator_idle_leakage.md | The idle comparator drew 35.6 nA at ff_hot through its bias switch and logic leakage. |
 | comparator_idle_state.md | The idle comparator missed one DC state in three places. |
 | comparator_miller.md | The preamplifier's Miller capacitance on node B would move f0 when cmp_en falls. |
 | comparator_preamplifier_headroom.md | The preamplifier lost gain at ff with wcs resistors. |
 | comparator_sr_offset.md | The SR latch loaded the latch nodes by its stored state and gave 0.5 mV of offset. |
+| comparator_tail_headroom.md | The preamplifier's tail had 2.2 to 3.2 UT of Vsd at node B's common mode in the channel. |
 | core_bench_ideal_bias.md | The core bench on ideal bias and a fixed load sat off the channel's f0 and Q. |
 | dac_bench_loads.md | The DAC bench's stand-in loads put ib and icmp off their levels in the channel. |
 | dac_bench_vectors.md | The DAC bench lost its vectors between operating points. |
