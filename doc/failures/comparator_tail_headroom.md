@@ -10,14 +10,36 @@ Once the comparator reads node B by double sampling, the pair's offset cancels a
 
 | point | vcm | tail Vsd before | tail Vsd after |
 |---|---|---|---|
-| tt | 0.818 V | 73.2 mV, 2.83 UT | TT_AFTER |
-| ss_cold | 0.629 V | 75.9 mV, 3.22 UT | SS_AFTER |
-| ff_hot | 1.024 V | 72.9 mV, 2.47 UT | FF_AFTER |
-| ss_cold, 70 C | 0.667 V | 93.1 mV, 3.15 UT | SS70_AFTER |
-| ff_hot, 0 C | 0.988 V | 52.5 mV, 2.23 UT | FF0_AFTER |
-| ff_hot, 1.08 V | 0.786 V | 72.4 mV, 2.45 UT | FF108_AFTER |
+| tt | 0.818 V | 73.2 mV, 2.83 UT | 145.5 mV, 5.62 UT |
+| ss_cold | 0.629 V | 75.9 mV, 3.22 UT | 140.1 mV, 5.95 UT |
+| ff_hot | 1.024 V | 72.9 mV, 2.47 UT | 163.2 mV, 5.52 UT |
+| ss_cold, 70 C | 0.667 V | 93.1 mV, 3.15 UT | 177.7 mV, 6.01 UT |
+| ff_hot, 0 C | 0.988 V | 52.5 mV, 2.23 UT | 119.0 mV, 5.05 UT |
+| ff_hot, 1.08 V | 0.786 V | 72.4 mV, 2.45 UT | 160.1 mV, 5.41 UT |
 
 The fast crossing (ff at 0 C) is the tightest point before and after, because the cold pair's Vsg grows faster than the replica's.
+
+The comparator bench's other figures, before (the bench at d6a37cb, inputs at 0.65 V, bias from a PMOS mirror) and after (inputs at the core's vcm, bias from the DAC's icmp branch at code 16). Each cell gives before and after.
+
+| corner | gain_db | bw_khz | phase_1k_deg | decide_ns | i_on_na | i_off_na | errors |
+|---|---|---|---|---|---|---|---|
+| tt | 23.09, 23.83 | 652.9, 225.8 | 0.089, 0.250 | 9.22, 22.44 | 1207.8, 1258.5 | 4.74, 4.39 | 0, 0 |
+| ss_cold | 23.44, 25.00 | 595.3, 192.4 | 0.097, 0.291 | 10.47, 20.48 | 1041.4, 1189.7 | 0.249, 0.501 | 0, 0 |
+| ff_hot | 21.49, 22.28 | 715.6, 267.6 | 0.081, 0.211 | 10.77, 21.73 | 1280.8, 1370.9 | 64.0, 61.8 | 0, 0 |
+
+The bandwidth is now taken with clamp high, where each preamplifier output carries its whole coupling capacitor. The active current includes the clamp reference's 55 nA.
+
+After the change the bench also prints, at tt, ss_cold, ff_hot, ss_cold at 70 C, ff_hot at 0 C and ff_hot on 1.08 V:
+
+| figure | tt | ss_cold | ff_hot | ss_cold, 70 C | ff_hot, 0 C | ff_hot, 1.08 V |
+|---|---|---|---|---|---|---|
+| coupling_ratio | 21.15 | 23.90 | 18.53 | 23.71 | 18.70 | 18.45 |
+| hold_drift_mv | -1.0e-5 | -2.3e-6 | 6.8e-6 | -3.2e-6 | -1.4e-5 | 2.9e-6 |
+| gain_db | 23.83 | 25.00 | 22.28 | 23.48 | 23.82 | 21.77 |
+| decide_ns | 22.44 | 20.48 | 21.73 | 20.86 | 23.61 | 23.25 |
+| errors | 0 | 0 | 0 | 0 | 0 | 0 |
+
+Without mismatch both sides hold the same charge, so hold_drift_mv shows only the common-mode leakage's residue. A drift from mismatched switch leakage needs the offset bench's seeds.
 
 ## Tried
 
