@@ -15,7 +15,7 @@ btemp celsius 0 v=temper $ the run's temperature, for UT
 
 * REFERENCE, DAC AND CORE AT CODE 16
 * The core's vcm replica gives the comparator node B's common mode at each corner.
-xsupport shunt sensep sensen iref d0 d1 d2 d3 d4 strobe cmp_en cmp vdd bench_support
+xsupport shunt sensep sensen iref d0 d1 d2 d3 d4 strobe clamp_idle cmp_en cmp vdd bench_support
 xbuf0 code0 d0 vdd vss sg13g2_buf_1
 xbuf1 code1 d1 vdd vss sg13g2_buf_1
 xbuf2 code2 d2 vdd vss sg13g2_buf_1
