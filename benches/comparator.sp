@@ -74,9 +74,9 @@ vproben innm inn 0 $ probe, input current
 * CONTROL BUFFERS
 * clamp falls at each read's first edge and rises as the strobe falls, 0.5 ms
 * plus 15.6 us later. en falls in 20 ns like a logic output, between reads 8 and 9.
-ven enin 0 pwl(0 {vdd} {shift + t1 + 8 * period + 1.1m} {vdd} {shift + t1 + 8 * period + 1.1m + 20n} 0)
-vclampoff clampin clampx 0 $ lowers clamp for the coupling .ac
-vclamp clampx 0 pulse({vdd} 0 {shift + t1} 20n 20n {0.5m + 15.6u} {period})
+* en and clamp are written from vdd, so they follow the supply while it ramps.
+ven enin vdd pwl(0 0 {shift + t1 + 8 * period + 1.1m} 0 {shift + t1 + 8 * period + 1.1m + 20n} {-vdd})
+vclamp clampin vdd pulse(0 {-vdd} {shift + t1} 20n 20n {0.5m + 15.6u} {period})
 vclk clkin 0 pulse(0 {vdd} {shift + t1 + 0.5m} 20n 20n 15.6u {period})
 xbufen en enin vdd vss sg13g2_buf_1
 xbufclamp clamp clampin vdd vss sg13g2_buf_1
@@ -146,7 +146,9 @@ print coupling_ratio
 
 * DECISIONS
 save clk clamp en out vdd vsupply#branch vbias#branch xcmp.latp xcmp.latn inp inn
-tran 1u 20.2m 0 5u
+* A 5 us step limit let the time step collapse at the strobe of read 6 at tt
+* and 70 C; 2 us passes there.
+tran 1u 20.2m 0 2u
 let half = v(vdd)[0] / 2
 let high = 0.9 * v(vdd)[0]
 let t2read6 = t1 + 6 * period + 0.4e-3
