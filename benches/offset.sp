@@ -17,13 +17,15 @@ vdd vdd 0 pwl(0 {vdd * (1 - powerup)} 1m {vdd})
 * LOGIC PINS
 * Code 16 with the comparator enabled and clamp high, so the seeded operating
 * point is the state that the search settles in. clamp is written from vdd,
-* so it follows the supply while it ramps.
+* so it follows the supply while it ramps. In the power-up run cmp_en rises
+* 1 ms after the ramp, with a 20 ns edge as from the logic; enabled
+* during the ramp, 2 of 30 seeds stopped there with a collapsed time step.
 vd0 d0 0 0
 vd1 d1 0 0
 vd2 d2 0 0
 vd3 d3 0 0
 vd4 d4 vdd 0
-venable cmp_en vdd 0
+venable cmp_en 0 pwl(0 {vdd * (1 - powerup)} 2m {vdd * (1 - powerup)} 2.00002m {vdd})
 vclamp clamp vdd pwl(0 0 {t1} 0 {t1 + 20n} {-vdd * (1 - powerup)}
 + {t2 + strobe_width} {-vdd * (1 - powerup)} {t2 + strobe_width + 20n} 0)
 vstrobe strobe 0 pwl(0 0 {t2} 0 {t2 + 20n} {vdd * (1 - powerup)}

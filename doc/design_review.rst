@@ -38,18 +38,18 @@ core is in the bench. The datasheet gives its figures.
      - The offset budget counted only the input pairs, and the real 3 sigma
        offset at node B keeps the MSB wrongly at the fast crossing.
      - high
-     - The whole offset at node B (gm1 and the comparator) is to stay
-       under 1.5 mV at 3 sigma. The folding sinks carry 1.5 times the pair
-       current since the cascodes run at Itail/4, spread over five long
-       fingers (design note on THD under load). Case 1 below adds a gating
-       row.
-     - offset bench over 30 seeds, gated by the project rows
-       node_b_offset and node_b_offset_noise, both still open (the
-       datasheet gives the figure). The model's record of the
-       offset (`make records-offset`) applies each of the 30 seeds in both
-       signs at tt and at both crossings, and every search ends within 4%
-       (code 5 or 6 at the fast crossing). The cal bench at that crossing
-       with the worst seed has not been run.
+     - The comparator reads node B by correlated double sampling, so node
+       B's DC (gm1's offset) and the preamplifier's offset cancel, and the
+       residual of the read (the latch offset over the preamplifier's gain,
+       clamp charge injection and leakage), referred to node B's difference
+       between the two edges, is to stay under 1.5 mV at 3 sigma (0.9 mV
+       with room for noise). Three sizing attempts on gm1's offset itself
+       are in the design note on gm1's offset.
+     - offset bench over 30 seeds, the whole channel on the extracted core,
+       gated by the project rows node_b_offset and node_b_offset_noise, met
+       in the sign-off run (the datasheet gives the figure). The model's
+       record of the residual (`make records-offset`) applies each seed in
+       both signs at tt and at both crossings.
    * - 3
      - With its n-well on its source, input_ota needs an inversion
        coefficient near 0.23 for headroom, and peak gain falls to 18.3 dB.
@@ -120,14 +120,15 @@ core is in the bench. The datasheet gives its figures.
      - No row holds the offset at node B that the search depends on, so a
        2.5 mV offset could end a search at code 31 with every row passing.
      - high
-     - Project row node_b_offset: 3 sigma of the comparator's offset less
-       gm1's, over 30 seeds, within the plan's 1.5 mV. gm1's folding sinks
-       and pair were enlarged twice (2.86 to 1.55 mV), and the row is still
-       open.
-     - offset bench. The model's records at the corners and seven crossings
-       with that offset in both signs (`make records-spread`) and with
-       each seed's offset (`make records-offset`) end every search within
-       4%.
+     - Project row node_b_offset: 3 sigma over 30 seeds of the double-sampled
+       read's residual, referred to node B's difference between the two
+       edges, within the plan's 1.5 mV. The read removes node B's DC, so
+       gm1's own offset no longer enters it.
+     - offset bench in the whole channel on the extracted core, met in the
+       sign-off run. The model's records at the corners and seven crossings
+       with the residual at that limit in both signs (`make
+       records-spread`) and with each seed's residual (`make
+       records-offset`); doc/records gives their misses.
    * - C2
      - A 1 A load step before a read makes node B ring at f0, both reads of
        a trial flip together, and the search ends 16% low with done set.
@@ -142,15 +143,14 @@ core is in the bench. The datasheet gives its figures.
      - With the plan's 1.5 mV offset, the first trial at the fast crossing
        has 0.6 mV of margin, 2 sigma of node B noise.
      - medium
-     - Project row node_b_offset_noise holds the same offset at 0.9 mV
-       (3 sigma), which leaves about 4 sigma. It is still open in the
-       sign-off run, so the case is not fixed. Voting over several edge
-       pairs was not built.
-     - offset bench, and the model's record of node B noise from .noise
-       (142 to 150 uVrms), drawn at each strobe with ten seeds alone and
-       with the offset (`make records-noise`). With noise and the 2.24 mV
-       offset, 2 of 20 searches at the fast crossing end at code 31, as
-       this case predicts. They are listed misses in signoff/pending.
+     - Project row node_b_offset_noise holds the same residual at 0.9 mV
+       (3 sigma), which leaves about 4 sigma. The double-sampled read
+       doubles the signal at opposite edges and takes node B's noise at two
+       instants, correlated through the band-pass.
+     - offset bench (met in the sign-off run), and the model's record of
+       node B noise from .noise, drawn at clamp's fall and at the strobe
+       with ten seeds alone and with the residual at its limit
+       (`make records-noise`).
    * - 11
      - The idle comparator keeps more than one DC solution (an SR latch
        that holds with both inputs low, a floating preamplifier tail), so
@@ -208,10 +208,13 @@ core is in the bench. The datasheet gives its figures.
        forces every row of the table with unequal reads in both orders,
        and checks the found code's f0 within 4% of the tone.
      - Locked row logic_bench, 0 failures in the sign-off run over 37
-       cases at the three corners' parameters, offsets of +-2.24 mV and
-       targets across the DAC. Four cases stay as listed misses (targets
-       0 and 3 with the offset, beyond the fast crossing). The bench also
-       found a runt strobe in the search (design note).
+       cases at the three corners' parameters, residuals of +-1.5 mV and
+       targets across the DAC, with a directed case for each row of the
+       double-sampled read's table. The four cases that were listed misses
+       with the earlier single-edge read (targets 0 and 3 with the offset)
+       now find their codes. The bench also found a runt strobe in the
+       search (design note), and it checks that clamp falls on its tone
+       edge (planted fault clamp_late).
    * - 16
      - A breakpoint at every clock edge brings back the clock's cost.
      - low

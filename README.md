@@ -25,13 +25,14 @@ The datasheet (doc/datasheet.md) holds every figure, at each corner, with its so
 | DAC span below and above code 16, largest step, and under mismatch | 30%, 30%, 2.5% | met | dac bench, schematic |
 | CMFB phase margin, start-up | 45 deg, 50 mV | met | stab and startup benches, extracted core |
 | model against transistors, 500 Hz to 2 kHz | at most 1.5 dB | met | model bench, SystemVerilog model against the extracted core |
-| search's bench around the model, reset test | 0 failures, 0 unknowns | met, 4 listed misses | logic bench, Icarus |
+| search's bench around the model, reset test | 0 failures, 0 unknowns | met | logic bench, Icarus |
 | search through sg13g2_stdcell, slow and fast, 5% derate | no violation, slack at least 0 | met | flow bench, ORFS |
 | internal pole of gm1 and gm2 in the drawn core (own rows) | at least 200 kHz | met | model bench, extracted core |
-| offset at node B, 3 sigma, 30 seeds (own rows) | 1.5 mV, and 0.9 mV for noise room | open | offset bench, schematic |
+| residual of the double-sampled read at node B, 3 sigma, 30 seeds (own rows) | 1.5 mV, and 0.9 mV for noise room | met | offset bench, whole channel, extracted core |
+| comparator's tail headroom, coupling ratio, hold drift and decisions (own rows) | 4 UT, 10, 0.2 mV, 0 errors | met | comparator bench, inputs at the core's vcm, extracted core |
 | drawn core: DRC, LVS, core Q, own rule script | clean, 6 to 11 | met | `signoff run signoff/gyrator.toml`, `make layout_rules` |
 
-The planted faults are caught: gm3_two_units (gm3's tail at two bank units) fails the q row, gm2_four_units (gm2's tail at gm1's four units) fails the model's own Q row, both remade into the netlist and the layout, and search_state_reset fails the reset test. The layout fault bank_centre_unit fails LVS in the core's own configuration.
+The planted faults are caught: gm3_two_units (gm3's tail at two bank units) fails the q row, gm2_four_units (gm2's tail at gm1's four units) fails the model's own Q row, both remade into the netlist and the layout, search_state_reset fails the reset test, and clamp_late (clamp released at the next clock edge in the second read) fails the search's bench. The layout fault bank_centre_unit fails LVS in the core's own configuration.
 
 ![drawn gyrator core](doc/gyrator_layout.png)
 
@@ -61,7 +62,7 @@ Pole Q shows the path that every row takes. Q is sqrt(gm1 gm2)/gm3, so it is set
 |---|---|---|---|
 | ota_gain | benches/ota_gain.sp | ota | project figures only |
 | core_ac | benches/core_ac.sp | gyrator, input_ota, dac, comparator | core_q |
-| comparator | benches/comparator.sp | comparator | project figures only |
+| comparator | benches/comparator.sp | comparator, with its inputs on the core's vcm (DAC and gyrator) | comparator_tail_headroom and its crossings, comparator_coupling, comparator_hold_drift, comparator_decisions |
 | offset | benches/offset.sp | the whole channel, reads driven by the bench | node_b_offset, node_b_offset_noise |
 | dac | benches/dac.sp | dac, with the bank and the comparator's bias input as its load | dac_span_low, dac_span_high, dac_step, dac_step_mismatch |
 | ac, thd, noise, power, stab, startup | benches/*.sp | the whole channel | q, q_mismatch, peak_gain, peak_gain_low_supply, thd, thd_2mv, noise, power, power_low, cmfb_stability, startup |

@@ -4,7 +4,7 @@ nonexcess is the 1 kHz band-pass current-sense channel of a battery fuel gauge i
 
 ![band-pass response](bandpass.png)
 
-The plots come from doc/plots.py on runs of `signoff sim signoff/nonexcess.toml ac model --corner tt,ss_cold,ff_hot --at load_a=0 --samples 0` and of the cal bench at tt on this landing's circuits (extracted core), the same benches as the sign-off run below.
+The plots come from doc/plots.py (`make plots`) on the ac, model and cal run folders of the sign-off run below (extracted core).
 
 ## Ports
 
@@ -14,8 +14,9 @@ The plots come from doc/plots.py on runs of `signoff sim signoff/nonexcess.toml 
 | iref | in | 50 nA reference, sunk by the system |
 | d0 to d4 | in | bias code from the search, d4 the MSB |
 | strobe | in | latch clock from the search |
+| clamp | in | holds the latch side of the coupling capacitors, low from the first edge of a read to its strobe |
 | cmp_en | in | comparator enable, high while the search runs |
-| cmp | out | comparator decision, 1 when bpp is above bpn |
+| cmp | out | comparator decision, 1 when node B (bpp - bpn) rose from the fall of clamp to the strobe |
 | bpp, bpn | out | band-pass output (node B) |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
@@ -36,58 +37,82 @@ The search (rtl/calibration.sv) runs on the 32 kHz system clock with a 1 kHz ton
 
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/nonexcess.toml` and `signoff run signoff/gyrator.toml` (core_q) on this landing's circuits, benches and logic, before its CI run on a clean clone, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). Every bench that simulates the core or the channel reaches its operating point from a power-up transient that seeds Newton (benches/powerup.ngs). "Extracted" means the gyrator core was simulated from its extracted layout, with input_ota, the DAC, the comparator and the kit's buffers from their schematics. "Schematic" means no drawn block was in the bench. Model rows come from the SystemVerilog model in Icarus, whose parameters the same run measured at the same corner.
+Every figure below comes from one whole run of `signoff run signoff/nonexcess.toml` and `signoff run signoff/gyrator.toml` (core_q) on this landing's circuits, benches and logic, before its CI run on a clean clone, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). The one exception is the read's residual: in that run 2 of the offset bench's 30 seeds stopped in their power-up with the comparator enabled during the supply ramp, the bench now enables it after the ramp, and the residual rows give the 30 seeds of `signoff sim signoff/nonexcess.toml offset --corner tt --samples 30` on the final bench. Every bench that simulates the core or the channel reaches its operating point from a power-up transient that seeds Newton (benches/powerup.ngs). "Extracted" means the gyrator core was simulated from its extracted layout, with input_ota, the DAC, the comparator and the kit's buffers from their schematics. "Schematic" means no drawn block was in the bench. Model rows come from the SystemVerilog model in Icarus, whose parameters the same run measured at the same corner.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| f0 after calibration (f0_calibrated, channel_typical) | within 4% | -0.06% (code 14) | -0.70% (code 14) | -0.90% (code 12) | cal bench, whole channel with the search in d_cosim, extracted |
-| pole Q, load -1, 0, +1 A (q) | 6 to 11 | 8.14 to 8.21 | 8.09 to 8.14 | 7.90 to 7.94 | ac bench, extracted |
-| pole Q under mismatch, 30 seeds (q_mismatch) | 6 to 11 | 7.57 to 8.83 | | | ac bench, extracted |
-| peak gain, load -1, 0, +1 A (peak_gain) | 18.5 to 21.5 dB | 20.08 to 20.34 dB | 19.73 to 20.00 dB | 19.88 to 20.17 dB | ac bench, extracted |
-| THD at 1 mV peak, load -1, 0, +1 A (thd) | at most -40 dBc | -51.0 dBc | -50.0 dBc | -53.3 dBc | thd bench, extracted |
-| THD at 2 mV peak, load -1, 0, +1 A (thd_2mv, stretch) | at most -40 dBc | -45.5 dBc | -44.6 dBc | -47.6 dBc | thd bench, extracted |
-| input noise, 900 to 1100 Hz (noise) | at most 40 uVrms | 14.83 uVrms | | | noise bench (.noise), extracted |
-| supply power, calibration idle (power, power_low) | at most 1.8 uW, stretch 0.9 uW | 0.430 uW | | | power bench (transient), extracted |
+| f0 after calibration (f0_calibrated, channel_typical) | within 4% | -0.03% (code 14) | -0.68% (code 14) | -0.87% (code 12) | cal bench, whole channel with the search in d_cosim, extracted |
+| pole Q, load -1, 0, +1 A (q) | 6 to 11 | 8.09 to 8.16 | 8.08 to 8.13 | 7.61 to 7.65 | ac bench, extracted |
+| pole Q under mismatch, 30 seeds (q_mismatch) | 6 to 11 | 7.72 to 8.73 | | | ac bench, extracted |
+| peak gain, load -1, 0, +1 A (peak_gain) | 18.5 to 21.5 dB | 20.03 to 20.29 dB | 19.72 to 19.99 dB | 19.57 to 19.86 dB | ac bench, extracted |
+| THD at 1 mV peak, load -1, 0, +1 A (thd) | at most -40 dBc | -51.0 dBc | -50.0 dBc | -53.5 dBc | thd bench, extracted |
+| THD at 2 mV peak, load -1, 0, +1 A (thd_2mv, stretch) | at most -40 dBc | -45.5 dBc | -44.6 dBc | -47.7 dBc | thd bench, extracted |
+| input noise, 900 to 1100 Hz (noise) | at most 40 uVrms | 14.84 uVrms | | | noise bench (.noise), extracted |
+| supply power, calibration idle (power, power_low) | at most 1.8 uW, stretch 0.9 uW | 0.432 uW | | | power bench (transient), extracted |
 | bias at code 0 below code 16 (dac_span_low) | at least 30% | 34.7% | 34.8% | 33.7% | dac bench, schematic |
-| bias at code 31 above code 16 (dac_span_high) | at least 30% | 32.5% | 32.5% | 31.5% | dac bench, schematic |
-| largest step (dac_step) | at most 2.5% | 2.19% | 2.18% | 2.13% | dac bench, schematic |
+| bias at code 31 above code 16 (dac_span_high) | at least 30% | 32.5% | 32.6% | 31.5% | dac bench, schematic |
+| largest step (dac_step) | at most 2.5% | 2.19% | 2.19% | 2.12% | dac bench, schematic |
 | largest step under mismatch, 30 seeds (dac_step_mismatch) | at most 2.5% | 2.35% | | | dac bench, schematic |
-| CMFB phase margin, weaker loop (cmfb_stability) | at least 45 deg | 82.2 deg | 82.3 deg | 80.7 deg | stab bench, extracted |
-| common mode 10 ms after a supply ramp (startup) | at most 50 mV | 6.3 mV | 5.2 mV | 38.1 mV | startup bench, extracted |
-| model against transistors, 500 Hz to 2 kHz (model_agreement) | at most 1.5 dB | 0.011 dB | 0.006 dB | 0.005 dB | model bench: model in Icarus against the .ac, extracted |
+| CMFB phase margin, weaker loop (cmfb_stability) | at least 45 deg | 81.9 deg | 82.5 deg | 81.6 deg | stab bench, extracted |
+| common mode 10 ms after a supply ramp (startup) | at most 50 mV | 5.2 mV | 5.1 mV | 38.1 mV | startup bench, extracted |
+| model against transistors, 500 Hz to 2 kHz (model_agreement) | at most 1.5 dB | 0.005 dB | 0.002 dB | 0.009 dB | model bench: model in Icarus against the .ac, extracted |
 | search's bench around the model (logic_bench) | 0 failures | 0 | | | logic bench, Icarus |
 | unknown outputs after reset (logic_reset) | 0 | 0 | | | logic bench, Icarus |
 | violations after routing (flow_routing) | 0 | 0 | | | flow bench, ORFS, sg13g2_stdcell |
 | setup slack, slow and fast, 5% derate (flow_setup) | at least 0 | 3124 ns | | | flow bench |
-| hold slack, slow and fast, 5% derate (flow_hold) | at least 0 | 0.178 ns | | | flow bench |
-| Q of the drawn core alone (core_q) | 6 to 11 | 8.22 | 8.19 | 7.95 | core_ac bench, the core fed by its DAC and loaded by the comparator, extracted, signoff/gyrator.toml |
+| hold slack, slow and fast, 5% derate (flow_hold) | at least 0 | 0.162 ns | | | flow bench |
+| Q of the drawn core alone (core_q) | 6 to 11 | 8.17 | 8.18 | 7.66 | core_ac bench, the core fed by its DAC and loaded by the comparator, extracted, signoff/gyrator.toml |
 
 The project adds these rows of its own:
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| peak gain at 1.08 V, ff at 70 C, load -1, 0, +1 A (peak_gain_low_supply) | 19 to 21.5 dB | | | 19.49 to 19.92 dB | ac bench, extracted |
-| f0 after calibration at the fast crossing, ff at 0 C, cap_cmim bcs (f0_calibrated_fast_crossing) | within 4% | | | -0.47% (code 5) | cal bench, extracted |
-| f0 after calibration at the slow crossing, ss at 70 C, cap_cmim wcs (f0_calibrated_slow_crossing) | within 4% | | -0.96% (code 26) | | cal bench, extracted |
+| peak gain at 1.08 V, ff at 70 C, load -1, 0, +1 A (peak_gain_low_supply) | 19 to 21.5 dB | | | 19.25 to 19.67 dB | ac bench, extracted |
+| f0 after calibration at the fast crossing, ff at 0 C, cap_cmim bcs (f0_calibrated_fast_crossing) | within 4% | | | -0.44% (code 5) | cal bench, extracted |
+| f0 after calibration at the slow crossing, ss at 70 C, cap_cmim wcs (f0_calibrated_slow_crossing) | within 4% | | -0.94% (code 26) | | cal bench, extracted |
+| residual of the double-sampled read at node B, 3 sigma of 30 seeds (node_b_offset) | within 1.5 mV | RESIDUAL | | | offset bench, whole channel, extracted |
+| the same residual with room for noise (node_b_offset_noise) | within 0.9 mV | RESIDUAL | | | offset bench, whole channel, extracted |
 | internal pole of gm1 in the drawn core (gm1_pole) | at least 200 kHz | 275 kHz | 297 kHz | 264 kHz | model bench, extracted |
-| internal pole of gm2 in the drawn core (gm2_pole) | at least 200 kHz | 1059 kHz | 1155 kHz | 910 kHz | model bench, extracted |
-| node B offset, 3 sigma of 30 seeds (node_b_offset) | within 1.5 mV | 1.89 mV | | | offset bench, schematic, missed |
-| the same offset with room for noise (node_b_offset_noise) | within 0.9 mV | 1.89 mV | | | offset bench, schematic, missed |
-| model Q at code 16 (model_q) | 6 to 11 | 8.21 | 8.18 | 7.94 | model bench |
+| internal pole of gm2 in the drawn core (gm2_pole) | at least 200 kHz | 1053 kHz | 1154 kHz | 864 kHz | model bench, extracted |
+| model Q at code 16 (model_q) | 6 to 11 | 8.17 | 8.17 | 7.65 | model bench |
+| comparator preamplifier's tail Vsd, inputs at the core's vcm (comparator_tail_headroom) | at least 4 UT | 5.62 UT | 5.95 UT | 5.52 UT | comparator bench, extracted core for vcm |
+| the same at the crossings: ss at 70 C, ff at 0 C, ff at 1.08 V | at least 4 UT | | 6.01 UT | 5.05 UT, 5.41 UT | comparator bench |
+| coupling capacitor over the latch's input capacitance (comparator_coupling) | at least 10 | 21.1 | 23.9 | 18.5 | comparator bench |
+| held difference's drift over 0.5 ms, referred to node B (comparator_hold_drift) | within 0.2 mV | 0.00000 mV | 0.00000 mV | -0.00002 mV | comparator bench, no mismatch |
+| wrong decisions in the double-sampled pattern (comparator_decisions) | 0 | 0 | 0 | 0 | comparator bench |
 
 Before calibration the centre at code 16 is 1044 Hz at tt, 1037 Hz at ss_cold and 1074 Hz at ff_hot (transistors' .ac in the model bench, extracted). This figure gates nothing.
 
-The node B offset rows stay open after three sizing attempts (design note on gm1's offset). The folding sinks at 1.5 times the pair current took the offset from 2.24 to 1.89 mV, because the fixed sinks spread 5/8 of the tail over 75 um2. The long records and the logic bench's listed misses still use the 2.24 mV of the earlier design. With that offset the model's search lands within 4% at the three corners and at all seven crossings, and it misses where f0 at code 16 lies about 30% or more above the tone: at targets 0 to 5 of the DAC sweep, and in 2 of 20 searches at the fast crossing once node B noise is added.
+Q at ff_hot is 7.61 to 7.65, against 7.90 to 7.94 before the double-sampled comparator. The idle comparator's short, wide preamplifier pair loads node B with 0.86 nS at ff_hot through the leakage of its gate overlap, while its drains sit at vss (design note on the idle comparator's input conductance).
 
 The startup row has the least margin at ff_hot, where node A's common mode settles 38 mV below vcm. The sink reference diode of each loop OTA runs at only 3 UT of Vgs there, so each sink finger carries about 11% more than a diode finger, and gm1's CMFB takes that out of its trim by pulling node A down (design note on THD under load, section on cascodes at Itail/4).
 
+### Comparator
+
+| figure at code 16, inputs at the core's vcm | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| node B's common mode (vcm) | 0.818 V | 0.629 V | 1.019 V |
+| preamplifier gain, clamp high | 23.8 dB | 25.0 dB | 22.3 dB |
+| preamplifier bandwidth | 226 kHz | 192 kHz | 268 kHz |
+| preamplifier phase at 1 kHz | 0.25 deg | 0.29 deg | 0.21 deg |
+| input capacitance a side, enabled | 0.248 pF | 0.241 pF | 0.255 pF |
+| decision after the strobe | 22.4 ns | 20.5 ns | 21.7 ns |
+| supply and bias current, enabled | 1259 nA | 1189 nA | 1371 nA |
+| supply current, idle | 4.4 nA | 0.5 nA | 61.8 nA |
+
+These come from the comparator bench in the same run (schematic comparator, the core's vcm from the extracted core).
+
 ## Calibration
 
-For each bit from the MSB, the search sets the trial bit, waits 12 tone periods and reads the comparator at one rising and one falling tone edge. A 1 at the rising edge and a 0 at the falling edge means that the output leads the tone, so f0 is above it and the bit is cleared. Any other pair keeps the bit. After the last bit, the result and the code above it are read again, and a contradicting read restarts the search (at most three searches). A clean search takes 92.6 ms (search_ms of the cal bench), and the comparator is powered only while it runs. f0 is then judged with calibration idle.
+The comparator reads node B by correlated double sampling. While clamp is high, the latch side of each coupling capacitor is held at a reference, so each capacitor stores the preamplifier's output. clamp falls at one tone edge and the strobe fires the latch at the next, half a tone period later, so the latch compares the preamplifier's gain times V_B(t2) - V_B(t1). Node B's DC (gm1's offset), the preamplifier's offset and the clamp level cancel, and at opposite edges of a tone the signal doubles. What remains is the latch's offset over the preamplifier's gain, the clamp switches' charge injection and the mismatch of their leakage, which the offset bench measures in the whole channel as node B's difference between the two edges at which the read flips (node_b_offset in the results).
+
+For each bit from the MSB, the search sets the trial bit and waits 12 tone periods with clamp high. It then reads from a rising to a falling edge, keeps clamp high for one more period, and reads from a falling to a rising edge, so a trial takes 14 tone periods. A 0 then a 1 means that the output leads the tone, so f0 is above it and the bit is cleared. A 1 then a 0 means that it lags, and equal reads mean that f0 lies within the dead band. Both keep the bit. After the last bit, the result and the code above it are read again, and a lead at the result or a lag above it restarts the search (at most three searches). In the cal bench a clean search ends 99.0 ms after its start (done at 100.03 ms of the run), and the comparator is powered only while it runs. f0 is then judged with calibration idle.
+
+Where f0 at the code above the result lies on the tone, its two reads fall on either side of the dead band, and the recheck restarts the search. At tt and 0 C (a point inside the ranges, outside the sign-off run) all three searches ended so, after 296 ms, at code 9 and -1.82% (design note on the restarted search). The cal bench runs until done with room for three searches.
 
 ![calibration search at tt](calibration.png)
 
-The plot shows the search at tt in the cal bench, with the whole channel on transistors and the search in Icarus under d_cosim. The search ends at code 14, where f0 is 999.4 Hz.
+The plot shows the search at tt in the cal bench of the sign-off run, with the whole channel on transistors and the search in Icarus under d_cosim. The shaded spans are the reads, from each fall of clamp to its rise. The search ends at code 14, where f0 is 999.7 Hz.
 
 ## Model
 
@@ -96,20 +121,20 @@ rtl/channel_model.sv is a real-number model of the channel that reads like the c
     C_A dV_A/dt = gm1 V_B - go_A V_A
     C_B dV_B/dt = gin V_in - gm2 V_A - gm3 V_B - go_B V_B
 
-Every conductance and pole scales with (30 + code)/46. Each OTA's output is limited by a tanh at its linear range and lags behind one pole at its internal pole. The comparator is a sign of node B plus an offset and a noise draw at each strobe. The model steps at a fixed 1 us by the trapezoidal rule.
+Every conductance and pole scales with (30 + code)/46. Each OTA's output is limited by a tanh at its linear range and lags behind one pole at its internal pole. The comparator gives 1 when V_B(t2) + n2 - V_B(t1) - n1 exceeds the read's residual, with V_B(t1) taken at clamp's fall and V_B(t2) at the strobe. The noise at the two instants is node B's rms at one instant, correlated through the band-pass by rho = exp(-pi f0 dt / Q) cos(2 pi f0 dt). The model steps at a fixed 1 us by the trapezoidal rule.
 
 The model bench measures every parameter in the same run at the same corner. gm1, gm2, their phase and the admittance of nodes A and B come from the extracted core, with its DAC at code 16 and one node driven while the other is held. gm3, input_ota and the comparator come from their own cells, biased at the channel's operating point. Nothing is fitted to f0 or Q.
 
 | parameter at code 16 | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | gm1 | 66.2 nS | 72.3 nS | 61.4 nS |
-| gm2 | 262.8 nS | 286.1 nS | 244.4 nS |
+| gm2 | 262.8 nS | 286.1 nS | 244.3 nS |
 | gm3 | 16.6 nS | 18.1 nS | 15.4 nS |
 | gin | 167.9 nS | 177.0 nS | 158.4 nS |
 | C_A | 20.02 pF | 21.97 pF | 18.06 pF |
-| C_B, calibration idle | 20.21 pF | 22.17 pF | 18.27 pF |
-| model f0, Q | 1043.7 Hz, 8.21 | 1037.2 Hz, 8.18 | 1073.4 Hz, 7.94 |
-| transistors' f0, Q | 1043.9 Hz, 8.21 | 1037.2 Hz, 8.17 | 1073.5 Hz, 7.93 |
+| C_B, calibration idle | 20.20 pF | 22.16 pF | 18.25 pF |
+| model f0, Q | 1044.0 Hz, 8.17 | 1037.3 Hz, 8.17 | 1073.9 Hz, 7.65 |
+| transistors' f0, Q | 1044.1 Hz, 8.16 | 1037.4 Hz, 8.16 | 1073.9 Hz, 7.65 |
 
 The internal poles of gm1 and gm2 in the drawn core are the project rows gm1_pole and gm2_pole above.
 
@@ -123,9 +148,9 @@ Records too long for CI run the search in Icarus around the model, with paramete
 
 | record | command | contents |
 |---|---|---|
-| calibration over the process spread | `make records-spread` | the three corners and seven crossings, with the 3 sigma offset in both signs |
-| node B offset | `make records-offset` | the offset bench's 30 seeds in both signs, at tt and the two crossings |
-| node B noise | `make records-noise` | noise from .noise at node B, drawn with fixed seeds |
+| calibration over the process spread | `make records-spread` | the three corners and seven crossings, with the read's residual at its 1.5 mV limit in both signs |
+| residual of the read | `make records-offset` | the offset bench's 30 seeds in both signs, at tt and the two crossings |
+| node B noise | `make records-noise` | noise from .noise at node B, drawn at both instants of each read with fixed seeds |
 | load steps | `make records-load-step` | a 1 A step in each trial of a search, and f0 at the load after the search |
 | tones across the DAC | `make records-dac-range` | every code's f0 as the target, at the three corners |
 

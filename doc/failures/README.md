@@ -7,12 +7,15 @@ Each note gives a failure met on the way, its cause and its fix.
 | bench_reference_mirror.md | The bench's 50 nA reference sank 17% more through DIBL at the iref pin. |
 | cal_logic_path.md | The cal bench could not find the make-built logic, because ngspice lowers the case of deck strings. |
 | cal_search_operating_point.md | Any XSPICE device in the cal deck broke ngspice's stepping at ss_cold, so the search starts at power-up. |
+| cal_search_restart.md | A search that restarted in the dead band ran past the cal bench's fixed end. |
 | cal_timestep_reference.md | The cal run stopped at a strobe on a bench reference node with almost no capacitance. |
 | channel_operating_point.md | The whole channel had no operating point while the idle comparator held two states and floating nodes. |
 | comparator_bench_coupling.md | The comparator bench's coupling .ac had no operating point with clamp low, and each side's figure read common mode. |
+| comparator_bench_powerup.md | The comparator bench stopped at tt at 0 and 70 C, from logic inputs above the ramping supply and a long step limit. |
 | comparator_bias_mirror.md | The comparator's bias mirror ran 50% high through DIBL. |
 | comparator_clamp_reference.md | The first clamp reference put the latch inputs at 0.22 V, and a decision took 100 ns. |
 | comparator_gate_leakage.md | Gate leakage of the preamplifier pair on node B left two operating points to the fallback. |
+| comparator_idle_conductance.md | The short, wide preamplifier pair loads node B at ff_hot while idle and lowers Q there to 7.65. |
 | comparator_idle_leakage.md | The idle comparator drew 35.6 nA at ff_hot through its bias switch and logic leakage. |
 | comparator_idle_state.md | The idle comparator missed one DC state in three places. |
 | comparator_miller.md | The preamplifier's Miller capacitance on node B would move f0 when cmp_en falls. |
@@ -43,6 +46,7 @@ Each note gives a failure met on the way, its cause and its fix.
 | pcell_temp_file.md | Two layout builds at once lost the kit's PCell temporary file. |
 | powerup_seed.md | The first power-up seed collapsed the supply, kept the tone and hid the offset bench's vectors. |
 | python_bench_operating_point.md | The decks of the cal and model benches still solved their operating points from zero. |
+| read_residual_bench.md | The first read residual bench took 100 min of CPU for its 30 seeds. |
 | search_strobe_runt.md | The search decoded a runt strobe at the first read of each trial. |
 | sinks_in_triode.md | A cascode gate on the sinks' own gate left them in triode. |
 | spine_band_short.md | A Metal3 track shorted bpn and vcm in the spine band. |
