@@ -279,7 +279,10 @@ Cal bench run time
 
 The search transient of the cal bench, one thread per run, in the sign-off run
 of this landing with the machine's 8 cores shared (times printed by the bench
-as search_run_s, on the extracted core). No search log holds a time reversal.
+as search_run_s, on the extracted core). Each was one clean search of 100 ms
+with the double-sampled read. A search that restarts twice runs 296 ms, which
+took 689 s at tt and 0 C outside the sign-off run (design note on the restarted
+search). No search log of the sign-off run holds an error or a time reversal.
 The datasheet gives each run's code and f0.
 
 .. list-table::
@@ -288,15 +291,15 @@ The datasheet gives each run's code and f0.
    * - Point
      - Search transient
    * - tt
-     - 179 s
+     - 245 s
    * - ss_cold
-     - 177 s
+     - 254 s
    * - ff_hot
-     - 184 s
+     - 255 s
    * - ff_hot at 0 C (fast crossing)
-     - 216 s
+     - 242 s
    * - ss_cold at 70 C (slow crossing)
-     - 192 s
+     - 216 s
 
 Balance of nodes A and B
 ------------------------
