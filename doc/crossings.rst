@@ -52,14 +52,23 @@ corner with one value moved by `--at`:
      - 70 C
      - bcs
 
-Every figure below comes from `make -j6 crossings` on the circuits of this
-landing, with the gyrator core from its extracted layout wherever a bench
+Every figure below, except the comparator's, comes from `make -j6 crossings`
+on the circuits of the landing before the double-sampled read, with the gyrator core from its extracted layout wherever a bench
 includes it. Every channel and core bench reached its operating point from the
 power-up seed (benches/powerup.ngs), and none of their run logs holds a
 gmin-stepping, source-stepping or transient operating point note. The block
-benches of the loop OTA and the comparator solve their own operating points
-from zero, and some of those did it by gmin stepping; they hold no core. Every
+benches of the loop OTA and the earlier comparator solved their own operating
+points from zero, and some of those did it by gmin stepping; they hold no core.
+The double-sampled comparator's bench holds the core for vcm and starts from
+the power-up seed too. Every
 point met every row that its benches print, and the 2 mV THD stretch row too.
+
+The comparator became double-sampled after these runs. Its own bench was run
+again at every point with `make -j2 crossings-comparator@POINT` (each point
+also at 0 and 70 C and at 1.08 V, which its project rows add), and every run
+met every comparator row. Its table below comes from those runs. The other
+tables come from the earlier single-edge comparator and were not rerun; the
+sign-off run covers the three corners and both crossings for the cal bench.
 
 The cal bench ran each point also at 0 C and at 70 C, which the project rows
 f0_calibrated_fast_crossing and f0_calibrated_slow_crossing add, and the ac
@@ -142,56 +151,72 @@ Block benches
      - 20.47 dB
      - 191 mV
 
-.. list-table:: Comparator (comparator bench, schematic).
+.. list-table:: Double-sampled comparator, inputs at the core's vcm (comparator bench, schematic comparator, extracted core for vcm). The tail must keep 4 UT and the coupling ratio 10. The hold drift was under 0.00002 mV at every point.
    :header-rows: 1
 
    * - Point
+     - Tail Vsd
      - Gain
      - Bandwidth
+     - Coupling ratio
      - Decision
      - Idle current
      - Errors
    * - ss_cold, temp=70
-     - 22.4 dB
-     - 588 kHz
-     - 10.4 ns
-     - 2.10 nA
+     - 6.01 UT
+     - 23.5 dB
+     - 190 kHz
+     - 23.7
+     - 20.9 ns
+     - 3.43 nA
      - 0
    * - ff_hot, temp=0
-     - 23.3 dB
-     - 729 kHz
-     - 8.9 ns
-     - 22.18 nA
+     - 5.05 UT
+     - 23.8 dB
+     - 272 kHz
+     - 18.7
+     - 23.6 ns
+     - 14.73 nA
      - 0
    * - ff_hot, vdd=1.08
-     - 21.0 dB
-     - 711 kHz
-     - 11.2 ns
-     - 37.97 nA
+     - 5.41 UT
+     - 21.8 dB
+     - 265 kHz
+     - 18.4
+     - 23.3 ns
+     - 45.84 nA
      - 0
    * - ss_bcs
-     - 21.7 dB
-     - 723 kHz
-     - 16.3 ns
-     - 0.25 nA
+     - 5.96 UT
+     - 23.3 dB
+     - 266 kHz
+     - 19.6
+     - 21.4 ns
+     - 0.50 nA
      - 0
    * - ff_wcs
-     - 23.1 dB
-     - 593 kHz
-     - 8.7 ns
-     - 64.01 nA
+     - 5.44 UT
+     - 24.0 dB
+     - 193 kHz
+     - 22.6
+     - 21.5 ns
+     - 61.77 nA
      - 0
    * - sf_hot_low
-     - 21.0 dB
-     - 714 kHz
-     - 12.2 ns
-     - 7.54 nA
+     - 5.50 UT
+     - 21.9 dB
+     - 263 kHz
+     - 19.2
+     - 21.3 ns
+     - 8.70 nA
      - 0
    * - fs_hot_low
-     - 20.9 dB
-     - 710 kHz
-     - 11.8 ns
-     - 15.11 nA
+     - 5.88 UT
+     - 21.8 dB
+     - 264 kHz
+     - 18.7
+     - 23.8 ns
+     - 19.97 nA
      - 0
 
 .. list-table:: DAC with the bank and the comparator's bias input as its load (dac bench, schematic). Spans at least 30%, steps at most 2.5%.

@@ -70,8 +70,8 @@ The project adds these rows of its own:
 | peak gain at 1.08 V, ff at 70 C, load -1, 0, +1 A (peak_gain_low_supply) | 19 to 21.5 dB | | | 19.25 to 19.67 dB | ac bench, extracted |
 | f0 after calibration at the fast crossing, ff at 0 C, cap_cmim bcs (f0_calibrated_fast_crossing) | within 4% | | | -0.44% (code 5) | cal bench, extracted |
 | f0 after calibration at the slow crossing, ss at 70 C, cap_cmim wcs (f0_calibrated_slow_crossing) | within 4% | | -0.94% (code 26) | | cal bench, extracted |
-| residual of the double-sampled read at node B, 3 sigma of 30 seeds (node_b_offset) | within 1.5 mV | RESIDUAL | | | offset bench, whole channel, extracted |
-| the same residual with room for noise (node_b_offset_noise) | within 0.9 mV | RESIDUAL | | | offset bench, whole channel, extracted |
+| residual of the double-sampled read at node B, 3 sigma of 30 seeds (node_b_offset) | within 1.5 mV | 0.52 mV | | | offset bench, whole channel, extracted |
+| the same residual with room for noise (node_b_offset_noise) | within 0.9 mV | 0.52 mV | | | offset bench, whole channel, extracted |
 | internal pole of gm1 in the drawn core (gm1_pole) | at least 200 kHz | 275 kHz | 297 kHz | 264 kHz | model bench, extracted |
 | internal pole of gm2 in the drawn core (gm2_pole) | at least 200 kHz | 1053 kHz | 1154 kHz | 864 kHz | model bench, extracted |
 | model Q at code 16 (model_q) | 6 to 11 | 8.17 | 8.17 | 7.65 | model bench |
@@ -80,6 +80,8 @@ The project adds these rows of its own:
 | coupling capacitor over the latch's input capacitance (comparator_coupling) | at least 10 | 21.1 | 23.9 | 18.5 | comparator bench |
 | held difference's drift over 0.5 ms, referred to node B (comparator_hold_drift) | within 0.2 mV | 0.00000 mV | 0.00000 mV | -0.00002 mV | comparator bench, no mismatch |
 | wrong decisions in the double-sampled pattern (comparator_decisions) | 0 | 0 | 0 | 0 | comparator bench |
+
+The residual's 30 seeds have a mean of -0.02 mV and a sigma of 0.17 mV, and every seed's residual is referred to node B's difference between the two edges. In the same runs node B's own DC, which the read cancels, spread from -1.13 to +1.37 mV (sigma 0.67 mV, mostly gm1's offset), and the preamplifier's tail kept 110 to 153 mV of Vsd in the channel (at least 4.25 UT at tt).
 
 Before calibration the centre at code 16 is 1044 Hz at tt, 1037 Hz at ss_cold and 1074 Hz at ff_hot (transistors' .ac in the model bench, extracted). This figure gates nothing.
 
