@@ -37,7 +37,7 @@ The search (rtl/calibration.sv) runs on the 32 kHz system clock with a 1 kHz ton
 
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/nonexcess.toml` and `signoff run signoff/gyrator.toml` (core_q) on this landing's circuits, benches and logic, before its CI run on a clean clone, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). The one exception is the read's residual: in that run 2 of the offset bench's 30 seeds stopped in their power-up with the comparator enabled during the supply ramp, the bench now enables it after the ramp, and the residual rows give the 30 seeds of `signoff sim signoff/nonexcess.toml offset --corner tt --samples 30` on the final bench. Every bench that simulates the core or the channel reaches its operating point from a power-up transient that seeds Newton (benches/powerup.ngs). "Extracted" means the gyrator core was simulated from its extracted layout, with input_ota, the DAC, the comparator and the kit's buffers from their schematics. "Schematic" means no drawn block was in the bench. Model rows come from the SystemVerilog model in Icarus, whose parameters the same run measured at the same corner.
+Every figure below comes from one whole run of `signoff run signoff/nonexcess.toml` and `signoff run signoff/gyrator.toml` (core_q) on this landing's circuits, benches and logic, before its CI run on a clean clone, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). The one exception is the read's residual: in that run 2 of the offset bench's 30 seeds stopped in their power-up with the comparator enabled during the supply ramp. The bench now enables it after the ramp, and the residual rows give the 30 seeds of the CI run on a clean clone of commit d41a69c, whose sign-off met all 35 rows with every other figure the same as below (and the same residual as `signoff sim signoff/nonexcess.toml offset --corner tt --samples 30` on the final bench). Every bench that simulates the core or the channel reaches its operating point from a power-up transient that seeds Newton (benches/powerup.ngs). "Extracted" means the gyrator core was simulated from its extracted layout, with input_ota, the DAC, the comparator and the kit's buffers from their schematics. "Schematic" means no drawn block was in the bench. Model rows come from the SystemVerilog model in Icarus, whose parameters the same run measured at the same corner.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
