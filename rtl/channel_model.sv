@@ -106,11 +106,16 @@ module channel_model #(
   endtask
 
   // CENTRE FREQUENCY
-  // Resonance of the linear core at a code with calibration idle, poles left out.
-  function automatic real centre_hz(input logic [4:0] code);
+  // Resonance of the linear core at a code with node B's capacitance cb, poles left out.
+  function automatic real resonance_hz(input logic [4:0] code, input real cb);
     real scale;
     scale = (30.0 + code) / 46.0;
-    return scale * $sqrt((gm1 * gm2 + go_a * (gm3 + go_b)) / (c_a * c_b)) / (2.0 * PI);
+    return scale * $sqrt((gm1 * gm2 + go_a * (gm3 + go_b)) / (c_a * cb)) / (2.0 * PI);
+  endfunction
+
+  // with calibration idle
+  function automatic real centre_hz(input logic [4:0] code);
+    return resonance_hz(code, c_b);
   endfunction
 
   // NOISE CORRELATION
@@ -119,7 +124,7 @@ module channel_model #(
   function automatic real correlation(input real dt);
     real scale, f0, q;
     scale = (30.0 + code) / 46.0;
-    f0 = scale * $sqrt((gm1 * gm2 + go_a * (gm3 + go_b)) / (c_a * c_b_enabled)) / (2.0 * PI);
+    f0 = resonance_hz(code, c_b_enabled);
     q = 2.0 * PI * f0 / (scale * ((gm3 + go_b) / c_b_enabled + go_a / c_a));
     return $exp(-PI * f0 * dt / q) * $cos(2.0 * PI * f0 * dt);
   endfunction

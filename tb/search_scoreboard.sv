@@ -230,13 +230,11 @@ module search_scoreboard (
         if (tone) fail($sformatf("first read of trial %0d strobes at %0s, not at a falling tone edge", trials - 1, ms(at)));
         reads = 1;
         read_at_fall(at, first_read);
-        if (first_read !== 1'b0 && first_read !== 1'b1) fail($sformatf("trial %0d read cmp %b at %0s", trials - 1, cmp, ms(at)));
 
       end else begin
         if (!tone) fail($sformatf("second read of trial %0d strobes at %0s, not at a rising tone edge", trials - 1, ms(at)));
         reading = 1'b0;
         read_at_fall(at, second_read);
-        if (second_read !== 1'b0 && second_read !== 1'b1) fail($sformatf("trial %0d read cmp %b at %0s", trials - 1, cmp, ms(at)));
         reads = 0;
         settle_from = strobe_fell_at;
         decide();
@@ -248,6 +246,7 @@ module search_scoreboard (
   task automatic read_at_fall(input realtime at, output logic value);
     #(HALF_CLOCK_NS - 2 * EDGE_SLACK_NS);
     value = cmp;
+    if (value !== 1'b0 && value !== 1'b1) fail($sformatf("trial %0d read cmp %b at %0s", trials - 1, value, ms(at)));
     if (strobe) @(negedge strobe);
     strobe_fell_at = $realtime;
     if (strobe_fell_at - at < HALF_CLOCK_NS - EDGE_SLACK_NS || strobe_fell_at - at > HALF_CLOCK_NS + EDGE_SLACK_NS)
