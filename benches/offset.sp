@@ -11,8 +11,8 @@ vdd vdd 0 pwl(0 {vdd * (1 - powerup)} 1m {vdd})
 
 * READ TIMING
 * clamp falls at t1 and the strobe fires the latch at t2, half a tone period
-* later, and clamp rises when the strobe falls, as in the search.
-.param t1=20u t2=520u strobe_width=15.625u
+* later, as in the search. A trial ends before the strobe would fall.
+.param t1=20u t2=520u
 
 * LOGIC PINS
 * Code 16 with the comparator enabled and clamp high, so the seeded operating
@@ -26,10 +26,8 @@ vd2 d2 0 0
 vd3 d3 0 0
 vd4 d4 vdd 0
 venable cmp_en 0 pwl(0 {vdd * (1 - powerup)} 2m {vdd * (1 - powerup)} 2.00002m {vdd})
-vclamp clamp vdd pwl(0 0 {t1} 0 {t1 + 20n} {-vdd * (1 - powerup)}
-+ {t2 + strobe_width} {-vdd * (1 - powerup)} {t2 + strobe_width + 20n} 0)
-vstrobe strobe 0 pwl(0 0 {t2} 0 {t2 + 20n} {vdd * (1 - powerup)}
-+ {t2 + strobe_width} {vdd * (1 - powerup)} {t2 + strobe_width + 20n} 0)
+vclamp clamp vdd pwl(0 0 {t1} 0 {t1 + 20n} {-vdd * (1 - powerup)})
+vstrobe strobe 0 pwl(0 0 {t2} 0 {t2 + 20n} {vdd * (1 - powerup)})
 
 * TRIAL DIFFERENCE
 * A step of battery current a quarter of a tone period before t2 rings node B
