@@ -125,4 +125,5 @@ clean:
 netlists: venv
 	$(PYTHON) circuits/dac.py
 	$(PYTHON) circuits/gyrator.py
+	$(PYTHON) circuits/gyrator10k.py
 	$(PYTHON) benches/bank.py

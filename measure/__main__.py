@@ -15,6 +15,14 @@ def ac(folder):
     table.report(f0_hz=centre, q=filter.q_factor(columns["frequency"], columns["gain"]), peak_gain_db=20 * np.log10(top))
 
 
+def ac10k(folder):
+    columns = table.read_table(folder / "ac10k.txt", ["frequency", "gain", "gain_1k"])
+    centre, top = filter.peak(columns["frequency"], columns["gain"])
+    centre_1k, _ = filter.peak(columns["frequency"], columns["gain_1k"])
+    table.report(f0_hz=centre, q=filter.q_factor(columns["frequency"], columns["gain"]), peak_gain_db=20 * np.log10(top),
+                 f0_1k_hz=centre_1k, ratio_error_pct=100 * (centre / (10 * centre_1k) - 1))
+
+
 def thd(folder):
     figures = {}
     for name, file in (("thd_dbc", "tran1mv.txt"), ("thd_2mv_dbc", "tran2mv.txt")):
@@ -35,7 +43,7 @@ def stab(folder):
 
 
 def main(argv):
-    benches = {"ac": ac, "thd": thd, "stab": stab}
+    benches = {"ac": ac, "ac10k": ac10k, "thd": thd, "stab": stab}
     if len(argv) != 2 or argv[1] not in benches:
         sys.exit(f"usage: python3 -m measure {{{','.join(benches)}}}, with SIGNOFF_DIR set")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
