@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: sim test venv logic netlists layout layout_rules layout_png pytest signoff crossings model-cases plots records clean
+.PHONY: sim test venv logic netlists layout layout_rules layout_png pytest signoff crossings temperature model-cases plots records clean
 
 # whole channel with calibration at the typical corner
 sim: venv logic layout
@@ -66,7 +66,7 @@ signoff: venv
 # process mixes). Every bench and point has its own run folder under
 # build/crossings, so make -j runs them side by side; each log goes beside it.
 CROSSING_POINTS := ss_cold,temp=70 ff_hot,temp=0 ff_hot,vdd=1.08 ss_bcs ff_wcs sf_hot_low fs_hot_low
-CROSSING_BENCHES := ota_gain core_ac comparator dac ac thd noise power stab startup cal
+CROSSING_BENCHES := ota_gain core_ac comparator dac ac thd noise power stab startup cal ota_gain10k ac10k thd10k noise10k stab10k
 comma := ,
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach point,$(CROSSING_POINTS),$(bench)@$(subst =,-,$(subst $(comma),+,$(point)))))
 
@@ -79,6 +79,18 @@ crossings-%: venv logic layout
 	  signoff sim benches/crossings.toml $$bench --corner $$corner $${at:+--at $$at} --samples 0 \
 	    --out build/crossings/$$run > build/crossings/$$run.log 2>&1; \
 	  echo "== $$bench at $$corner $$at"; tail -n 12 build/crossings/$$run.log
+
+# CENTRES AGAINST TEMPERATURE, OUTSIDE CI
+# Both channels at code 16 at 0, 27 and 70 C at tt, with the bench's constant
+# reference current, for the datasheet.
+TEMPERATURES := 0 27 70
+
+temperature: $(addprefix temperature-,$(TEMPERATURES))
+
+temperature-%: venv layout
+	signoff sim signoff/nonexcess.toml ac10k --corner tt --at temp=$* --samples 0 \
+	  --out build/temperature/$* > build/temperature-$*.log 2>&1 || { tail -n 5 build/temperature-$*.log; exit 1; }
+	@grep -E 'f0' build/temperature/$*/spec/values.csv
 
 # DATASHEET PLOTS
 # From the run folders of the last whole sign-off run of the channel. The

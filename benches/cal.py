@@ -21,7 +21,7 @@ LOGIC = ROOT / "build/cal_cosim.vvp"
 LOGIC_SOURCES = [ROOT / "benches/cal_cosim.sv", ROOT / "rtl/calibration.sv"]
 
 
-def circuit(settings, supply):
+def circuit(settings, supply, en10k):
     """The channel with its shunt, supply and reference, shared by both decks."""
     return f"""
 .include {settings['header']}
@@ -30,7 +30,8 @@ def circuit(settings, supply):
 .include {ROOT}/benches/fixture.sp
 
 vdd vdd 0 {supply}
-xfixture shunt d0 d1 d2 d3 d4 strobe clamp cmp_en cmp bpp bpn vdd driven_fixture
+ven10k en10k {en10k} 0
+xfixture shunt d0 d1 d2 d3 d4 strobe clamp cmp_en en10k cmp bpp bpn bpp10k bpn10k vdd driven_fixture
 """
 
 
@@ -47,8 +48,9 @@ def logic():
 def search_deck(settings):
     vdd = float(settings["vdd"])
     return f"""* calibration search at {settings['corner']}
-{circuit(settings, f"pwl(0 0 {RAMP_S:g} {vdd:g})")}
-* The run starts at power-up, from zero with the supply ramping, because with
+{circuit(settings, f"pwl(0 0 {RAMP_S:g} {vdd:g})", "0")}
+* The 10 kHz channel stays off in the search, which only reads the 1 kHz
+* channel, to keep the run short. The run starts at power-up, from zero with the supply ramping, because with
 * any XSPICE device in the deck ngspice's gmin and source stepping fail at
 * ss_cold, where the same channel without them converges by gmin stepping.
 
@@ -98,9 +100,9 @@ def ac_deck(settings, code):
     vdd = float(settings["vdd"])
     # a set bit follows the supply, also while it ramps
     sources = "\n".join(f"vd{bit} d{bit} {'vdd' if code >> bit & 1 else '0'} 0" for bit in range(5))
-    return f"""* band-pass response at code {code}, calibration idle, at {settings['corner']}
+    return f"""* band-pass responses of both channels at code {code}, calibration idle, at {settings['corner']}
 .param powerup=0
-{circuit(settings, spice.ramped(vdd))}
+{circuit(settings, spice.ramped(vdd), "vdd")}
 iload 0 shunt dc 0 ac 0.1
 {sources}
 vstrobe strobe 0 0
@@ -109,12 +111,13 @@ venable cmp_en 0 0
 
 .control
 {spice.powerup("response")}
-save bpp bpn shunt
-ac dec 400 300 3k
+save bpp bpn bpp10k bpn10k shunt
+ac dec 400 300 30k
 let gain = abs((v(bpp) - v(bpn)) / v(shunt))
+let gain10k = abs((v(bpp10k) - v(bpn10k)) / v(shunt))
 set wr_singlescale
 set wr_vecnames
-wrdata ac.txt gain
+wrdata ac.txt gain gain10k
 .endc
 .end
 """
@@ -147,11 +150,15 @@ def main():
     code = sum(1 << bit for bit in range(5) if levels[f"d{bit}"] > vdd / 2)
 
     spice.simulate("cal", folder, "response", ac_deck(settings, code))
-    columns = table.read_table(folder / "ac.txt", ["frequency", "gain"])
-    centre, _ = filter.peak(columns["frequency"], columns["gain"])
-    tone_gain = filter.gain_at(columns["frequency"], columns["gain"], TONE_HZ)
+    columns = table.read_table(folder / "ac.txt", ["frequency", "gain", "gain10k"])
+    low = columns["frequency"] < 3 * TONE_HZ
+    centre, _ = filter.peak(columns["frequency"][low], columns["gain"][low])
+    tone_gain = filter.gain_at(columns["frequency"][low], columns["gain"][low], TONE_HZ)
+    high = columns["frequency"] > 3 * TONE_HZ
+    centre10k, _ = filter.peak(columns["frequency"][high], columns["gain10k"][high])
 
     table.report(f0_error_pct=100 * (centre / TONE_HZ - 1), code=code, f0_hz=centre,
+                 f0_10k_error_pct=100 * (centre10k / (10 * TONE_HZ) - 1), f0_10k_hz=centre10k,
                  tone_gain_db=20 * np.log10(tone_gain), search_ms=1e3 * printed["done_s"],
                  search_run_s=seconds)
 

@@ -12,6 +12,7 @@ iload 0 shunt dc {load_a} ac 0.1 $ load current plus the 100 mA tone
 * BENCH SUPPORT
 * Reference, shunt model, code 16 with calibration idle, and the logic input on cmp.
 xsupport shunt sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en cmp vdd bench_support
+ven10k en10k 0 0 $ 10 kHz channel off
 vss vss 0 0
 
 * CHANNEL TOP
@@ -27,15 +28,19 @@ xbuf4 code4 d4 vdd vss sg13g2_buf_1
 xbufs latch strobe vdd vss sg13g2_buf_1
 xbufk hold clamp vdd vss sg13g2_buf_1
 xbufe enable cmp_en vdd vss sg13g2_buf_1
+xbuft en10ki en10k vdd vss sg13g2_buf_1
 xdac iref code0 code1 code2 code3 code4 ib ivcm icmp vdd vss dac
 xcore ib ivcm bpp bpn ap an in_ib vcm cma cma cmb cmb vdd vss gyrator
 xinput sensep sensen bpp bpn in_ib vcm vdd vss input_ota
+xcore10k ib en10ki bpp10k bpn10k ap10k an10k in_ib10k vcm cma10k cma10k cmb10k cmb10k vdd vss gyrator10k
+xinput10k sensep sensen bpp10k bpn10k in_ib10k vcm vdd vss input_ota10k
 xcmp bpp bpn latch hold enable icmp decision vdd vss comparator
 xbufc cmp decision vdd vss sg13g2_buf_1
 cwib ib vss 20f
 cwvcm vcm vss 30f
 cwicmp icmp vss 20f
 cwinib in_ib vss 10f
+cwinib10k in_ib10k vss 10f
 cwivcm ivcm vss 10f
 
 .control

@@ -53,18 +53,34 @@ xlogic logic_in cmp vdd 0 sg13g2_buf_1
 
 * CHANNEL FIXTURE
 * The deck drives the battery current into shunt and supplies vdd. Inner
-* nets are reached as xfixture.xchannel.NET.
+* nets are reached as xfixture.xchannel.NET. The 10 kHz channel is off.
 .subckt fixture shunt bpp bpn vdd
 xsupport shunt sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en cmp vdd bench_support
-xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en cmp bpp bpn vdd 0 channel
+ven10k en10k 0 0
+xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en en10k cmp bpp bpn bpp10k bpn10k vdd 0 channel
+.ends
+
+* 10 KHZ FIXTURE
+* The same with the 10 kHz channel on; en10k follows the supply as it ramps.
+.subckt fixture10k shunt bpp10k bpn10k vdd
+xsupport shunt sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en cmp vdd bench_support
+ven10k en10k vdd 0
+xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en en10k cmp bpp bpn bpp10k bpn10k vdd 0 channel
+.ends
+
+* BOTH CHANNELS
+* Both outputs, with en10k driven by the deck.
+.subckt fixture_both shunt en10k bpp bpn bpp10k bpn10k vdd
+xsupport shunt sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en cmp vdd bench_support
+xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en en10k cmp bpp bpn bpp10k bpn10k vdd 0 channel
 .ends
 
 * DRIVEN FIXTURE
 * The channel with its reference, shunt and the logic input on cmp, for a bench
-* that drives the code, strobe, clamp and cmp_en itself.
-.subckt driven_fixture shunt d0 d1 d2 d3 d4 strobe clamp cmp_en cmp bpp bpn vdd
+* that drives the code, strobe, clamp, cmp_en and en10k itself.
+.subckt driven_fixture shunt d0 d1 d2 d3 d4 strobe clamp cmp_en en10k cmp bpp bpn bpp10k bpn10k vdd
 xreference iref reference
 xshunt shunt sensep sensen shunt_model
 xlogic logic_in cmp vdd 0 sg13g2_buf_1
-xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en cmp bpp bpn vdd 0 channel
+xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en en10k cmp bpp bpn bpp10k bpn10k vdd 0 channel
 .ends

@@ -38,7 +38,8 @@ vshape shape 0 pwl(0 0 {t2 - 250u} 0 {t2 - 249u} {1 - powerup})
 bstep 0 shunt i = v(amplitude) * v(shape)
 
 * CHANNEL
-xfixture shunt d0 d1 d2 d3 d4 strobe clamp cmp_en cmp bpp bpn vdd driven_fixture
+ven10k en10k 0 0 $ 10 kHz channel off, as in the search
+xfixture shunt d0 d1 d2 d3 d4 strobe clamp cmp_en en10k cmp bpp bpn bpp10k bpn10k vdd driven_fixture
 
 .control
 if $?seeded

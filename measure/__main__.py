@@ -15,12 +15,17 @@ def ac(folder):
     table.report(f0_hz=centre, q=filter.q_factor(columns["frequency"], columns["gain"]), peak_gain_db=20 * np.log10(top))
 
 
+def distortion(folder, file):
+    columns = table.read_table(folder / file, ["time", "out", "tone_hz"])
+    return filter.thd_dbc(columns["time"], columns["out"], columns["tone_hz"][0], periods=10)
+
+
 def thd(folder):
-    figures = {}
-    for name, file in (("thd_dbc", "tran1mv.txt"), ("thd_2mv_dbc", "tran2mv.txt")):
-        columns = table.read_table(folder / file, ["time", "out", "tone_hz"])
-        figures[name] = filter.thd_dbc(columns["time"], columns["out"], columns["tone_hz"][0], periods=10)
-    table.report(**figures)
+    table.report(thd_dbc=distortion(folder, "tran1mv.txt"), thd_2mv_dbc=distortion(folder, "tran2mv.txt"))
+
+
+def thd10k(folder):
+    table.report(thd_dbc=distortion(folder, "tran1mv.txt"))
 
 
 def stab(folder):
@@ -35,7 +40,7 @@ def stab(folder):
 
 
 def main(argv):
-    benches = {"ac": ac, "thd": thd, "stab": stab}
+    benches = {"ac": ac, "thd": thd, "thd10k": thd10k, "stab": stab}
     if len(argv) != 2 or argv[1] not in benches:
         sys.exit(f"usage: python3 -m measure {{{','.join(benches)}}}, with SIGNOFF_DIR set")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
