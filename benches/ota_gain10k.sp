@@ -27,16 +27,16 @@ vsensen sensen 0 dc 0 ac 0.5 180
 * GM1, 12 UNITS, OPEN ON NODE A
 ib1o ib1o vss 24n
 x1open inp inn ap1 an1 ib1o vcm cm1 cm1 vdd vss ota10k
-xc1f1 ap1 an1 cap_cmim w=42.49u l=42.49u
-xc1f2 an1 ap1 cap_cmim w=42.49u l=42.49u
+xc1f1 ap1 an1 cap_cmim w=41.86u l=41.86u
+xc1f2 an1 ap1 cap_cmim w=41.86u l=41.86u
 xc1gp ap1 vss cap_cmim w=25u l=25u
 xc1gn an1 vss cap_cmim w=25u l=25u
 
 * GM2, 48 UNITS, OPEN ON NODE B
 ib2o ib2o vss 96n
 x2open inp inn bp2 bn2 ib2o vcm cm2 cm2 vdd vss ota10k
-xc2f1 bp2 bn2 cap_cmim w=42.49u l=42.49u
-xc2f2 bn2 bp2 cap_cmim w=42.49u l=42.49u
+xc2f1 bp2 bn2 cap_cmim w=41.86u l=41.86u
+xc2f2 bn2 bp2 cap_cmim w=41.86u l=41.86u
 xc2gp bp2 vss cap_cmim w=25u l=25u
 xc2gn bn2 vss cap_cmim w=25u l=25u
 
@@ -46,8 +46,8 @@ xc2gn bn2 vss cap_cmim w=25u l=25u
 * conductance.
 ib3o ib3o vss 6n
 x3open inp inn bp3 bn3 ib3o vcm vdd vss ota_damp10k
-xc3f1 bp3 bn3 cap_cmim w=42.49u l=42.49u
-xc3f2 bn3 bp3 cap_cmim w=42.49u l=42.49u
+xc3f1 bp3 bn3 cap_cmim w=41.86u l=41.86u
+xc3f2 bn3 bp3 cap_cmim w=41.86u l=41.86u
 xc3gp bp3 vss cap_cmim w=25u l=25u
 xc3gn bn3 vss cap_cmim w=25u l=25u
 bcm3 cm3 0 v = (v(bp3) + v(bn3)) / 2
@@ -56,8 +56,8 @@ gcm3n bn3 0 cm3 vcm 1u
 
 ibino ibino vss 60n
 xinopen sensep sensen bpin bnin ibino vcm vdd vss input_ota10k
-xcinf1 bpin bnin cap_cmim w=42.49u l=42.49u
-xcinf2 bnin bpin cap_cmim w=42.49u l=42.49u
+xcinf1 bpin bnin cap_cmim w=41.86u l=41.86u
+xcinf2 bnin bpin cap_cmim w=41.86u l=41.86u
 xcingp bpin vss cap_cmim w=25u l=25u
 xcingn bnin vss cap_cmim w=25u l=25u
 bcmin cmin 0 v = (v(bpin) + v(bnin)) / 2

@@ -69,7 +69,7 @@ xcbgn bpn10k vss cap_cmim w={ground}u l={ground}u $ grounded part, common-mode p
 .ends gyrator10k
 """
 
-FLOAT_SIDE = 42.49  # um, square plate of each floating half
+FLOAT_SIDE = 41.86  # um, square plate of each floating half
 GROUND_SIDE = 25.0  # um, square plate of each grounded part
 
 

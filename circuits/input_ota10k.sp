@@ -4,8 +4,10 @@
 * at three times the current. Only the input pair and the cascodes are shortened.
 
 * TAIL MIRROR
-xmpb ib ib vdd vdd sg13_lv_pmos w=78u l=6.5u ng=12 $ 507 um2, W/L 12, tail mismatch near 0.45%
-xmpt tail ib vdd vdd sg13_lv_pmos w=78u l=6.5u ng=12 $ 507 um2, W/L 12, 1:1 with the diode
+* With 6.5 um fingers the loads and references at L = 4 um ran 12% high against
+* the diode at ff_hot. Fingers of 2.5 um keep them within 1% at the three corners.
+xmpb ib ib vdd vdd sg13_lv_pmos w=77.5u l=6.45u ng=31 $ 500 um2 at W/L 12, 2.5 um fingers for the 2/4 units' Vsg
+xmpt tail ib vdd vdd sg13_lv_pmos w=77.5u l=6.45u ng=31 $ 500 um2 at W/L 12, 1:1 with the diode
 
 * INPUT PAIR
 * The n-well goes on vdd, as in input_ota, so the pair stays in weak inversion

@@ -6,18 +6,23 @@
 * Loads, sinks and references keep ota's lengths, which holds the DC gain.
 
 * TAIL MIRROR
-xmpb ib ib vdd vdd sg13_lv_pmos w=78u l=6.5u ng=12 $ 507 um2, W/L 12, tail mismatch near 0.45%
-xmpt tail ib vdd vdd sg13_lv_pmos w=78u l=6.5u ng=12 $ 507 um2, W/L 12, 1:1 with the diode
+* With 6.5 um fingers the loads and references at L = 4 um ran 12% high against
+* the diode at ff_hot. Fingers of 2.5 um keep them within 1% at the three corners.
+xmpb ib ib vdd vdd sg13_lv_pmos w=77.5u l=6.45u ng=31 $ 500 um2 at W/L 12, 2.5 um fingers for the 2/4 units' Vsg
+xmpt tail ib vdd vdd sg13_lv_pmos w=77.5u l=6.45u ng=31 $ 500 um2 at W/L 12, 1:1 with the diode
 
 * INPUT PAIR
-xmp1_1 foldn inp tail tail sg13_lv_pmos w=4.5u l=1u ng=2 $ quarter of the side, L/4 for the fold pole, two fingers on one drain
-xmp1_2 foldn inp tail tail sg13_lv_pmos w=4.5u l=1u ng=2 $ quarter of the side, L/4 for the fold pole, two fingers on one drain
-xmp1_3 foldn inp tail tail sg13_lv_pmos w=4.5u l=1u ng=2 $ quarter of the side, L/4 for the fold pole, two fingers on one drain
-xmp1_4 foldn inp tail tail sg13_lv_pmos w=4.5u l=1u ng=2 $ quarter of the side, L/4 for the fold pole, two fingers on one drain
-xmp2_1 foldp inn tail tail sg13_lv_pmos w=4.5u l=1u ng=2 $ quarter of the side, L/4 for the fold pole, two fingers on one drain
-xmp2_2 foldp inn tail tail sg13_lv_pmos w=4.5u l=1u ng=2 $ quarter of the side, L/4 for the fold pole, two fingers on one drain
-xmp2_3 foldp inn tail tail sg13_lv_pmos w=4.5u l=1u ng=2 $ quarter of the side, L/4 for the fold pole, two fingers on one drain
-xmp2_4 foldp inn tail tail sg13_lv_pmos w=4.5u l=1u ng=2 $ quarter of the side, L/4 for the fold pole, two fingers on one drain
+* The pair is shortened to an eighth rather than a quarter. At L = 1 um its gate
+* overlap put 7 fF on each folding node beside the 15 fF of wiring, and gm1's pole
+* came to 858 kHz at tt. At 0.5 um it is 1.11 MHz, for 0.2 to 0.7 dB of DC gain.
+xmp1_1 foldn inp tail tail sg13_lv_pmos w=2.25u l=0.5u ng=2 $ quarter of the side, L/8, two fingers on one drain
+xmp1_2 foldn inp tail tail sg13_lv_pmos w=2.25u l=0.5u ng=2 $ quarter of the side, L/8, two fingers on one drain
+xmp1_3 foldn inp tail tail sg13_lv_pmos w=2.25u l=0.5u ng=2 $ quarter of the side, L/8, two fingers on one drain
+xmp1_4 foldn inp tail tail sg13_lv_pmos w=2.25u l=0.5u ng=2 $ quarter of the side, L/8, two fingers on one drain
+xmp2_1 foldp inn tail tail sg13_lv_pmos w=2.25u l=0.5u ng=2 $ quarter of the side, L/8, two fingers on one drain
+xmp2_2 foldp inn tail tail sg13_lv_pmos w=2.25u l=0.5u ng=2 $ quarter of the side, L/8, two fingers on one drain
+xmp2_3 foldp inn tail tail sg13_lv_pmos w=2.25u l=0.5u ng=2 $ quarter of the side, L/8, two fingers on one drain
+xmp2_4 foldp inn tail tail sg13_lv_pmos w=2.25u l=0.5u ng=2 $ quarter of the side, L/8, two fingers on one drain
 
 * FOLDING SINKS
 xmpr nbias ib vdd vdd sg13_lv_pmos w=12u l=4u ng=6 $ Itail/4

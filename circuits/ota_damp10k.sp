@@ -4,8 +4,8 @@
 * at three times the current. Only the input pair and the cascodes are shortened.
 
 * TAIL MIRROR
-xmpb ib ib vdd vdd sg13_lv_pmos w=39u l=13u ng=3 $ 507 um2, W/L 3, tail mismatch near 0.45%
-xmpt tail ib vdd vdd sg13_lv_pmos w=39u l=13u ng=3 $ 507 um2, W/L 3, 1:1 with the diode
+xmpb ib ib vdd vdd sg13_lv_pmos w=38.7u l=12.9u ng=9 $ 500 um2 at W/L 3, 4.3 um fingers near the 3/4 loads' Vsg
+xmpt tail ib vdd vdd sg13_lv_pmos w=38.7u l=12.9u ng=9 $ 500 um2 at W/L 3, 1:1 with the diode
 
 * INPUT PAIR
 xmp1_1 foldn inp tail tail sg13_lv_pmos w=1.125u l=1u $ quarter of the side, L/4
