@@ -4,6 +4,7 @@ Each note gives a failure met on the way, its cause and its fix.
 
 | note | failure |
 |---|---|
+| ac10k_powerup_ss_cold.md | The ac10k bench's power-up stopped at ss_cold with no load, cause not yet found. |
 | bench_reference_mirror.md | The bench's 50 nA reference sank 17% more through DIBL at the iref pin. |
 | cal_logic_path.md | The cal bench could not find the make-built logic, because ngspice lowers the case of deck strings. |
 | cal_search_operating_point.md | Any XSPICE device in the cal deck broke ngspice's stepping at ss_cold, so the search starts at power-up. |
@@ -32,6 +33,7 @@ Each note gives a failure met on the way, its cause and its fix.
 | fold_node_wiring.md | Wiring on the folding nodes of the first drawn core raised Q to 19 and more. |
 | gate_leakage_references.md | Gate leakage of the long sinks starved the OTA references at ff_hot. |
 | gm1_offset.md | gm1's folding sinks set most of the node B offset. |
+| idle_10k_core.md | The idle 10 kHz core lost its common mode on a trickle, and its clamps and trickle switches leaked at ff_hot. |
 | input_ota_headroom_ff_low_supply.md | input_ota ran out of headroom at fast corners on a 1.08 V supply. |
 | input_pair_headroom.md | input_ota's pair was crushed at ff_hot with its gates at the shunt. |
 | latch_flip_chgtol.md | A held latch flipped because its charge was under ngspice's chgtol. |
@@ -43,6 +45,8 @@ Each note gives a failure met on the way, its cause and its fix.
 | nmos_leakage_ff_hot.md | Long NMOS leakage at ff_hot made nA mirrors overshoot. |
 | node_wiring_balance.md | The two nets of nodes A and B had unequal wiring neighbours in the drawn core. |
 | operating_point_sensitivity.md | Whether ngspice reached the operating point at ss_cold from zero flipped with a few percent in one width. |
+| ota10k_cascode_lift.md | The short cascodes of the 10 kHz OTAs lost the lift of their bias stack, and a wide replica starved input_ota10k's cascode bias. |
+| ota10k_fold_pole.md | gm1's 10 kHz pole was 858 kHz with the pair at a quarter length. |
 | pcell_temp_file.md | Two layout builds at once lost the kit's PCell temporary file. |
 | powerup_seed.md | The first power-up seed collapsed the supply, kept the tone and hid the offset bench's vectors. |
 | python_bench_operating_point.md | The decks of the cal and model benches still solved their operating points from zero. |
@@ -51,4 +55,5 @@ Each note gives a failure met on the way, its cause and its fix.
 | sinks_in_triode.md | A cascode gate on the sinks' own gate left them in triode. |
 | spine_band_short.md | A Metal3 track shorted bpn and vcm in the spine band. |
 | spine_coupling.md | The ap spine beside the bpn spine coupled node A to node B. |
+| tail_mirror_fingers_10k.md | The 10 kHz OTAs' loads ran 12% high against their long tail mirror diode. |
 | thd_load_gm2_cascodes.md | gm2's cascodes at Itail/8 nearly cut off under node A's load DC, which set the 2 mV THD. |
