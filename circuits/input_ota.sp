@@ -1,8 +1,11 @@
 .subckt input_ota inp inn outp outn ib vcm vdd vss
 
 * TAIL MIRROR
-xmpb ib ib vdd vdd sg13_lv_pmos w=16u l=4u ng=8 $ eight 2/4 units, 1:1 with the tail
-xmpt tail ib vdd vdd sg13_lv_pmos w=16u l=4u ng=8 $ eight 2/4 units
+* About 500 um2 a device at the W/L of eight 2/4 units, because the tail's mismatch
+* lands on the 10 kHz channel's ratio, which the search cannot trim. The fingers are
+* 2.8 um wide, as in the loop OTA, so the loads keep their ratio to the tail.
+xmpb ib ib vdd vdd sg13_lv_pmos w=44.8u l=11.2u ng=16 $ 500 um2 at the W/L of eight 2/4 units, 1:1 with the tail
+xmpt tail ib vdd vdd sg13_lv_pmos w=44.8u l=11.2u ng=16 $ 500 um2 at the W/L of eight 2/4 units, long L for the tail's Vsd
 
 * INPUT PAIR
 * The n-well goes on vdd. The body effect lifts the sources, so the pair stays in weak

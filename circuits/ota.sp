@@ -2,13 +2,47 @@
 
 * The floor plan in layout/gyrator.py places these devices by their instance
 * names, so a renamed device must be renamed there too. Every device that the
-* layout draws apart (each quarter of a quad, each sink in a stack) is its own
-* single-finger instance here, because the kit's mismatch model draws one width
-* error for each instance, fingers and all.
+* layout draws apart (each quarter of a quad, each piece of the tail mirror, each
+* sink in a stack) is its own single-finger instance here, because the kit's
+* mismatch model draws one width error for each instance, fingers and all.
 
 * TAIL MIRROR
-xmpb ib ib vdd vdd sg13_lv_pmos w=16u l=4u ng=8 $ eight 2/4 units, 1:1 with the tail
-xmpt tail ib vdd vdd sg13_lv_pmos w=16u l=4u ng=8 $ long L, so the tail matches the diode at 6 UT of Vsd
+* Each device is 44.8 um by 11.2 um (about 500 um2) at the W/L of eight 2/4 units, because
+* its mismatch lands on the 10 kHz channel's ratio, which the search cannot trim. Keep the
+* pieces 2.8 um wide. The kit's Vth follows the finger width, and 11.2 um fingers ran the
+* other ib branches (2 um fingers) 8 to 14% above the tail.
+xmpb_1 ib ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the diode, 2.8 um fingers as the 2/4 units' Vsg
+xmpb_2 ib ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the diode, 2.8 um fingers as the 2/4 units' Vsg
+xmpb_3 ib ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the diode, 2.8 um fingers as the 2/4 units' Vsg
+xmpb_4 ib ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the diode, 2.8 um fingers as the 2/4 units' Vsg
+xmpb_5 ib ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the diode, 2.8 um fingers as the 2/4 units' Vsg
+xmpb_6 ib ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the diode, 2.8 um fingers as the 2/4 units' Vsg
+xmpb_7 ib ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the diode, 2.8 um fingers as the 2/4 units' Vsg
+xmpb_8 ib ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the diode, 2.8 um fingers as the 2/4 units' Vsg
+xmpb_9 ib ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the diode, 2.8 um fingers as the 2/4 units' Vsg
+xmpb_10 ib ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the diode, 2.8 um fingers as the 2/4 units' Vsg
+xmpb_11 ib ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the diode, 2.8 um fingers as the 2/4 units' Vsg
+xmpb_12 ib ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the diode, 2.8 um fingers as the 2/4 units' Vsg
+xmpb_13 ib ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the diode, 2.8 um fingers as the 2/4 units' Vsg
+xmpb_14 ib ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the diode, 2.8 um fingers as the 2/4 units' Vsg
+xmpb_15 ib ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the diode, 2.8 um fingers as the 2/4 units' Vsg
+xmpb_16 ib ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the diode, 2.8 um fingers as the 2/4 units' Vsg
+xmpt_1 tail ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the tail, 1:1 with the diode, long L for 6 UT of Vsd
+xmpt_2 tail ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the tail, 1:1 with the diode, long L for 6 UT of Vsd
+xmpt_3 tail ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the tail, 1:1 with the diode, long L for 6 UT of Vsd
+xmpt_4 tail ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the tail, 1:1 with the diode, long L for 6 UT of Vsd
+xmpt_5 tail ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the tail, 1:1 with the diode, long L for 6 UT of Vsd
+xmpt_6 tail ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the tail, 1:1 with the diode, long L for 6 UT of Vsd
+xmpt_7 tail ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the tail, 1:1 with the diode, long L for 6 UT of Vsd
+xmpt_8 tail ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the tail, 1:1 with the diode, long L for 6 UT of Vsd
+xmpt_9 tail ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the tail, 1:1 with the diode, long L for 6 UT of Vsd
+xmpt_10 tail ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the tail, 1:1 with the diode, long L for 6 UT of Vsd
+xmpt_11 tail ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the tail, 1:1 with the diode, long L for 6 UT of Vsd
+xmpt_12 tail ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the tail, 1:1 with the diode, long L for 6 UT of Vsd
+xmpt_13 tail ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the tail, 1:1 with the diode, long L for 6 UT of Vsd
+xmpt_14 tail ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the tail, 1:1 with the diode, long L for 6 UT of Vsd
+xmpt_15 tail ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the tail, 1:1 with the diode, long L for 6 UT of Vsd
+xmpt_16 tail ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u $ sixteenth of the tail, 1:1 with the diode, long L for 6 UT of Vsd
 
 * INPUT PAIR
 * Each side is 24 um by 4 um in four quarters of the common-centroid quad.

@@ -1,8 +1,24 @@
 .subckt ota_damp inp inn outp outn ib vcm vdd vss
 
 * TAIL MIRROR
-xmpb ib ib vdd vdd sg13_lv_pmos w=4u l=4u ng=2 $ two 2/4 units, 1:1 with the tail
-xmpt tail ib vdd vdd sg13_lv_pmos w=4u l=4u ng=2 $ long L, so the tail matches the diode at 6 UT of Vsd
+* Each device is 22.4 um by 22.4 um (about 500 um2) at the W/L of two 2/4 units, in 2.8 um
+* fingers like the loop OTA's.
+xmpb_1 ib ib vdd vdd sg13_lv_pmos w=2.8u l=22.4u $ eighth of the diode, 2.8 um fingers as the 2/4 units' Vsg
+xmpb_2 ib ib vdd vdd sg13_lv_pmos w=2.8u l=22.4u $ eighth of the diode, 2.8 um fingers as the 2/4 units' Vsg
+xmpb_3 ib ib vdd vdd sg13_lv_pmos w=2.8u l=22.4u $ eighth of the diode, 2.8 um fingers as the 2/4 units' Vsg
+xmpb_4 ib ib vdd vdd sg13_lv_pmos w=2.8u l=22.4u $ eighth of the diode, 2.8 um fingers as the 2/4 units' Vsg
+xmpb_5 ib ib vdd vdd sg13_lv_pmos w=2.8u l=22.4u $ eighth of the diode, 2.8 um fingers as the 2/4 units' Vsg
+xmpb_6 ib ib vdd vdd sg13_lv_pmos w=2.8u l=22.4u $ eighth of the diode, 2.8 um fingers as the 2/4 units' Vsg
+xmpb_7 ib ib vdd vdd sg13_lv_pmos w=2.8u l=22.4u $ eighth of the diode, 2.8 um fingers as the 2/4 units' Vsg
+xmpb_8 ib ib vdd vdd sg13_lv_pmos w=2.8u l=22.4u $ eighth of the diode, 2.8 um fingers as the 2/4 units' Vsg
+xmpt_1 tail ib vdd vdd sg13_lv_pmos w=2.8u l=22.4u $ eighth of the tail, 1:1 with the diode, long L for 6 UT of Vsd
+xmpt_2 tail ib vdd vdd sg13_lv_pmos w=2.8u l=22.4u $ eighth of the tail, 1:1 with the diode, long L for 6 UT of Vsd
+xmpt_3 tail ib vdd vdd sg13_lv_pmos w=2.8u l=22.4u $ eighth of the tail, 1:1 with the diode, long L for 6 UT of Vsd
+xmpt_4 tail ib vdd vdd sg13_lv_pmos w=2.8u l=22.4u $ eighth of the tail, 1:1 with the diode, long L for 6 UT of Vsd
+xmpt_5 tail ib vdd vdd sg13_lv_pmos w=2.8u l=22.4u $ eighth of the tail, 1:1 with the diode, long L for 6 UT of Vsd
+xmpt_6 tail ib vdd vdd sg13_lv_pmos w=2.8u l=22.4u $ eighth of the tail, 1:1 with the diode, long L for 6 UT of Vsd
+xmpt_7 tail ib vdd vdd sg13_lv_pmos w=2.8u l=22.4u $ eighth of the tail, 1:1 with the diode, long L for 6 UT of Vsd
+xmpt_8 tail ib vdd vdd sg13_lv_pmos w=2.8u l=22.4u $ eighth of the tail, 1:1 with the diode, long L for 6 UT of Vsd
 
 * INPUT PAIR
 * Each side is 6 um by 4 um in four quarters of the common-centroid quad, each its own

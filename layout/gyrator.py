@@ -28,20 +28,33 @@ SPACE = 2.0       # between a part and a channel
 # FLOOR PLAN
 # Row groups from left to right, each (body, lower row, upper row) at one x. A list is drawn as one PCell a
 # device, fingers and all. A tuple is a quad of a pair in common centroid, BAAB in the lower row under ABBA
-# in the upper one, one single-finger device a place and a dummy at each end. Body None is an NMOS group on
-# the substrate. Each OTA's sinks stand under its input pair to keep the folding nodes short, paired sinks
-# in two columns with the drains between.
+# in the upper one, one single-finger device a place and a dummy at each end. The tail mirror is such a
+# pair interdigitated (tbbt... under bttb...), which takes the right end, so it moves no folding node, ncas
+# or load. Body None is an NMOS group on the substrate. Each OTA's sinks stand under its input pair to keep
+# the folding nodes short, paired sinks in two columns with the drains between.
+
+
+def mirror(pieces):
+    """The tail mirror's two rows, pieces of xmpt and xmpb in each."""
+    count = {"t": 0, "b": 0}
+
+    def name(kind):
+        count[kind] += 1
+        return f"xmp{kind}_{count[kind]}"
+    return tuple(tuple(name(pattern[place % 4]) for place in range(pieces)) for pattern in ("tbbt", "bttb"))
+
+
 INPUT = ("xmp2_1", "xmp1_1", "xmp1_2", "xmp2_2"), ("xmp1_3", "xmp2_3", "xmp2_4", "xmp1_4")
 SENSE_P = ("xmsp2_1", "xmsp1_1", "xmsp1_2", "xmsp2_2"), ("xmsp1_3", "xmsp2_3", "xmsp2_4", "xmsp1_4")
 SENSE_N = ("xmsn2_1", "xmsn1_1", "xmsn1_2", "xmsn2_2"), ("xmsn1_3", "xmsn2_3", "xmsn2_4", "xmsn1_4")
 FOLD = ("xmfp_1", "xmfp_2", "xmfp_3", "xmfp_4", "xmfp_5"), ("xmfn_1", "xmfn_2", "xmfn_3", "xmfn_4", "xmfn_5")
 OTA = {"rows": [("vdd", ["xmpr"], ["xmsp", "xmsn"]), ("sensep", *SENSE_P), ("sensen", *SENSE_N), ("tail", *INPUT),
-                (None, ["xmcp", "xmcn", "xmnc2"], []), ("vdd", ["xmpc", "xmpb"], ["xmpt", "xmlp", "xmln"]),
-                ("loadp", ["xmkp"], []), ("loadn", ["xmkn"], [])],
+                (None, ["xmcp", "xmcn", "xmnc2"], []), ("vdd", ["xmpc"], ["xmlp", "xmln"]),
+                ("loadp", ["xmkp"], []), ("loadn", ["xmkn"], []), ("vdd", *mirror(16))],
        "sinks": [FOLD, (("xmtp",), ("xmtn",)), (("xmnr_1", "xmnr_2"), ("xmnt",))]}
 OTA_DAMP = {"rows": [("tail", *INPUT), (None, ["xmcp", "xmcn", "xmnc2"], []),
-                     ("vdd", ["xmpr", "xmpc", "xmlp", "xmln"], ["xmpb", "xmpt"]), ("loadp", ["xmkp"], []),
-                     ("loadn", ["xmkn"], [])],
+                     ("vdd", ["xmpr", "xmpc", "xmlp", "xmln"], []), ("loadp", ["xmkp"], []),
+                     ("loadn", ["xmkn"], []), ("vdd", *mirror(8))],
             "sinks": ["xmfp", "xmfn", "xmnr"]}
 REPLICA = {"rows": [("vtail", ["xmvp"], []), ("vdd", ["xmvt"], [])], "sinks": ["xmvd_1", "xmvd_2", "xmvs_1", "xmvs_2"]}
 PLAN = {"x1": OTA, "x2": OTA, "x3": OTA_DAMP, "": REPLICA}

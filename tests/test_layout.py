@@ -10,6 +10,7 @@ PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 KLAYOUT_PATH = os.environ.get("KLAYOUT_PATH", f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/klayout")
 
 SINK = "xmnr_2 nbias nbias vss vss sg13_lv_nmos w=0.15u l=100u"
+TAIL = "xmpt_16 tail ib vdd vdd sg13_lv_pmos w=2.8u l=11.2u"
 
 
 def build(tmp_path, old, new):
@@ -32,7 +33,8 @@ def build(tmp_path, old, new):
     (SINK, SINK.replace("w=0.15u", "w=0.3u") + " ng=2", "xmnr_2 is drawn as single-finger devices"),
     (SINK, SINK.replace("xmnr_2", "xmnr"), "places xmnr_2 in x1 (ota)"),
     ("xmp1_4 foldn", "xmp1_5 foldn", "places xmp1_4 in x1 (ota)"),
-], ids=["merged_sinks", "renamed_sink", "renamed_quarter"])
+    (TAIL, TAIL.replace("w=2.8u", "w=5.6u") + " ng=2", "xmpt_16 is drawn as single-finger devices"),
+], ids=["merged_sinks", "renamed_sink", "renamed_quarter", "merged_tail_pieces"])
 def test_layout_stops_on_a_schematic_unlike_the_drawing(tmp_path, old, new, says):
     result = build(tmp_path, old, new)
     assert result.returncode != 0

@@ -51,4 +51,5 @@ Each note gives a failure met on the way, its cause and its fix.
 | sinks_in_triode.md | A cascode gate on the sinks' own gate left them in triode. |
 | spine_band_short.md | A Metal3 track shorted bpn and vcm in the spine band. |
 | spine_coupling.md | The ap spine beside the bpn spine coupled node A to node B. |
+| tail_mirror_finger_width.md | Tail mirrors drawn in 11.2 um fingers ran every other OTA branch 8 to 14% above its tail. |
 | thd_load_gm2_cascodes.md | gm2's cascodes at Itail/8 nearly cut off under node A's load DC, which set the 2 mV THD. |
