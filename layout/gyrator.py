@@ -28,10 +28,10 @@ SPACE = 2.0       # between a part and a channel
 # FLOOR PLAN
 # Row groups from left to right, each (body, lower row, upper row) at one x. A list is drawn as one PCell a
 # device, fingers and all. A tuple is a quad of a pair in common centroid, BAAB in the lower row under ABBA
-# in the upper one, one single-finger device a place and a dummy at each end. The tail mirror is such a
-# pair interdigitated (tbbt... under bttb...), which takes the right end, so it moves no folding node, ncas
-# or load. Body None is an NMOS group on the substrate. Each OTA's sinks stand under its input pair to keep
-# the folding nodes short, paired sinks in two columns with the drains between.
+# in the upper one, one single-finger device a place and a dummy at each end. Body None is an NMOS group on
+# the substrate. Each OTA's sinks stand under its input pair to keep the folding nodes short, paired sinks
+# in two columns with the drains between. Each tail mirror is a pair interdigitated (tbbt... under bttb...)
+# in two rows of its own above its OTA's, so it moves no folding node, ncas or load.
 
 
 def mirror(pieces):
@@ -50,11 +50,13 @@ SENSE_N = ("xmsn2_1", "xmsn1_1", "xmsn1_2", "xmsn2_2"), ("xmsn1_3", "xmsn2_3", "
 FOLD = ("xmfp_1", "xmfp_2", "xmfp_3", "xmfp_4", "xmfp_5"), ("xmfn_1", "xmfn_2", "xmfn_3", "xmfn_4", "xmfn_5")
 OTA = {"rows": [("vdd", ["xmpr"], ["xmsp", "xmsn"]), ("sensep", *SENSE_P), ("sensen", *SENSE_N), ("tail", *INPUT),
                 (None, ["xmcp", "xmcn", "xmnc2"], []), ("vdd", ["xmpc"], ["xmlp", "xmln"]),
-                ("loadp", ["xmkp"], []), ("loadn", ["xmkn"], []), ("vdd", *mirror(16))],
+                ("loadp", ["xmkp"], []), ("loadn", ["xmkn"], [])],
+       "mirror": [("vdd", *mirror(16))],
        "sinks": [FOLD, (("xmtp",), ("xmtn",)), (("xmnr_1", "xmnr_2"), ("xmnt",))]}
 OTA_DAMP = {"rows": [("tail", *INPUT), (None, ["xmcp", "xmcn", "xmnc2"], []),
                      ("vdd", ["xmpr", "xmpc", "xmlp", "xmln"], []), ("loadp", ["xmkp"], []),
-                     ("loadn", ["xmkn"], []), ("vdd", *mirror(8))],
+                     ("loadn", ["xmkn"], [])],
+            "mirror": [("vdd", *mirror(8))],
             "sinks": ["xmfp", "xmfn", "xmnr"]}
 REPLICA = {"rows": [("vtail", ["xmvp"], []), ("vdd", ["xmvt"], [])], "sinks": ["xmvd_1", "xmvd_2", "xmvs_1", "xmvs_2"]}
 PLAN = {"x1": OTA, "x2": OTA, "x3": OTA_DAMP, "": REPLICA}
@@ -108,7 +110,7 @@ def check_plan():
     """Stops on a device that the floor plan places but the netlists lack."""
     wanted = [("", f"xc{node}{unit}") for node in "ab" for unit in ARRAY]
     for instance, plan in PLAN.items():
-        names = [name for _, *halves in plan["rows"] for half in halves for name in half]
+        names = [name for _, *halves in plan["rows"] + plan.get("mirror", []) for half in halves for name in half]
         names += [name for entry in plan["sinks"] for name in ((entry,) if isinstance(entry, str) else sum(entry, ()))]
         if instance:
             if instance not in GYRATOR:
@@ -238,13 +240,13 @@ def group(cell, found, rename, body, names, x):
     return right, terminals
 
 
-def rows(instances):
+def rows(instances, key="rows"):
     """The lower and upper rows of one block, its OTAs side by side. Returns the cells and their terminals."""
     cells = {half: layout.create_cell(f"row_{half}") for half in ("lower", "upper")}
     terminals, x = {half: [] for half in cells}, 0.0
     for instance in instances:
         found, rename = transistors(instance)
-        for body, *halves in PLAN[instance]["rows"]:
+        for body, *halves in PLAN[instance][key]:
             right = x
             for (half, cell), names in zip(cells.items(), halves):
                 if names:
@@ -415,6 +417,10 @@ def levels(blocks):
         name, (row, terminals) = entry[0], rows(entry)
         found += [(f"{name} sinks", *sinks(name), "up"), (f"{name} lower", row["lower"], terminals["lower"], "up"),
                   (f"{name} upper", row["upper"], terminals["upper"], "down")]
+        if "mirror" in PLAN[name]:
+            row, terminals = rows(entry, "mirror")
+            found += [(f"{name} mirror", row["lower"], terminals["lower"], "up"),
+                      (f"{name} mirror upper", row["upper"], terminals["upper"], "down")]
     return found
 
 

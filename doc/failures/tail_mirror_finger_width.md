@@ -20,7 +20,7 @@ The width term changes with temperature, so no wide finger can be corrected by i
 
 ## Fix
 
-Every piece of the tail mirrors is a 2.8 um finger: sixteen pieces of 2.8 um by 11.2 um a device in gm1 and gm2 (501.8 um2), eight of 2.8 um by 22.4 um in gm3 (501.8 um2), and sixteen fingers of the same size in input_ota. The pieces are interdigitated in the two rows of each OTA (tbbt over bttb). The rows are long for the area, so the core grew to 0.169 mm2 against 0.135 mm2 with the square quarters.
+Every piece of the tail mirrors is a 2.8 um finger: sixteen pieces of 2.8 um by 11.2 um a device in gm1 and gm2 (501.8 um2), eight of 2.8 um by 22.4 um in gm3 (501.8 um2), and sixteen fingers of the same size in input_ota. The pieces are interdigitated (tbbt over bttb) in two rows of their own above each OTA's rows, because at the right end of the OTA's rows they made the core 0.169 mm2. The core is now 0.143 mm2, against 0.135 mm2 with the square quarters and 0.106 mm2 before.
 
 Node voltages at code 16, from an operating point of the core_ac decks that the sign-off wrote (extracted core), with the node prints added:
 
@@ -33,3 +33,5 @@ Node voltages at code 16, from an operating point of the core_ac decks that the 
 | gm2's tail Vsd (the lowest) | tt | 152.7 mV | 173.6 mV | 150.2 mV |
 | | ss_cold | 151.1 mV | 162.3 mV | 144.8 mV |
 | | ff_hot | 202.8 mV | 271.0 mV | 206.9 mV |
+
+The startup row (`signoff sim signoff/nonexcess.toml startup --corner C --samples 0`, extracted core) reads 9.5, 15.6 and 42.2 mV at tt, ss_cold and ff_hot against 5.2, 5.1 and 38.1 mV in the datasheet's run, within its 50 mV. The 2.8 um finger leaves the mirror -0.8 mV from the units at ss_cold and +0.4 mV at ff_hot. A narrower finger would move ff_hot toward the units and ss_cold away from them, and was not tried.
