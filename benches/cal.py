@@ -30,7 +30,7 @@ def circuit(settings, supply, en10k):
 .include {ROOT}/benches/fixture.sp
 
 vdd vdd 0 {supply}
-ven10k en10k {en10k} 0
+ven10k en10k 0 {en10k}
 xfixture shunt d0 d1 d2 d3 d4 strobe clamp cmp_en en10k cmp bpp bpn bpp10k bpn10k vdd driven_fixture
 """
 
@@ -98,11 +98,12 @@ print {" ".join(f"final_{pin}" for pin in PINS.split())}
 
 def ac_deck(settings, code):
     vdd = float(settings["vdd"])
-    # a set bit follows the supply, also while it ramps
+    # a set bit follows the supply, also while it ramps, and en10k rises 1 ms after
+    # the ramp in the power-up seed, as after a reset
     sources = "\n".join(f"vd{bit} d{bit} {'vdd' if code >> bit & 1 else '0'} 0" for bit in range(5))
     return f"""* band-pass responses of both channels at code {code}, calibration idle, at {settings['corner']}
 .param powerup=0
-{circuit(settings, spice.ramped(vdd), "vdd")}
+{circuit(settings, spice.ramped(vdd), f"pwl(0 {{{vdd:g} * (1 - powerup)}} 2m {{{vdd:g} * (1 - powerup)}} 2.00002m {vdd:g})")}
 iload 0 shunt dc 0 ac 0.1
 {sources}
 vstrobe strobe 0 0

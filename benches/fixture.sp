@@ -61,10 +61,12 @@ xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en en10k cmp bpp bpn
 .ends
 
 * 10 KHZ FIXTURE
-* The same with the 10 kHz channel on; en10k follows the supply as it ramps.
+* The same with the 10 kHz channel on. In a power-up seed the logic holds en10k
+* low until 1 ms after the supply ramp, as after a reset; the deck's powerup and
+* vdd parameters set the edge.
 .subckt fixture10k shunt bpp10k bpn10k vdd
 xsupport shunt sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en cmp vdd bench_support
-ven10k en10k vdd 0
+ven10k en10k 0 pwl(0 {vdd * (1 - powerup)} 2m {vdd * (1 - powerup)} 2.00002m {vdd})
 xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en en10k cmp bpp bpn bpp10k bpn10k vdd 0 channel
 .ends
 

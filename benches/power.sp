@@ -35,11 +35,11 @@ let power_both_uw = -both_a * both_v * 1e6
 * IB LINE AT THE EN10K EDGES
 * The shared gate line of both banks, against its level just before each edge.
 meas tran ib_off avg v(xfixture.xchannel.ib) from=7.5m to=8m
-meas tran ib_on_low min v(xfixture.xchannel.ib) from=8m to=10m
-meas tran ib_on_high max v(xfixture.xchannel.ib) from=8m to=10m
+meas tran ib_on_low min v(xfixture.xchannel.ib) from=8m to=13m
+meas tran ib_on_high max v(xfixture.xchannel.ib) from=8m to=13m
 meas tran ib_on avg v(xfixture.xchannel.ib) from=17.5m to=18m
-meas tran ib_off_low min v(xfixture.xchannel.ib) from=18m to=20m
-meas tran ib_off_high max v(xfixture.xchannel.ib) from=18m to=20m
+meas tran ib_off_low min v(xfixture.xchannel.ib) from=18m to=23m
+meas tran ib_off_high max v(xfixture.xchannel.ib) from=18m to=23m
 let dip = 1e3 * abs(ib_on_low - ib_off)
 let rise = 1e3 * abs(ib_on_high - ib_off)
 let ib_step_on_mv = (dip gt rise) * dip + (dip le rise) * rise

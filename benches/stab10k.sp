@@ -11,7 +11,7 @@ iload 0 shunt dc 0
 
 * CHANNEL WITH ITS LOOPS OPvdd
 xsupport shunt sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en cmp vdd bench_support
-ven10k en10k vdd 0
+ven10k en10k 0 pwl(0 {vdd * (1 - powerup)} 2m {vdd * (1 - powerup)} 2.00002m {vdd}) $ on 1 ms after the ramp in a power-up seed
 xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en en10k cmp bpp bpn bpp10k bpn10k vdd 0 channel_open
 
 .control

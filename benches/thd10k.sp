@@ -35,10 +35,10 @@ let hz = sqrt(low * high)
 print hz
 set tone = "$&hz"
 
-* 6 ms to settle, ten envelope time constants at Q 8, then 10 periods
+* 3 ms to settle, twelve envelope time constants at Q 8, then 10 periods
 alterparam tone_hz = $tone
 reset
-tran 0.5u 7m 0 0.5u
+tran 1u 4m 0 1u
 let out = v(bpp10k) - v(bpn10k)
 let tone_hz = 0 * time + $tone
 wrdata tran1mv.txt out tone_hz

@@ -12,17 +12,19 @@ xmpb ib ib vdd vdd sg13_lv_pmos w=77.5u l=6.45u ng=31 $ 500 um2 at W/L 12, 2.5 u
 xmpt tail ib vdd vdd sg13_lv_pmos w=77.5u l=6.45u ng=31 $ 500 um2 at W/L 12, 1:1 with the diode
 
 * INPUT PAIR
-* The pair is shortened to an eighth rather than a quarter. At L = 1 um its gate
-* overlap put 7 fF on each folding node beside the 15 fF of wiring, and gm1's pole
-* came to 858 kHz at tt. At 0.5 um it is 1.11 MHz, for 0.2 to 0.7 dB of DC gain.
-xmp1_1 foldn inp tail tail sg13_lv_pmos w=2.25u l=0.5u ng=2 $ quarter of the side, L/8, two fingers on one drain
-xmp1_2 foldn inp tail tail sg13_lv_pmos w=2.25u l=0.5u ng=2 $ quarter of the side, L/8, two fingers on one drain
-xmp1_3 foldn inp tail tail sg13_lv_pmos w=2.25u l=0.5u ng=2 $ quarter of the side, L/8, two fingers on one drain
-xmp1_4 foldn inp tail tail sg13_lv_pmos w=2.25u l=0.5u ng=2 $ quarter of the side, L/8, two fingers on one drain
-xmp2_1 foldp inn tail tail sg13_lv_pmos w=2.25u l=0.5u ng=2 $ quarter of the side, L/8, two fingers on one drain
-xmp2_2 foldp inn tail tail sg13_lv_pmos w=2.25u l=0.5u ng=2 $ quarter of the side, L/8, two fingers on one drain
-xmp2_3 foldp inn tail tail sg13_lv_pmos w=2.25u l=0.5u ng=2 $ quarter of the side, L/8, two fingers on one drain
-xmp2_4 foldp inn tail tail sg13_lv_pmos w=2.25u l=0.5u ng=2 $ quarter of the side, L/8, two fingers on one drain
+* A sixth of ota's length rather than a quarter. At 1 um the pair's gate overlap
+* and the 15 fF of wiring held gm1's pole at 770 kHz at tt, which raised Q to 8.95
+* and the peak gain to 21.1 dB. At 0.5 um the pole passed 1.1 MHz, but the short
+* pair's gm drifted against the 1 kHz pair's and the ratio of the two centres moved
+* 3.3% over the crossings.
+xmp1_1 foldn inp tail tail sg13_lv_pmos w=2.92u l=0.65u ng=2 $ quarter of the side, two fingers on one drain
+xmp1_2 foldn inp tail tail sg13_lv_pmos w=2.92u l=0.65u ng=2 $ quarter of the side, two fingers on one drain
+xmp1_3 foldn inp tail tail sg13_lv_pmos w=2.92u l=0.65u ng=2 $ quarter of the side, two fingers on one drain
+xmp1_4 foldn inp tail tail sg13_lv_pmos w=2.92u l=0.65u ng=2 $ quarter of the side, two fingers on one drain
+xmp2_1 foldp inn tail tail sg13_lv_pmos w=2.92u l=0.65u ng=2 $ quarter of the side, two fingers on one drain
+xmp2_2 foldp inn tail tail sg13_lv_pmos w=2.92u l=0.65u ng=2 $ quarter of the side, two fingers on one drain
+xmp2_3 foldp inn tail tail sg13_lv_pmos w=2.92u l=0.65u ng=2 $ quarter of the side, two fingers on one drain
+xmp2_4 foldp inn tail tail sg13_lv_pmos w=2.92u l=0.65u ng=2 $ quarter of the side, two fingers on one drain
 
 * FOLDING SINKS
 xmpr nbias ib vdd vdd sg13_lv_pmos w=12u l=4u ng=6 $ Itail/4
