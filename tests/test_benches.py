@@ -68,6 +68,17 @@ def test_core_ac_wires_the_channel_top():
     assert deck[start:start + len(top)] == top
 
 
+def test_stab_copy_differs_from_the_channel_top_only_by_its_probes():
+    channel = (ROOT / "circuits/channel.sp").read_text()
+    body = channel[channel.index("\n", channel.index(".subckt channel")):channel.index(".ends")]
+    opened = (ROOT / "benches/channel_open.sp").read_text()
+    copy = opened[opened.index("\n", opened.index(".subckt channel_open")):opened.index(".ends")]
+    joined = [re.sub(r"(cm[ab](?:10k)?)_(sense|trim)", r"\1", line) for line in elements(copy)
+              if not line.startswith(("vprobe", "iprobe"))]
+    assert joined == elements(body)
+    assert len([line for line in elements(copy) if line.startswith("vprobe")]) == 4
+
+
 def bench_module(name):
     spec = importlib.util.spec_from_file_location(name, ROOT / f"benches/{name}.py")
     module = importlib.util.module_from_spec(spec)

@@ -1,6 +1,6 @@
 # nonexcess
 
-nonexcess is the 1 kHz band-pass current-sense channel of a battery fuel gauge in IHP SG13G2, built on sg13_lv devices and cap_cmim capacitors. It picks the impedance tone out of the voltage across a 10 mOhm battery shunt with a pole Q of 8 and 20 dB of gain. A gyrator Gm-C biquad of weak-inversion OTAs does the filtering, a 5-bit current DAC scales every OTA bias together, and a SystemVerilog search sets the DAC from a latched comparator until the output crosses zero in phase with the tone.
+nonexcess is the 1 kHz band-pass current-sense channel of a battery fuel gauge in IHP SG13G2, built on sg13_lv devices and cap_cmim capacitors. It picks the impedance tone out of the voltage across a 10 mOhm battery shunt with a pole Q of 8 and 20 dB of gain. A gyrator Gm-C biquad of weak-inversion OTAs does the filtering, a 5-bit current DAC scales every OTA bias together, and a SystemVerilog search sets the DAC from a latched comparator until the output crosses zero in phase with the tone. A second channel at 10 kHz, enabled by en10k, shares the DAC, so the code that the search finds on the 1 kHz channel sets both centres.
 
 ```
  shunt ──► input_ota ──► gyrator (node B = band-pass) ──► comparator ──► calibration (SystemVerilog)
@@ -45,12 +45,14 @@ The planted faults are caught: gm3_two_units (gm3's tail at two bank units) fail
 | input_ota | circuits/input_ota.sp | input transconductor, PMOS pair with its n-well on vdd, gates at the shunt |
 | gyrator | circuits/gyrator.sp, layout/gyrator.py | gm1, gm2, gm3, the cap_cmim nodes A and B, the tail mirror bank and the vcm replica; drawn, and simulated from its extraction |
 | dac | circuits/dac.sp | 5-bit binary-weighted current DAC, (30 + code) units of 2 nA, source-side switches |
+| ota10k, ota_damp10k, input_ota10k | circuits/ota10k.sp, circuits/ota_damp10k.sp, circuits/input_ota10k.sp | the 10 kHz channel's loop, damping and input OTAs, each device at its 1 kHz counterpart's inversion coefficient at three times the current, with estimated wire loads |
+| gyrator10k | circuits/gyrator10k.py, circuits/gyrator10k.sp | the 10 kHz core: its OTAs, nodes A and B of about 6 pF, a bank of 93 units on the 1 kHz bank's diode line switched on the source side by en10k's ramps, trickle bias and clamps for the idle state; schematic |
 | comparator | circuits/comparator.sp | PMOS preamplifier, cap_cmim coupling capacitors with clamp switches, StrongARM latch and SR latch; reads node B by correlated double sampling |
 | channel | circuits/channel.sp | the top, with the logic's outputs and the comparator's output through sg13g2 buffers |
 | calibration | rtl/calibration.sv | successive-approximation search of the code against the tone phase |
 | channel_model | rtl/channel_model.sv | real-number model of the channel for the search's bench and the long records |
 
-The DAC and the gyrator's mirror bank are regular arrays of equal units. circuits/dac.py and circuits/gyrator.py type them out, and the .sp files say so. Every other circuit is hand-written.
+The DAC and the two cores' mirror banks are regular arrays of equal units. circuits/dac.py, circuits/gyrator.py and circuits/gyrator10k.py type them out, and the .sp files say so. Every other circuit is hand-written.
 
 ### From a circuit to its row
 
@@ -81,8 +83,10 @@ Pole Q shows the path that every row takes. Q is sqrt(gm1 gm2)/gm3, so it is set
 | strobe | in | latch clock from the search |
 | clamp | in | holds the latch side of the coupling capacitors, released at the first edge of a read |
 | cmp_en | in | comparator enable, high while the search runs |
+| en10k | in | 10 kHz channel enable; its tails ramp on and off over about a millisecond |
 | cmp | out | comparator decision, 1 when node B (bpp - bpn) rose from the fall of clamp to the strobe |
 | bpp, bpn | out | band-pass output (node B) |
+| bpp10k, bpn10k | out | band-pass output of the 10 kHz channel (its node B), held at vss while en10k is low |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 ### Calibration search

@@ -16,8 +16,10 @@ The plots come from doc/plots.py (`make plots`) on the ac, model and cal run fol
 | strobe | in | latch clock from the search |
 | clamp | in | holds the latch side of the coupling capacitors, low from the first edge of a read to its strobe |
 | cmp_en | in | comparator enable, high while the search runs |
+| en10k | in | 10 kHz channel enable; its tails ramp on and off over about a millisecond |
 | cmp | out | comparator decision, 1 when node B (bpp - bpn) rose from the fall of clamp to the strobe |
 | bpp, bpn | out | band-pass output (node B) |
+| bpp10k, bpn10k | out | band-pass output of the 10 kHz channel (its node B), held at vss while en10k is low |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 The search (rtl/calibration.sv) runs on the 32 kHz system clock with a 1 kHz tone reference whose edges fall on falling clock edges. Its ports are listed in the README.

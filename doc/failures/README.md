@@ -4,7 +4,7 @@ Each note gives a failure met on the way, its cause and its fix.
 
 | note | failure |
 |---|---|
-| ac10k_powerup_ss_cold.md | The ac10k bench's power-up stopped at ss_cold with no load, cause not yet found. |
+| ac10k_powerup_ss_cold.md | The 10 kHz benches' power-up seeds stopped in the supply ramp with en10k following the supply. |
 | bench_reference_mirror.md | The bench's 50 nA reference sank 17% more through DIBL at the iref pin. |
 | cal_logic_path.md | The cal bench could not find the make-built logic, because ngspice lowers the case of deck strings. |
 | cal_search_operating_point.md | Any XSPICE device in the cal deck broke ngspice's stepping at ss_cold, so the search starts at power-up. |
@@ -33,6 +33,7 @@ Each note gives a failure met on the way, its cause and its fix.
 | fold_node_wiring.md | Wiring on the folding nodes of the first drawn core raised Q to 19 and more. |
 | gate_leakage_references.md | Gate leakage of the long sinks starved the OTA references at ff_hot. |
 | gm1_offset.md | gm1's folding sinks set most of the node B offset. |
+| en10k_ib_step.md | Switching the 10 kHz bank on its source side still stepped the ib line by 40 mV and moved it 0.4 mV by gate current. |
 | idle_10k_core.md | The idle 10 kHz core lost its common mode on a trickle, and its clamps and trickle switches leaked at ff_hot. |
 | input_ota_headroom_ff_low_supply.md | input_ota ran out of headroom at fast corners on a 1.08 V supply. |
 | input_pair_headroom.md | input_ota's pair was crushed at ff_hot with its gates at the shunt. |

@@ -3,3 +3,7 @@
 `signoff sim signoff/nonexcess.toml ac10k --corner ss_cold --samples 0` on commit 8acb01c stopped at load_a = 0 in the power-up transient (timestep too small at 0.36 ms, on the bench reference's node xfixture.xsupport.xreference.drain). The points at -1 and +1 A ran, and the same point ran on the version before it (pair at 1 um), so the stop follows small changes in the 10 kHz OTAs.
 
 The cause has not been found, and nothing was changed for it. The 1 kHz ac bench at the same point runs (f0 1037.1 Hz, Q 8.13).
+
+## Later
+
+The same stop came back at tt with load 0 once the pair was 0.65 um long (`signoff sim signoff/nonexcess.toml ac10k --corner tt --samples 0`, timestep too small at 0.70 ms on node shunt), each time in the supply ramp of the power-up seed with en10k following the supply. The 1 kHz benches, which hold en10k low, had not stopped there. In every power-up seed of a 10 kHz bench (fixture10k, stab10k, the cal bench's .ac) the logic now holds en10k low until 1 ms after the ramp, as after a reset, and the channel's own enable ramp then starts the 10 kHz core inside the seed's 30 ms. The same three points then ran at tt. The startup bench still ramps the supply with en10k high, which is the start-up it judges.
