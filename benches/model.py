@@ -3,7 +3,9 @@
 import math
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
+from typing import Callable
 
 import numpy as np
 
@@ -13,23 +15,11 @@ sys.path.insert(0, str(ROOT))
 from measure import filter, model, spice, table  # noqa: E402
 
 TONES = 31
-LOW_HZ, HIGH_HZ = 500.0, 2000.0
 AMPLITUDE = 1e-4          # small signal, as the transistors' .ac
-SETTLE_S = 25e-3          # ten times the envelope's time constant at Q 8
-RECORD_S = 5e-3
 VIN_AC = 0.5              # each side of a differential drive
 SWEEP = "ac dec 40 100 10meg"
-
-# loop OTAs and their cells; gm3's outputs are crossed onto its own inputs at node B
-OTAS = {  # name: cell, its tail mirror's gate in the channel, node of the inputs, node of the outputs, has a common-mode loop
-    "gm1": ("ota", "xcore.ib1", "b", "a", True),
-    "gm2": ("ota", "xcore.ib2", "a", "b", True),
-    "gm3": ("ota_damp", "xcore.ib3", "b", "b", False),
-    "gin": ("input_ota", "in_ib", "in", "b", False),
-}
 INNER = "xfixture.xchannel"
-LEVELS = [f"v({INNER}.{node})" for node in ("vcm", "ib", "ivcm", "icmp", "ap", "an", *(gate for _, gate, *_ in OTAS.values()))]
-LEVELS += ["v(bpp)", "v(bpn)", "v(xfixture.sensep)", "v(xfixture.sensen)"]
+UNITS = ("db", "hz", "khz", "ns", "pf", "mv", "na", "pct")
 
 
 def hold(level):
@@ -37,27 +27,131 @@ def hold(level):
     return f"dc {level:.9g} {spice.ramped(level)}"
 
 
+# CHANNELS
+@dataclass(frozen=True)
+class Channel:
+    tag: str                  # "" for the 1 kHz channel, else put into file and figure names
+    title: str
+    core_title: str
+    fixture: str
+    node_a: tuple             # nets of the core and of the channel
+    node_b: tuple             # also the fixture's output pins
+    core_cell: str
+    core_file: str            # schematic of a core that the sign-off netlist does not hold
+    input_tail: str           # input transconductor's tail net in the channel
+    otas: dict                # name: cell, tail mirror gate in the channel, input node, output node, has a CM loop
+    core_copy: Callable       # the core with its bias, one copy for each driven node
+    centre_hz: float          # where gm, phase and admittances are read
+    low_hz: float
+    high_hz: float
+    settle_s: float           # ten times the envelope's time constant at Q 8
+    record_s: float
+    step_ns: float
+    ac: str                   # the transistors' sweep
+    comparator: bool          # node B also loads the comparator
+
+    def file(self, stem, suffix=".txt"):
+        return f"{stem}{self.tag}{suffix}"
+
+    def figure(self, name):
+        """Figure name with the channel's tag before the unit, so pole1_khz becomes pole1_10k_khz."""
+        if not self.tag:
+            return name
+        head, _, unit = name.rpartition("_")
+        return f"{head}_{self.tag}_{unit}" if head and unit in UNITS else f"{name}_{self.tag}"
+
+    def levels(self):
+        nets = ["vcm", "ib", "ivcm", "icmp", *self.node_a, *(gate for _, gate, *_ in self.otas.values())]
+        return [f"v({INNER}.{net})" for net in nets] + [
+            f"v({node})" for node in self.node_b] + ["v(xfixture.sensep)", "v(xfixture.sensen)"]
+
+    def pins(self, node, levels):
+        """Levels of one side's pair in the channel: a, b or the shunt's sense lines."""
+        names = {"a": [f"v({INNER}.{net})" for net in self.node_a], "b": [f"v({net})" for net in self.node_b],
+                 "in": ["v(xfixture.sensep)", "v(xfixture.sensen)"]}[node]
+        return tuple(levels[name] for name in names)
+
+
+def drawn_core(channel, driven, levels):
+    """The drawn core on its own DAC at code 16, which makes ib and vcm as in the channel."""
+    return f"""xref_{driven} iref_{driven} reference
+xdac_{driven} iref_{driven} 0 0 0 0 vdd ib_{driven} ivcm_{driven} icmp_{driven} vdd 0 dac
+vicmp_{driven} icmp_{driven} 0 {hold(levels[f'v({INNER}.icmp)'])}
+vinib_{driven} inib_{driven} 0 {hold(levels[f'v({INNER}.in_ib)'])}
+xcore_{driven} ib_{driven} ivcm_{driven} {driven}_bpp {driven}_bpn {driven}_ap {driven}_an inib_{driven} vcm_{driven} cma_{driven} cma_{driven} cmb_{driven} cmb_{driven} vdd 0 gyrator
+cvcm_{driven} vcm_{driven} 0 30f
+"""
+
+
+def core_10k(channel, driven, levels):
+    """The 10 kHz core enabled, its bank gates and vcm held where the 1 kHz core puts them in the channel."""
+    a_p, a_n = channel.node_a
+    b_p, b_n = channel.node_b
+    return f"""vib_{driven} ib_{driven} 0 {hold(levels[f'v({INNER}.ib)'])}
+vvcm_{driven} vcm_{driven} 0 {hold(levels[f'v({INNER}.vcm)'])}
+vinib_{driven} inib_{driven} 0 {hold(levels[f'v({INNER}.{channel.input_tail})'])}
+xcore_{driven} ib_{driven} vdd {driven}_{b_p} {driven}_{b_n} {driven}_{a_p} {driven}_{a_n} inib_{driven} vcm_{driven} cma_{driven} cma_{driven} cmb_{driven} cmb_{driven} vdd 0 {channel.core_cell}
+"""
+
+
+CHANNEL_1K = Channel(
+    tag="", title="channel", core_title="drawn core", fixture="fixture", node_a=("ap", "an"), node_b=("bpp", "bpn"),
+    core_cell="gyrator", core_file="", input_tail="in_ib",
+    otas={  # gm3's outputs are crossed onto its own inputs at node B
+        "gm1": ("ota", "xcore.ib1", "b", "a", True),
+        "gm2": ("ota", "xcore.ib2", "a", "b", True),
+        "gm3": ("ota_damp", "xcore.ib3", "b", "b", False),
+        "gin": ("input_ota", "in_ib", "in", "b", False),
+    },
+    core_copy=drawn_core, centre_hz=1e3, low_hz=500.0, high_hz=2000.0, settle_s=25e-3, record_s=5e-3,
+    step_ns=1000.0, ac="ac dec 1000 300 3k", comparator=True,
+)
+
+# The trapezoidal step lowers a resonance by (w T)^2 / 12, which is 0.03% at
+# 10 kHz with the 1 kHz channel's 1 us, so both channels step at 1 us.
+CHANNEL_10K = Channel(
+    tag="10k", title="10 kHz channel", core_title="10 kHz core", fixture="fixture10k", node_a=("ap10k", "an10k"),
+    node_b=("bpp10k", "bpn10k"), core_cell="gyrator10k", core_file="circuits/gyrator10k.sp", input_tail="in_ib10k",
+    otas={
+        "gm1": ("ota10k", "xcore10k.ib1", "b", "a", True),
+        "gm2": ("ota10k", "xcore10k.ib2", "a", "b", True),
+        "gm3": ("ota_damp10k", "xcore10k.ib3", "b", "b", False),
+        "gin": ("input_ota10k", "in_ib10k", "in", "b", False),
+    },
+    core_copy=core_10k, centre_hz=1e4, low_hz=5e3, high_hz=20e3, settle_s=2.5e-3, record_s=1e-3,
+    step_ns=1000.0, ac="ac dec 1000 3k 30k", comparator=False,
+)
+
+CHANNELS = (CHANNEL_1K, CHANNEL_10K)
+
+
+def includes(*channels):
+    """Include lines of the cores that the deck needs and the sign-off netlist lacks."""
+    return "".join(f".include {ROOT / channel.core_file}\n" for channel in channels if channel.core_file)
+
+
 # TRANSISTORS
-def channel_deck(settings):
-    return f"""* model bench: channel at code 16, calibration idle, at {settings['corner']}
+def channel_deck(settings, channel):
+    b_p, b_n = channel.node_b
+    return f"""* model bench: {channel.title} at code 16, calibration idle, at {settings['corner']}
 .include {settings['header']}
 .include {settings['netlist']}
-.include {ROOT}/circuits/channel.sp
+{includes(*CHANNELS)}.include {ROOT}/circuits/channel.sp
 .include {ROOT}/benches/fixture.sp
 
 {spice.supply(float(settings['vdd']))}
 iload 0 shunt dc 0 ac 0.1
-xfixture shunt bpp bpn vdd fixture
+xfixture shunt {b_p} {b_n} vdd {channel.fixture}
 
 .control
-{spice.powerup("channel")}
+{spice.powerup(channel.file("channel", ""))}
 op
-print {' '.join(LEVELS)}
-ac dec 1000 300 3k
-let gain = (v(bpp) - v(bpn)) / v(shunt)
+print {' '.join(channel.levels())}
+{channel.ac}
+let gain = (v({b_p}) - v({b_n})) / v(shunt)
 {split("gain")}set wr_singlescale
 set wr_vecnames
-wrdata channel.txt gain_re gain_im
+wrdata {channel.file("channel")} gain_re gain_im
 .endc
 .end
 """
@@ -101,13 +195,12 @@ wrdata comparator.txt idle_re idle_im enabled_re enabled_im
 
 
 # OTAS
-def ota_block(name, cell, bias, levels):
+def ota_block(channel, name, levels):
     """Three copies of one OTA: input driven, outputs driven, and a DC sweep of the input."""
-    _, _, inputs, outputs, loop = OTAS[name]
-    level = {"a": (f"v({INNER}.ap)", f"v({INNER}.an)"), "b": ("v(bpp)", "v(bpn)"),
-             "in": ("v(xfixture.sensep)", "v(xfixture.sensen)")}
-    in_p, in_n = (levels[key] for key in level[inputs])
-    out_p, out_n = (levels[key] for key in level[outputs])
+    cell, gate, inputs, outputs, loop = channel.otas[name]
+    bias = levels[f"v({INNER}.{gate})"]
+    in_p, in_n = channel.pins(inputs, levels)
+    out_p, out_n = channel.pins(outputs, levels)
 
     def instance(copy):
         ports = f"{name}_{copy}_inp {name}_{copy}_inn {name}_{copy}_outp {name}_{copy}_outn {name}_{copy}_ib vcm"
@@ -146,25 +239,27 @@ let {name}_yout = (i(vo{name}_rn) - i(vo{name}_rp)) / 2
 """ + split(f"{name}_gm", f"{name}_yin", f"{name}_yout")
 
 
-def capacitor_block(netlist, side, nodes):
-    """The extracted core's capacitors on one node, driven across the node with every other net at AC ground."""
+def capacitor_block(channel, netlist, side, nodes):
+    """The core's own capacitors on one node, driven across the node with every other net at AC ground."""
     rename = {node: f"{side}_{node}" for node in nodes}
-    lines = [f"\n* capacitors of node {side.upper()} in the drawn core"]
-    for name, plus, minus, rest in model.node_capacitors(netlist, "gyrator", nodes):
+    lines = [f"\n* capacitors of node {side.upper()} in the {channel.core_title}"]
+    source = (ROOT / channel.core_file).read_text() if channel.core_file else netlist
+    for name, plus, minus, rest in model.node_capacitors(source, channel.core_cell, nodes):
         lines.append(f"{name}_{side} {rename.get(plus, '0')} {rename.get(minus, '0')} {rest}")
     p, n = (rename[node] for node in nodes)
     lines.append(f"vc{side}_p {p} 0 dc 0 ac {VIN_AC}\nvc{side}_n {n} 0 dc 0 ac {VIN_AC} 180\n")
     return "\n".join(lines)
 
 
-def block_deck(settings, levels, netlist):
-    body = "".join(ota_block(name, OTAS[name][0], levels[f"v({INNER}.{OTAS[name][1]})"], levels) for name in OTAS)
-    body += capacitor_block(netlist, "a", ("ap", "an")) + capacitor_block(netlist, "b", ("bpp", "bpn"))
-    measures = "".join(ota_measures(name) for name in OTAS)
-    columns = " ".join(f"{name}_{part}_{axis}" for name in OTAS for part in ("gm", "yin", "yout") for axis in ("re", "im"))
-    sweeps = " ".join(f"{name}_dc" for name in OTAS)
-    currents = "\n".join(f"let {name}_dc = (i(vo{name}_sp) - i(vo{name}_sn)) / 2" for name in OTAS)
-    return f"""* model bench: OTAs at their own tails and the drawn core's node capacitors, at {settings['corner']}
+def block_deck(settings, channel, levels, netlist):
+    otas = channel.otas
+    body = "".join(ota_block(channel, name, levels) for name in otas)
+    body += capacitor_block(channel, netlist, "a", channel.node_a) + capacitor_block(channel, netlist, "b", channel.node_b)
+    measures = "".join(ota_measures(name) for name in otas)
+    columns = " ".join(f"{name}_{part}_{axis}" for name in otas for part in ("gm", "yin", "yout") for axis in ("re", "im"))
+    sweeps = " ".join(f"{name}_dc" for name in otas)
+    currents = "\n".join(f"let {name}_dc = (i(vo{name}_sp) - i(vo{name}_sn)) / 2" for name in otas)
+    return f"""* model bench: OTAs at their own tails and the {channel.core_title}'s node capacitors, at {settings['corner']}
 .include {settings['header']}
 .include {settings['netlist']}
 
@@ -173,61 +268,55 @@ vvcm vcm 0 {hold(levels['v(xfixture.xchannel.vcm)'])}
 vsweep sweep 0 0
 {body}
 .control
-{spice.powerup("blocks")}
+{spice.powerup(channel.file("blocks", ""))}
 op
-print {' '.join(f"i(vb{name}_f)" for name in OTAS)}
+print {' '.join(f"i(vb{name}_f)" for name in otas)}
 {SWEEP}
 {measures}let ya = (i(vca_n) - i(vca_p)) / 2
 let yb = (i(vcb_n) - i(vcb_p)) / 2
 {split("ya", "yb")}set wr_singlescale
 set wr_vecnames
-wrdata blocks.txt {columns} ya_re ya_im yb_re yb_im
+wrdata {channel.file("blocks")} {columns} ya_re ya_im yb_re yb_im
 dc vsweep 0 0.05 0.0005
 {currents}
-wrdata ranges_up.txt {sweeps}
+wrdata {channel.file("ranges_up")} {sweeps}
 dc vsweep 0 -0.05 -0.0005
 {currents}
-wrdata ranges_down.txt {sweeps}
+wrdata {channel.file("ranges_down")} {sweeps}
 .endc
 .end
 """
 
 
-# DRAWN CORE
-def core_deck(settings, levels):
-    """The core with its DAC at code 16 and nodes A and B held at their levels, one copy driven on each node."""
-    held = {"ap": levels[f"v({INNER}.ap)"], "an": levels[f"v({INNER}.an)"], "bpp": levels["v(bpp)"], "bpn": levels["v(bpn)"]}
+# CORE
+def core_deck(settings, channel, levels):
+    """The core at code 16 with nodes A and B held at their levels, one copy driven on each node."""
+    held = dict(zip((*channel.node_a, *channel.node_b), channel.pins("a", levels) + channel.pins("b", levels)))
+    sides = {"a": channel.node_a, "b": channel.node_b}
     copies = []
     for driven in ("a", "b"):
         sources = []
         for node, level in held.items():
             ac = ""
-            if node[0] == driven:
-                ac = f" ac {VIN_AC}" + (" 180" if node.endswith("n") else "")
+            if node in sides[driven]:
+                ac = f" ac {VIN_AC}" + (" 180" if node == sides[driven][1] else "")
             sources.append(f"vh{driven}_{node} {driven}_{node} 0 {hold(level)}{ac}")
-        copies.append(f"""
-* drive node {driven.upper()}
-xref_{driven} iref_{driven} reference
-xdac_{driven} iref_{driven} 0 0 0 0 vdd ib_{driven} ivcm_{driven} icmp_{driven} vdd 0 dac
-vicmp_{driven} icmp_{driven} 0 {hold(levels[f'v({INNER}.icmp)'])}
-vinib_{driven} inib_{driven} 0 {hold(levels[f'v({INNER}.in_ib)'])}
-xcore_{driven} ib_{driven} ivcm_{driven} {driven}_bpp {driven}_bpn {driven}_ap {driven}_an inib_{driven} vcm_{driven} cma_{driven} cma_{driven} cmb_{driven} cmb_{driven} vdd 0 gyrator
-cvcm_{driven} vcm_{driven} 0 30f
-""" + "\n".join(sources) + "\n")
+        copies.append(f"\n* drive node {driven.upper()}\n" + channel.core_copy(channel, driven, levels) +
+                      "\n".join(sources) + "\n")
 
-    def pair(driven, node):
-        p, n = {"a": ("ap", "an"), "b": ("bpp", "bpn")}[node]
+    def pair(driven, side):
+        p, n = sides[side]
         return f"(i(vh{driven}_{n}) - i(vh{driven}_{p})) / 2"
 
-    return f"""* model bench: drawn core with nodes A and B held, at {settings['corner']}
+    return f"""* model bench: {channel.core_title} with nodes A and B held, at {settings['corner']}
 .include {settings['header']}
 .include {settings['netlist']}
-.include {ROOT}/benches/fixture.sp
+{includes(channel)}.include {ROOT}/benches/fixture.sp
 
 {spice.supply(float(settings['vdd']))}
 {''.join(copies)}
 .control
-{spice.powerup("core")}
+{spice.powerup(channel.file("core", ""))}
 {SWEEP}
 let aa = {pair("a", "a")}
 let ba = {pair("a", "b")}
@@ -235,127 +324,129 @@ let bb = {pair("b", "b")}
 let ab = {pair("b", "a")}
 {split("aa", "ba", "bb", "ab")}set wr_singlescale
 set wr_vecnames
-wrdata core.txt aa_re aa_im ba_re ba_im bb_re bb_im ab_re ab_im
+wrdata {channel.file("core")} aa_re aa_im ba_re ba_im bb_re bb_im ab_re ab_im
 .endc
 .end
 """
 
 
 # MODEL
-def run_model(folder, corner, parameters):
-    path = folder / "model.txt"
-    path.write_text(f"# channel model parameters at {corner}, code 16, from the model bench\n" +
+def run_model(folder, corner, channel, parameters):
+    path = folder / channel.file("model")
+    path.write_text(f"# {channel.title} model parameters at {corner}, code 16, from the model bench\n" +
                     "".join(f"{name} {value:.9e}\n" for name, value in parameters.items()))
-    program = folder / "model_sweep.vvp"
+    program = folder / channel.file("model_sweep", ".vvp")
     overrides = [f"-Pmodel_sweep.{name}={value}" for name, value in (
-        ("TONES", TONES), ("LOW_HZ", LOW_HZ), ("HIGH_HZ", HIGH_HZ), ("AMPLITUDE", AMPLITUDE),
-        ("SETTLE_S", SETTLE_S), ("RECORD_S", RECORD_S))]
+        ("TONES", TONES), ("LOW_HZ", channel.low_hz), ("HIGH_HZ", channel.high_hz), ("AMPLITUDE", AMPLITUDE),
+        ("SETTLE_S", channel.settle_s), ("RECORD_S", channel.record_s), ("STEP_NS", channel.step_ns))]
     subprocess.run(["iverilog", "-g2012", *overrides, "-o", str(program),
                     str(ROOT / "benches/model_sweep.sv"), str(ROOT / "rtl/channel_model.sv")], check=True)
     done = subprocess.run(["vvp", "-n", str(program), f"+model={path}"], capture_output=True, text=True)
-    (folder / "model_sweep.log").write_text(done.stdout + done.stderr)
+    log = folder / channel.file("model_sweep", ".log")
+    log.write_text(done.stdout + done.stderr)
     if done.returncode or "FATAL" in done.stdout + done.stderr:
-        sys.exit(f"model: the model sweep failed, see {folder / 'model_sweep.log'}")
+        sys.exit(f"model: the model sweep failed, see {log}")
     return model.read_tones(done.stdout)
 
 
-def main():
-    settings = spice.environment("model")
+def operating_point(settings, channel):
+    """Levels of the channel at code 16 with calibration idle, and its band-pass response."""
     folder = Path(settings["dir"])
-    netlist = Path(settings["netlist"]).read_text()
+    log = spice.simulate("model", folder, channel.file("channel", ""), channel_deck(settings, channel))
+    response = table.read_table(folder / channel.file("channel"), ["frequency", "gain_re", "gain_im"])
+    return spice.read_prints(log, channel.levels()), response["frequency"], joined(response, "gain")
 
-    # operating point and response of the whole channel
-    levels = spice.read_prints(spice.simulate("model", folder, "channel", channel_deck(settings)), LEVELS)
-    response = table.read_table(folder / "channel.txt", ["frequency", "gain_re", "gain_im"])
-    frequency = response["frequency"]
-    transistors = joined(response, "gain")
 
-    # comparator input, idle and enabled
-    spice.simulate("model", folder, "bias", bias_deck(settings, levels))
-    comparator = table.read_table(folder / "comparator.txt", ["frequency", "idle_re", "idle_im", "enabled_re", "enabled_im"])
-    cmp_go, cmp_c = model.capacitance(comparator["frequency"], joined(comparator, "idle"))
-    _, cmp_c_enabled = model.capacitance(comparator["frequency"], joined(comparator, "enabled"))
+def measure(settings, channel, netlist, point, comparator):
+    """Parameters of one channel's model, its tone sweep against the transistors, and its figures."""
+    folder = Path(settings["dir"])
+    at = channel.centre_hz
+    levels, frequency, transistors = point
 
     # OTAs and node capacitors
     # Each OTA's tail mirror sits at its gate voltage in the channel, so it
     # carries the channel's own tail current.
-    block_log = spice.simulate("model", folder, "blocks", block_deck(settings, levels, netlist))
-    tails = spice.read_prints(block_log, [f"i(vb{name}_f)" for name in OTAS])
-    columns = [f"{name}_{part}_{axis}" for name in OTAS for part in ("gm", "yin", "yout") for axis in ("re", "im")]
-    blocks = table.read_table(folder / "blocks.txt", ["frequency", *columns, "ya_re", "ya_im", "yb_re", "yb_im"])
+    otas = channel.otas
+    block_log = spice.simulate("model", folder, channel.file("blocks", ""), block_deck(settings, channel, levels, netlist))
+    tails = spice.read_prints(block_log, [f"i(vb{name}_f)" for name in otas])
+    columns = [f"{name}_{part}_{axis}" for name in otas for part in ("gm", "yin", "yout") for axis in ("re", "im")]
+    blocks = table.read_table(folder / channel.file("blocks"), ["frequency", *columns, "ya_re", "ya_im", "yb_re", "yb_im"])
     # Each DC sweep starts at the seeded point and runs outward, because
     # Newton needed gmin stepping at the far end of one sweep from -50 mV.
-    sweep_columns = ["v-sweep", *(f"{name}_dc" for name in OTAS)]
-    up = table.read_table(folder / "ranges_up.txt", sweep_columns)
-    down = table.read_table(folder / "ranges_down.txt", sweep_columns)
+    sweep_columns = ["v-sweep", *(f"{name}_dc" for name in otas)]
+    up = table.read_table(folder / channel.file("ranges_up"), sweep_columns)
+    down = table.read_table(folder / channel.file("ranges_down"), sweep_columns)
     ranges = {column: np.concatenate([down[column][:0:-1], up[column]]) for column in sweep_columns}
     sweep_frequency = blocks["frequency"]
 
     ota = {}
-    for name in OTAS:
-        gm = model.value_at(sweep_frequency, joined(blocks, f"{name}_gm"), 1e3).real
-        g_in, c_in = model.capacitance(sweep_frequency, joined(blocks, f"{name}_yin"))
-        g_out, c_out = model.capacitance(sweep_frequency, joined(blocks, f"{name}_yout"))
+    for name in otas:
+        gm = model.value_at(sweep_frequency, joined(blocks, f"{name}_gm"), at).real
+        g_in, c_in = model.capacitance(sweep_frequency, joined(blocks, f"{name}_yin"), at)
+        g_out, c_out = model.capacitance(sweep_frequency, joined(blocks, f"{name}_yout"), at)
         ota[name] = {
-            "gm": gm, "pole": model.pole_from_phase(sweep_frequency, joined(blocks, f"{name}_gm")),
+            "gm": gm, "pole": model.pole_from_phase(sweep_frequency, joined(blocks, f"{name}_gm"), at),
             "range": model.linear_range(ranges["v-sweep"], ranges[f"{name}_dc"], gm),
             "g_in": g_in, "c_in": c_in, "g_out": g_out, "c_out": c_out,
         }
-    _, capacitors_a = model.capacitance(sweep_frequency, joined(blocks, "ya"))
-    _, capacitors_b = model.capacitance(sweep_frequency, joined(blocks, "yb"))
+    _, capacitors_a = model.capacitance(sweep_frequency, joined(blocks, "ya"), at)
+    _, capacitors_b = model.capacitance(sweep_frequency, joined(blocks, "yb"), at)
 
-    # DRAWN CORE
+    # CORE
     # The loop OTAs' gm and phase, and the admittance of each node, come from
-    # the drawn core. Its wiring loads gm1's fold nodes, which the schematic
-    # OTA lacks, and halves gm1's internal pole.
-    spice.simulate("model", folder, "core", core_deck(settings, levels))
-    core = table.read_table(folder / "core.txt", ["frequency", *(f"{pair}_{axis}" for pair in ("aa", "ba", "bb", "ab") for axis in ("re", "im"))])
+    # the core. The drawn core's wiring loads gm1's fold nodes, which the
+    # schematic OTA lacks, and halves gm1's internal pole.
+    spice.simulate("model", folder, channel.file("core", ""), core_deck(settings, channel, levels))
+    core = table.read_table(folder / channel.file("core"),
+                            ["frequency", *(f"{pair}_{axis}" for pair in ("aa", "ba", "bb", "ab") for axis in ("re", "im"))])
     core_frequency = core["frequency"]
 
     # B drives gm1 into the held node A, and A drives gm2 crossed into B
     gm1 = -joined(core, "ab")
     gm2 = joined(core, "ba")
-    go_a, c_a = model.capacitance(core_frequency, joined(core, "aa"))
+    go_a, c_a = model.capacitance(core_frequency, joined(core, "aa"), at)
 
     # gm3's own current leaves node B's admittance first, as the model draws it apart
     w = 2 * math.pi * core_frequency
     damping = ota["gm3"]["gm"] / (1 + 1j * w / (2 * math.pi * ota["gm3"]["pole"]))
-    go_core_b, c_core_b = model.capacitance(core_frequency, joined(core, "bb") - damping)
+    go_core_b, c_core_b = model.capacitance(core_frequency, joined(core, "bb") - damping, at)
 
     # NODE TOTALS
-    # Node B also holds input_ota's outputs and the comparator's inputs.
+    # Node B also holds the input transconductor's outputs, and on the 1 kHz
+    # channel the comparator's inputs.
+    cmp_go, cmp_c, cmp_c_enabled = comparator if channel.comparator else (0.0, 0.0, 0.0)
     parameters = {
-        "gm1": model.value_at(core_frequency, gm1, 1e3).real,
-        "gm2": model.value_at(core_frequency, gm2, 1e3).real,
+        "gm1": model.value_at(core_frequency, gm1, at).real,
+        "gm2": model.value_at(core_frequency, gm2, at).real,
         "gm3": ota["gm3"]["gm"], "gin": ota["gin"]["gm"],
         "go_a": go_a,
         "go_b": go_core_b + ota["gin"]["g_out"] + cmp_go,
         "c_a": c_a,
         "c_b": c_core_b + ota["gin"]["c_out"] + cmp_c,
         "c_b_enabled": c_core_b + ota["gin"]["c_out"] + cmp_c_enabled,
-        "pole1": model.pole_from_phase(core_frequency, gm1),
-        "pole2": model.pole_from_phase(core_frequency, gm2),
+        "pole1": model.pole_from_phase(core_frequency, gm1, at),
+        "pole2": model.pole_from_phase(core_frequency, gm2, at),
         "pole3": ota["gm3"]["pole"], "pole_in": ota["gin"]["pole"],
         "range1": ota["gm1"]["range"], "range2": ota["gm2"]["range"], "range3": ota["gm3"]["range"], "range_in": ota["gin"]["range"],
     }
     for name, value in parameters.items():
         if not math.isfinite(value) or (value <= 0 and not name.startswith("go_")):
-            sys.exit(f"model: parameter {name} is {value:.4g}")
+            sys.exit(f"model: parameter {channel.figure(name)} is {value:.4g}")
 
     # MODEL AGAINST TRANSISTORS
-    tone_frequency, tone_gain = run_model(folder, settings["corner"], parameters)
+    tone_frequency, tone_gain = run_model(folder, settings["corner"], channel, parameters)
     error, worst_hz, signed = model.max_error_db(tone_frequency, tone_gain, frequency, transistors)
     f0, q, _ = model.bandpass_fit(tone_frequency, tone_gain)
     magnitude = np.abs(transistors)
     transistor_f0, _ = filter.peak(frequency, magnitude)
 
-    with open(folder / "compare.txt", "w") as out:
+    with open(folder / channel.file("compare"), "w") as out:
         out.write("frequency model_db transistor_db\n")
         for hz, gain in zip(tone_frequency, tone_gain):
             out.write(f"{hz:.6g} {20 * np.log10(abs(gain)):.6g} "
                       f"{20 * np.log10(abs(model.value_at(frequency, transistors, hz))):.6g}\n")
 
-    table.report(
+    figures = dict(
         max_error_db=error, worst_error_hz=worst_hz, signed_error_db=signed,
         f0_hz=f0, q=q, transistor_f0_hz=transistor_f0, transistor_q=filter.q_factor(frequency, magnitude),
         gm1_ns=1e9 * parameters["gm1"], gm2_ns=1e9 * parameters["gm2"], gm3_ns=1e9 * parameters["gm3"],
@@ -368,8 +459,37 @@ def main():
         pole3_khz=1e-3 * parameters["pole3"], pole_in_khz=1e-3 * parameters["pole_in"],
         range1_mv=1e3 * parameters["range1"], range2_mv=1e3 * parameters["range2"],
         range3_mv=1e3 * parameters["range3"], range_in_mv=1e3 * parameters["range_in"],
-        **{f"tail_{name}_na": 1e9 * tails[f"i(vb{name}_f)"] for name in OTAS},
+        **{f"tail_{name}_na": 1e9 * tails[f"i(vb{name}_f)"] for name in otas},
     )
+    if not channel.comparator:
+        del figures["c_b_enabled_pf"]
+    return {channel.figure(name): value for name, value in figures.items()}
+
+
+def comparator_load(settings, levels):
+    """Conductance and capacitance of the comparator's input, idle, and its capacitance enabled."""
+    folder = Path(settings["dir"])
+    spice.simulate("model", folder, "bias", bias_deck(settings, levels))
+    comparator = table.read_table(folder / "comparator.txt", ["frequency", "idle_re", "idle_im", "enabled_re", "enabled_im"])
+    go, c = model.capacitance(comparator["frequency"], joined(comparator, "idle"))
+    _, c_enabled = model.capacitance(comparator["frequency"], joined(comparator, "enabled"))
+    return go, c, c_enabled
+
+
+def main():
+    settings = spice.environment("model")
+    netlist = Path(settings["netlist"]).read_text()
+
+    figures = {}
+    for channel in CHANNELS:
+        point = operating_point(settings, channel)
+        comparator = comparator_load(settings, point[0]) if channel.comparator else None
+        figures.update(measure(settings, channel, netlist, point, comparator))
+
+    # the centres' ratio at code 16, model and transistors
+    figures["ratio_error_pct"] = 100 * (figures["f0_10k_hz"] / (10 * figures["f0_hz"]) - 1)
+    figures["transistor_ratio_error_pct"] = 100 * (figures["transistor_f0_10k_hz"] / (10 * figures["transistor_f0_hz"]) - 1)
+    table.report(**figures)
 
 
 if __name__ == "__main__":

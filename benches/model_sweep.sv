@@ -6,7 +6,8 @@ module model_sweep #(
   parameter real HIGH_HZ = 2000.0,
   parameter real AMPLITUDE = 1e-3,    // V peak at the shunt
   parameter real SETTLE_S = 40e-3,
-  parameter real RECORD_S = 8e-3
+  parameter real RECORD_S = 8e-3,
+  parameter real STEP_NS = 1000.0     // the model's fixed step
 ) ();
 
   localparam real PI = 3.141592653589793;
@@ -32,11 +33,11 @@ module model_sweep #(
     int  samples = 0;
     logic cmp;
 
-    channel_model model (.vin, .code, .strobe, .clamp, .cmp_en, .cmp, .va, .vb);
+    channel_model #(.STEP_NS(STEP_NS)) model (.vin, .code, .strobe, .clamp, .cmp_en, .cmp, .va, .vb);
 
     // SOURCE
     // The model reads vin after this update at each step.
-    always #1000 vin = AMPLITUDE * $sin(2.0 * PI * HZ * $realtime * 1e-9);
+    always #(STEP_NS) vin = AMPLITUDE * $sin(2.0 * PI * HZ * $realtime * 1e-9);
 
     // RECORD
     // Whole periods only, so the sums hold no leakage from the sine itself.
@@ -45,7 +46,7 @@ module model_sweep #(
       if (window_ns <= 0) $fatal(1, "model_sweep: the record holds no whole period at %f Hz", HZ);
       #(SETTLE_S * 1e9);
       while ($realtime < SETTLE_S * 1e9 + window_ns) begin
-        #1000;
+        #(STEP_NS);
         #0 #0;
         in_phase += vb * $sin(2.0 * PI * HZ * $realtime * 1e-9);
         quadrature += vb * $cos(2.0 * PI * HZ * $realtime * 1e-9);

@@ -156,3 +156,38 @@ def node_capacitors(netlist, cell, nodes):
             raise ValueError(f"{cell} has no capacitor on {node}")
     return capacitors
 
+
+
+def linear_response(frequency, parameters, code=16, enabled=False):
+    """Node B over the shunt voltage for the model's equations, small signal, at a code."""
+    s = 2j * np.pi * np.asarray(frequency, float)
+    scale = (30 + code) / 46
+    p = parameters
+
+    def lag(name):
+        return 1 / (1 + s / (2 * np.pi * scale * p[name]))
+
+    admittance_a = s * p["c_a"] + scale * p["go_a"]
+    admittance_b = s * p["c_b_enabled" if enabled else "c_b"] + scale * (p["go_b"] + p["gm3"] * lag("pole3"))
+    loop = scale * p["gm2"] * lag("pole2") * scale * p["gm1"] * lag("pole1") / admittance_a
+    return scale * p["gin"] * lag("pole_in") / (admittance_b + loop)
+
+
+def centre_hz(parameters, code, low, high, tones=31):
+    """Centre of the band-pass fit to the model's small-signal response at a code, over tones from low to high at code 16."""
+    scale = (30 + code) / 46
+    frequency = scale * np.geomspace(low, high, tones)
+    return bandpass_fit(frequency, linear_response(frequency, parameters, code))[0]
+
+
+def read_parameters(text):
+    """Parameters of a model file, one 'name value' pair a line, # for comments."""
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if len(words) != 2:
+            raise ValueError(f"unreadable parameter line: {line!r}")
+        values[words[0]] = float(words[1])
+    return values

@@ -157,7 +157,8 @@ module channel_model #(
   // The step runs after the bench's updates at the same time (#0), so vin is
   // the input at the end of the step. The implicit step starts from a linear
   // extrapolation, and each pass cuts its error by the loop's h gm / 2C (under
-  // 1%), so two passes leave it near 1e-7 of the signal.
+  // 1% for the 1 kHz core, about 6% for the 10 kHz core), so two passes leave
+  // it under 1e-4 of the signal.
   always begin
     #(STEP_NS);
     #0 if (loaded) step();

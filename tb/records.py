@@ -3,22 +3,30 @@
 import concurrent.futures
 import math
 import re
+import statistics
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import model as channel_model  # noqa: E402
+
 BUILD = ROOT / "build/records"
 RECORDS = ROOT / "doc/records"
 SOURCES = ["tb/record_tb.sv", "tb/search_case.sv", "tb/search_scoreboard.sv", "benches/cal_cosim.sv",
            "rtl/channel_model.sv", "rtl/calibration.sv"]
-WORKERS = 3
+WORKERS = 2                   # simulations and searches at a time, the machine's share
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 FAST, SLOW = "ff_hot,temp=0", "ss_cold,temp=70"   # crossings with f0 furthest above and below the tone
 POINTS = CORNERS + [SLOW, FAST, "ff_hot,vdd=1.08", "ss_bcs", "ff_wcs", "sf_hot_low", "fs_hot_low"]
 RESIDUAL_3SIGMA_MV = 1.5      # the specification's limit for the read's residual at 3 sigma
 TONE_LIMIT_PCT = 4.0
+TONE_10K_HZ = 1e4
+LOW_10K_HZ, HIGH_10K_HZ = 5e3, 20e3   # the model bench's tones for the 10 kHz channel
 FIRST_READ_MS = 14.016        # clamp's fall for the first read of the first trial, from a traced search
 TRIAL_MS = 14.0               # twelve settling periods and the two reads
 SEARCH_TRIALS = 7             # five bits and the two rechecks
@@ -43,7 +51,9 @@ def sign_off(config, bench, point, samples=False):
     """One bench at one point through the sign-off tool, in a run folder of its own."""
     corner, _, at = point.partition(",")
     out = BUILD / f"{bench}_{slug(point)}"
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out)]
+    # A run of one sample takes one core, because two run side by side, and
+    # a run of seeds takes the machine's share.
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out), "-j", str(WORKERS if samples else 1)]
     command += ["--at", at] if at else []
     command += [] if samples else ["--samples", "0"]
     # A missed row makes the tool exit non-zero, so the caller checks the figures it needs.
@@ -55,16 +65,30 @@ def figures(text):
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
 
 
+@dataclass(frozen=True)
+class Model:
+    path: Path            # the 1 kHz channel's parameters, for the search
+    parameters_10k: dict
+    figures: dict
+
+    def f0_10k_error_pct(self, code, ratio=1.0):
+        """The 10 kHz channel's f0 at a code against 10 kHz, with its ratio to the 1 kHz channel moved by ratio."""
+        centre = channel_model.centre_hz(self.parameters_10k, code, LOW_10K_HZ, HIGH_10K_HZ)
+        return 100 * (ratio * centre / TONE_10K_HZ - 1)
+
+
 def model_at(point):
-    """Parameter file and figures of the model bench at a point, run once."""
+    """Parameter files and figures of the model bench at a point, run once."""
     folder = BUILD / f"model_{slug(point)}" / "spec" / "model"
     found = sorted(folder.glob("*/model.txt"))
     if not found:
         sign_off("benches/crossings.toml", "model", point)
         found = sorted(folder.glob("*/model.txt"))
-    if len(found) != 1:
-        sys.exit(f"records: the model bench at {point} left {len(found)} parameter files")
-    return found[0], figures((found[0].parent / "command.log").read_text())
+    if len(found) != 1 or not (found[0].parent / "model10k.txt").is_file():
+        sys.exit(f"records: the model bench at {point} left {len(found)} parameter files of the 1 kHz channel "
+                 "and needs the 10 kHz channel's beside them")
+    parameters_10k = channel_model.read_parameters((found[0].parent / "model10k.txt").read_text())
+    return Model(found[0], parameters_10k, figures((found[0].parent / "command.log").read_text()))
 
 
 def quality(path):
@@ -123,13 +147,17 @@ def fill(row, results, keys, misses, where):
     return row
 
 
-def write(name, title, command, body, misses):
+CLEAN = "Every search in this record finished within 4% of the tone with no failure in the scoreboard."
+CLEAN_10K = CLEAN[:-1] + ", and the 10 kHz channel lay within 4% of 10 kHz at every code found."
+
+
+def write(name, title, command, body, misses, clean=CLEAN):
     RECORDS.mkdir(parents=True, exist_ok=True)
     lines = [f"# {title}", "", f"Made by `{command}`. {body[0]}", *body[1:], ""]
     if misses:
         lines += ["## Misses", "", *(f"- {miss}" for miss in misses), ""]
     else:
-        lines += ["Every search in this record finished within 4% of the tone with no failure in the scoreboard.", ""]
+        lines += [clean, ""]
     (RECORDS / f"{name}.md").write_text("\n".join(lines))
     print(f"records: {name}: {len(misses)} misses")
     return misses
@@ -139,22 +167,36 @@ def table(header, rows):
     return ["| " + " | ".join(header) + " |", "|" + "---|" * len(header), *("| " + " | ".join(row) + " |" for row in rows)]
 
 
-def residuals_mv():
-    """Residuals of the read, node_b_offset_mv of the offset bench's 30 seeds at tt."""
-    folder = BUILD / "offset_tt" / "spec" / "offset"
-    logs = sorted(folder.glob("tt_sample_*/run.log"), key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
-    if not logs:
-        sign_off("signoff/nonexcess.toml", "offset", "tt", samples=True)
-        logs = sorted(folder.glob("tt_sample_*/run.log"), key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
+def seed_figures(bench, figure):
+    """One figure of each of a bench's 30 seeds at tt, from its run folder, run once."""
+    folder = BUILD / f"{bench}_tt" / "spec" / bench
+
+    def logs():
+        return sorted(folder.glob("tt_sample_*/run.log"), key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
+
+    if not logs():
+        sign_off("signoff/nonexcess.toml", bench, "tt", samples=True)
     values = []
-    for log in logs:
-        found = re.findall(r"(?m)^node_b_offset_mv = (\S+)", log.read_text())
+    for log in logs():
+        found = re.findall(rf"(?m)^{figure} = (\S+)", log.read_text())
         if not found:
-            sys.exit(f"records: {log} holds no node_b_offset_mv")
+            sys.exit(f"records: {log} holds no {figure}")
         values.append((int(log.parent.name.rsplit("_", 1)[1]), float(found[-1])))
     if len(values) != 30:
-        sys.exit(f"records: the offset bench left {len(values)} seeds, not 30")
+        sys.exit(f"records: the {bench} bench left {len(values)} seeds, not 30")
     return values
+
+
+def nominal_figure(bench, figure, point="tt,load_a=0"):
+    """One figure of a bench with no mismatch, from its run folder, run once."""
+    folder = BUILD / f"{bench}_{slug(point)}" / "spec" / bench
+    if not list(folder.glob("*/run.log")):
+        sign_off("signoff/nonexcess.toml", bench, point)
+    logs = list(folder.glob("*/run.log"))
+    found = re.findall(rf"(?m)^{figure} = (\S+)", logs[0].read_text()) if len(logs) == 1 else []
+    if not found:
+        sys.exit(f"records: no {figure} of the {bench} bench at {point}")
+    return float(found[-1])
 
 
 # RECORDS
@@ -164,19 +206,39 @@ def models_at(points):
         return dict(zip(points, pool.map(model_at, points)))
 
 
+def f0_10k_cell(error):
+    text = f"{error:+.2f}%"
+    return text if abs(error) <= TONE_LIMIT_PCT else text + " (miss)"
+
+
 def spread(program):
     models = models_at(POINTS)
-    jobs = [((point, residual), models[point][0], {"residual": f"{residual * 1e-3:g}"})
-            for point in POINTS for residual in (0.0, RESIDUAL_3SIGMA_MV, -RESIDUAL_3SIGMA_MV)]
+    residuals = (0.0, RESIDUAL_3SIGMA_MV, -RESIDUAL_3SIGMA_MV)
+    jobs = [((point, residual), models[point].path, {"residual": f"{residual * 1e-3:g}"})
+            for point in POINTS for residual in residuals]
     results = searches(program, jobs)
-    rows, misses = [], []
+    rows, rows_10k, misses = [], [], []
     for point in POINTS:
-        model = models[point][1]
+        model = models[point].figures
         rows.append([point, f"{model['f0_hz']:.1f}", f"{model['transistor_f0_hz']:.1f}", f"{model['q']:.2f}",
-                     f"{model['max_error_db']:.3f}",
-                     *(cell(results[point, residual]) for residual in (0.0, RESIDUAL_3SIGMA_MV, -RESIDUAL_3SIGMA_MV))])
+                     f"{model['max_error_db']:.3f}", *(cell(results[point, residual]) for residual in residuals)])
         misses += [f"{point}, residual {residual:+.2f} mV: {cell(results[point, residual])}"
-                   for residual in (0.0, RESIDUAL_3SIGMA_MV, -RESIDUAL_3SIGMA_MV) if not results[point, residual]["met"]]
+                   for residual in residuals if not results[point, residual]["met"]]
+
+        cells = []
+        for residual in residuals:
+            result = results[point, residual]
+            if not result["ran"]:
+                cells.append("no search")
+                continue
+            error = models[point].f0_10k_error_pct(result["code"])
+            cells.append(f"{result['code']}, {f0_10k_cell(error)}")
+            if abs(error) > TONE_LIMIT_PCT:
+                misses.append(f"10 kHz channel at {point}, residual {residual:+.2f} mV: code {result['code']}, "
+                              f"{error:+.2f}%")
+        rows_10k.append([point, f"{model['f0_10k_hz']:.0f}", f"{model['transistor_f0_10k_hz']:.0f}",
+                         f"{model['q_10k']:.2f}", f"{model['max_error_10k_db']:.3f}", *cells])
+    labels = ["no residual", f"+{RESIDUAL_3SIGMA_MV} mV", f"-{RESIDUAL_3SIGMA_MV} mV"]
     body = [
         "The model bench ran at each point through `signoff sim benches/crossings.toml model` on the extracted core, "
         "and the search ran in Icarus around the model with those parameters, a 1 mV tone and the read's residual "
@@ -184,23 +246,70 @@ def spread(program):
         "small-signal centre at the found code with calibration idle, against the 1 kHz tone.",
         "",
         *table(["point", "model f0 at code 16 (Hz)", "transistor f0 at code 16 (Hz)", "model Q", "model error (dB)",
-                "no residual", f"+{RESIDUAL_3SIGMA_MV} mV", f"-{RESIDUAL_3SIGMA_MV} mV"], rows),
+                *labels], rows),
+        "",
+        "## 10 kHz channel",
+        "",
+        "The 10 kHz channel follows the code that the search found on the 1 kHz channel. Its f0 at that code is the "
+        "centre of a band-pass fit to the small-signal response of the model's 10 kHz parameters at the point "
+        "(model10k.txt of the same model bench run, 10 kHz core from its schematic), poles included, against 10 kHz. "
+        "No mismatch is in this table.",
+        "",
+        *table(["point", "model f0 at code 16 (Hz)", "transistor f0 at code 16 (Hz)", "model Q", "model error (dB)",
+                *(f"code, f0 error, {label}" for label in labels)], rows_10k),
     ]
-    return write("calibration_spread", "Calibration over the process spread", "make records-spread", body, misses)
+    return write("calibration_spread", "Calibration over the process spread", "make records-spread", body, misses,
+                 CLEAN_10K)
 
 
 def residual(program):
-    seeds = residuals_mv()
+    seeds = seed_figures("offset", "node_b_offset_mv")
+    ratios = dict(seed_figures("ac10k", "ratio_error_pct"))
+    nominal = nominal_figure("ac10k", "ratio_error_pct")
+    if set(ratios) != {seed for seed, _ in seeds}:
+        sys.exit("records: the offset and ac10k benches ran different seeds")
     points = ["tt", FAST, SLOW]
-    models = {point: model_at(point)[0] for point in points}
-    jobs = [((point, seed, sign), models[point], {"residual": f"{sign * value * 1e-3:g}"})
+    models = {point: model_at(point) for point in points}
+    jobs = [((point, seed, sign), models[point].path, {"residual": f"{sign * value * 1e-3:g}"})
             for point in points for seed, value in seeds for sign in (1, -1)]
     results = searches(program, jobs)
-    rows, misses = [], []
+    rows, rows_10k, misses = [], [], []
+    errors = {point: [] for point in points}
     for seed, value in seeds:
         keys = [(point, seed, sign) for point in points for sign in (1, -1)]
         rows.append(fill([str(seed), f"{value:+.3f}"], results, keys, misses,
                          lambda key: f"seed {key[1]}, residual {key[2] * value:+.3f} mV at {key[0]}"))
+
+        # the seed's ratio of the two centres, against the nominal one
+        shift = (1 + ratios[seed] / 100) / (1 + nominal / 100)
+        cells = []
+        for point, _, sign in keys:
+            result = results[point, seed, sign]
+            if not result["ran"]:
+                cells.append("no search")
+                continue
+            error = models[point].f0_10k_error_pct(result["code"], shift)
+            errors[point].append(error)
+            cells.append(f0_10k_cell(error))
+            if abs(error) > TONE_LIMIT_PCT:
+                misses.append(f"10 kHz channel, seed {seed}, residual {sign * value:+.3f} mV at {point}: "
+                              f"code {result['code']}, {error:+.2f}%")
+        rows_10k.append([str(seed), f"{ratios[seed]:+.3f}", f"{100 * (shift - 1):+.3f}", *cells])
+
+    # each point's codes and the 10 kHz error at the seeds' 3 sigma of the ratio
+    shifts = [100 * ((1 + ratios[seed] / 100) / (1 + nominal / 100) - 1) for seed, _ in seeds]
+    mean, sigma = statistics.mean(shifts), statistics.stdev(shifts)
+    summary = []
+    for point in points:
+        codes = sorted({results[point, seed, sign]["code"] for seed, _ in seeds for sign in (1, -1)
+                        if results[point, seed, sign]["ran"]})
+        drawn = [models[point].f0_10k_error_pct(code) for code in codes]
+        low = min(models[point].f0_10k_error_pct(code, 1 + (mean - 3 * sigma) / 100) for code in codes)
+        high = max(models[point].f0_10k_error_pct(code, 1 + (mean + 3 * sigma) / 100) for code in codes)
+        count = sum(abs(error) > TONE_LIMIT_PCT for error in errors[point])
+        summary.append([point, ", ".join(map(str, codes)), " and ".join(f"{error:+.2f}" for error in drawn),
+                        f"{min(errors[point]):+.2f} to {max(errors[point]):+.2f}", f"{low:+.2f} to {high:+.2f}",
+                        f"{count} of {len(errors[point])}"])
     body = [
         "The offset bench ran its 30 seeds at tt through `signoff sim signoff/nonexcess.toml offset`, whose "
         "node_b_offset_mv is the difference V_B(t2) - V_B(t1) at which a double-sampled read flips. Each seed's "
@@ -210,8 +319,32 @@ def residual(program):
         "",
         *table(["seed", "residual (mV)", *(f"{point} {sign}" for point in points for sign in ("as drawn", "reversed"))],
                rows),
+        "",
+        "## 10 kHz channel",
+        "",
+        "The 10 kHz channel takes the code that each search found. The ac10k bench ran the same 30 seeds at tt "
+        "(`signoff sim signoff/nonexcess.toml ac10k`), whose ratio_error_pct is 100 (f0_10k / (10 f0_1k) - 1) at "
+        f"code 16, and once with no mismatch ({nominal:+.3f}%). Each seed moves the 10 kHz channel's f0 by its ratio "
+        "against the nominal one, so the 1 kHz channel's own mismatch, which the code trims out, lands on the 10 kHz "
+        "channel. The 10 kHz f0 at the found code is the centre of a band-pass fit to the small-signal response of "
+        "the model's 10 kHz parameters at the point (10 kHz core from its schematic), times that ratio, against "
+        "10 kHz. The searches ran on the 1 kHz model with no mismatch, so the code does not follow the seed's own "
+        "1 kHz centre, and the seeds of the two benches are paired by number.",
+        "",
+        *table(["seed", "ratio error (%)", "against nominal (%)",
+                *(f"{point} {sign}" for point in points for sign in ("as drawn", "reversed"))], rows_10k),
+        "",
+        "## Fast crossing under mismatch",
+        "",
+        f"Over the 30 seeds the ratio against the nominal one has a mean of {mean:+.3f}% and a sigma of "
+        f"{sigma:.3f}%. At the fast crossing ({FAST}) the search ends near the bottom of the DAC, where a step is "
+        "2.9% of f0 rather than the 2.2% at code 16. The last column but one puts the mean and 3 sigma of the ratio "
+        "on every code found at the point.",
+        "",
+        *table(["point", "codes found", "10 kHz error, no mismatch (%)", "10 kHz error over the seeds (%)",
+                "at the mean and 3 sigma of the ratio (%)", "misses of 4%"], summary),
     ]
-    return write("offset", "Residual of the read in both signs", "make records-offset", body, misses)
+    return write("offset", "Residual of the read in both signs", "make records-offset", body, misses, CLEAN_10K)
 
 
 def noise(program):
@@ -224,7 +357,7 @@ def noise(program):
         if not found:
             sys.exit(f"records: no node_b_noise_uvrms at {point}")
         sigma[point] = float(found[-1]) * 1e-6
-    models = {point: model_at(point)[0] for point in points}
+    models = {point: model_at(point).path for point in points}
     seeds = range(1, 11)
     cases = [(0.0, "no residual"), (RESIDUAL_3SIGMA_MV, f"+{RESIDUAL_3SIGMA_MV} mV"),
              (-RESIDUAL_3SIGMA_MV, f"-{RESIDUAL_3SIGMA_MV} mV")]
@@ -257,7 +390,7 @@ def noise(program):
 
 def load_step(program):
     points = ["tt", FAST, SLOW]
-    models = {point: model_at(point)[0] for point in points}
+    models = {point: model_at(point).path for point in points}
     moments = [(f"trial {trial}, before the reads", FIRST_READ_MS + TRIAL_MS * trial - 0.1) for trial in range(SEARCH_TRIALS)]
     moments += [(f"trial {trial}, mid settling", FIRST_READ_MS + TRIAL_MS * trial - 6.0) for trial in range(SEARCH_TRIALS)]
     moments += [(f"trial {trial}, in the first read", FIRST_READ_MS + TRIAL_MS * trial + 0.25)
@@ -314,7 +447,7 @@ def load_step(program):
 
 
 def dac_range(program):
-    models = {point: model_at(point)[0] for point in CORNERS}
+    models = {point: model_at(point).path for point in CORNERS}
     residuals = (0.0, RESIDUAL_3SIGMA_MV, -RESIDUAL_3SIGMA_MV)
     jobs = [((point, target, value), models[point], {"target": target, "residual": f"{value * 1e-3:g}"})
             for point in CORNERS for target in range(32) for value in residuals]

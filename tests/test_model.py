@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import subprocess
 from pathlib import Path
@@ -16,6 +17,19 @@ PARAMETERS = {
     "pole1": 1.6e5, "pole2": 6.5e5, "pole3": 2.7e5, "pole_in": 1.7e6,
     "range1": 0.0325, "range2": 0.0375, "range3": 0.030, "range_in": 0.032,
 }
+
+# the 10 kHz core at three times the tails on 0.3 of the capacitance
+PARAMETERS_10K = dict(PARAMETERS, gm1=2.0e-7, gm2=7.9e-7, gm3=5.3e-8, gin=5.1e-7, go_a=1.2e-10, go_b=7e-10,
+                      c_a=6.3e-12, c_b=6.4e-12, c_b_enabled=6.4e-12, pole1=1.2e6, pole2=4.0e6, pole3=1.5e6,
+                      pole_in=5.0e6)
+
+
+def bench():
+    """benches/model.py as a module, for its channels' settings."""
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def biquad(frequency, centre=1000.0, quality=8.0, gain=10.0):
@@ -158,6 +172,35 @@ def test_bandpass_fit_refuses_an_inverted_response():
         model.bandpass_fit(tones, 1 / biquad(tones))
 
 
+# THE EQUATIONS AT A CODE
+def test_linear_response_at_code_16_is_the_equations():
+    frequency = np.geomspace(500, 2000, 31)
+    assert np.allclose(model.linear_response(frequency, PARAMETERS), linear_response(frequency, PARAMETERS), rtol=1e-12)
+
+
+def test_centre_follows_the_dac_scale():
+    centre = model.centre_hz(PARAMETERS_10K, 16, 5e3, 20e3)
+    assert centre == pytest.approx(1e4, rel=0.05)
+    for code in (0, 5, 31):
+        assert model.centre_hz(PARAMETERS_10K, code, 5e3, 20e3) == pytest.approx(centre * (30 + code) / 46, rel=1e-9)
+
+
+def test_read_parameters():
+    values = model.read_parameters("# generated\ngm1 6.6e-08\n\nc_a 2e-11\n")
+    assert values == {"gm1": 6.6e-08, "c_a": 2e-11}
+    with pytest.raises(ValueError):
+        model.read_parameters("gm1 6.6e-08 nS\n")
+
+
+@pytest.mark.parametrize("name, tagged", [("max_error_db", "max_error_10k_db"), ("f0_hz", "f0_10k_hz"), ("q", "q_10k"),
+                                          ("pole1_khz", "pole1_10k_khz"), ("tail_gm1_na", "tail_gm1_10k_na"),
+                                          ("transistor_q", "transistor_q_10k")])
+def test_figure_names_of_each_channel(name, tagged):
+    module = bench()
+    assert module.CHANNEL_1K.figure(name) == name
+    assert module.CHANNEL_10K.figure(name) == tagged
+
+
 # NETLIST AND LOG
 NETLIST = """* extracted
 .subckt gyrator ib ivcm bpp bpn ap an in_ib vcm vdd vss
@@ -201,13 +244,13 @@ def test_read_prints():
 
 
 # THE MODEL IN ICARUS
-def sweep(tmp_path, parameters, tones=5, low=900.0, high=1200.0):
+def sweep(tmp_path, parameters, tones=5, low=900.0, high=1200.0, settle=25e-3, record=3e-3, step=1000.0):
     path = tmp_path / "parameters.txt"
     path.write_text("# test parameters\n" + "".join(f"{name} {value:.6e}\n" for name, value in parameters.items()))
     program = tmp_path / "sweep.vvp"
     subprocess.run(["iverilog", "-g2012", f"-Pmodel_sweep.TONES={tones}", f"-Pmodel_sweep.LOW_HZ={low}",
-                    f"-Pmodel_sweep.HIGH_HZ={high}", "-Pmodel_sweep.AMPLITUDE=1e-5", "-Pmodel_sweep.SETTLE_S=25e-3",
-                    "-Pmodel_sweep.RECORD_S=3e-3", "-o", str(program),
+                    f"-Pmodel_sweep.HIGH_HZ={high}", "-Pmodel_sweep.AMPLITUDE=1e-5", f"-Pmodel_sweep.SETTLE_S={settle}",
+                    f"-Pmodel_sweep.RECORD_S={record}", f"-Pmodel_sweep.STEP_NS={step}", "-o", str(program),
                     str(ROOT / "benches/model_sweep.sv"), str(ROOT / "rtl/channel_model.sv")], check=True)
     return subprocess.run(["vvp", "-n", str(program), f"+model={path}"], capture_output=True, text=True)
 
@@ -222,6 +265,20 @@ def test_model_matches_its_equations(tmp_path):
         expected = complex(linear_response(float(hz), PARAMETERS))
         assert 20 * math.log10(abs(gain) / abs(expected)) == pytest.approx(0, abs=0.01)
         assert math.degrees(np.angle(gain / expected)) == pytest.approx(0, abs=0.1)
+
+
+def test_model_of_the_10k_channel_at_its_step(tmp_path):
+    # The bench's step for the 10 kHz channel must leave f0 within 0.3% of the equations.
+    channel = bench().CHANNEL_10K
+    done = sweep(tmp_path, PARAMETERS_10K, tones=15, low=8e3, high=12.5e3, settle=channel.settle_s,
+                 record=channel.record_s, step=channel.step_ns)
+    assert done.returncode == 0, done.stdout + done.stderr
+    frequency, gain = model.read_tones(done.stdout)
+    expected = linear_response(frequency, PARAMETERS_10K)
+    assert np.allclose(20 * np.log10(np.abs(gain / expected)), 0, atol=0.1)
+    centre = model.bandpass_fit(frequency, gain)[0]
+    assert centre == pytest.approx(model.bandpass_fit(frequency, expected)[0], rel=3e-3)
+    assert centre == pytest.approx(1e4, rel=0.05)
 
 
 def test_model_refuses_a_missing_or_unknown_parameter(tmp_path):
