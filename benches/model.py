@@ -40,7 +40,8 @@ class Channel:
     core_file: str            # schematic of a core that the sign-off netlist does not hold
     input_tail: str           # input transconductor's tail net in the channel
     otas: dict                # name: cell, tail mirror gate in the channel, input node, output node, has a CM loop
-    core_copy: Callable       # the core with its bias, one copy for each driven node
+    core_copy: Callable       # the core's instance line, one copy for each driven node
+    core_bias: tuple          # the core's bias ports, held at their nets in the channel
     centre_hz: float          # where gm, phase and admittances are read
     low_hz: float
     high_hz: float
@@ -72,31 +73,21 @@ class Channel:
         return tuple(levels[name] for name in names)
 
 
-def drawn_core(channel, driven, levels):
-    """The drawn core on its own DAC at code 16, which makes ib and vcm as in the channel."""
-    return f"""xref_{driven} iref_{driven} reference
-xdac_{driven} iref_{driven} 0 0 0 0 vdd ib_{driven} ivcm_{driven} icmp_{driven} vdd 0 dac
-vicmp_{driven} icmp_{driven} 0 {hold(levels[f'v({INNER}.icmp)'])}
-vinib_{driven} inib_{driven} 0 {hold(levels[f'v({INNER}.in_ib)'])}
-xcore_{driven} ib_{driven} ivcm_{driven} {driven}_bpp {driven}_bpn {driven}_ap {driven}_an inib_{driven} vcm_{driven} cma_{driven} cma_{driven} cmb_{driven} cmb_{driven} vdd 0 gyrator
-cvcm_{driven} vcm_{driven} 0 30f
-"""
+def drawn_core(channel, driven):
+    return (f"xcore_{driven} ib_{driven} ivcm_{driven} {driven}_bpp {driven}_bpn {driven}_ap {driven}_an in_ib_{driven} "
+            f"vcm_{driven} cma_{driven} cma_{driven} cmb_{driven} cmb_{driven} vdd 0 gyrator\n")
 
 
-def core_10k(channel, driven, levels):
-    """The 10 kHz core enabled, its bank gates and vcm held where the 1 kHz core puts them in the channel."""
+def core_10k(channel, driven):
     a_p, a_n = channel.node_a
     b_p, b_n = channel.node_b
-    return f"""vib_{driven} ib_{driven} 0 {hold(levels[f'v({INNER}.ib)'])}
-vvcm_{driven} vcm_{driven} 0 {hold(levels[f'v({INNER}.vcm)'])}
-vinib_{driven} inib_{driven} 0 {hold(levels[f'v({INNER}.{channel.input_tail})'])}
-xcore_{driven} ib_{driven} vdd {driven}_{b_p} {driven}_{b_n} {driven}_{a_p} {driven}_{a_n} inib_{driven} vcm_{driven} cma_{driven} cma_{driven} cmb_{driven} cmb_{driven} vdd 0 {channel.core_cell}
-"""
+    return (f"xcore_{driven} ib_{driven} vdd {driven}_{b_p} {driven}_{b_n} {driven}_{a_p} {driven}_{a_n} {channel.input_tail}_{driven} "
+            f"vcm_{driven} cma_{driven} cma_{driven} cmb_{driven} cmb_{driven} vdd 0 {channel.core_cell}\n")
 
 
 CHANNEL_1K = Channel(
     tag="", title="channel", core_title="drawn core", fixture="fixture", node_a=("ap", "an"), node_b=("bpp", "bpn"),
-    core_cell="gyrator", core_file="", input_tail="in_ib",
+    core_cell="gyrator", core_file="", input_tail="in_ib", core_bias=("ib", "ivcm", "vcm", "in_ib"),
     otas={  # gm3's outputs are crossed onto its own inputs at node B
         "gm1": ("ota", "xcore.ib1", "b", "a", True),
         "gm2": ("ota", "xcore.ib2", "a", "b", True),
@@ -112,6 +103,7 @@ CHANNEL_1K = Channel(
 CHANNEL_10K = Channel(
     tag="10k", title="10 kHz channel", core_title="10 kHz core", fixture="fixture10k", node_a=("ap10k", "an10k"),
     node_b=("bpp10k", "bpn10k"), core_cell="gyrator10k", core_file="circuits/gyrator10k.sp", input_tail="in_ib10k",
+    core_bias=("ib", "vcm", "in_ib10k"),
     otas={
         "gm1": ("ota10k", "xcore10k.ib1", "b", "a", True),
         "gm2": ("ota10k", "xcore10k.ib2", "a", "b", True),
@@ -290,7 +282,7 @@ wrdata {channel.file("ranges_down")} {sweeps}
 
 # CORE
 def core_deck(settings, channel, levels):
-    """The core at code 16 with nodes A and B held at their levels, one copy driven on each node."""
+    """The core at the channel's bias with nodes A and B held at their levels, one copy driven on each node."""
     held = dict(zip((*channel.node_a, *channel.node_b), channel.pins("a", levels) + channel.pins("b", levels)))
     sides = {"a": channel.node_a, "b": channel.node_b}
     copies = []
@@ -301,7 +293,11 @@ def core_deck(settings, channel, levels):
             if node in sides[driven]:
                 ac = f" ac {VIN_AC}" + (" 180" if node == sides[driven][1] else "")
             sources.append(f"vh{driven}_{node} {driven}_{node} 0 {hold(level)}{ac}")
-        copies.append(f"\n* drive node {driven.upper()}\n" + channel.core_copy(channel, driven, levels) +
+        # The bank gates, vcm and the input tail sit where the whole channel puts
+        # them, because the other channel's bank and OTAs load those lines.
+        bias = "".join(f"vb{driven}_{net} {net}_{driven} 0 "
+                       f"{hold(levels[f'v({INNER}.{net})'])}\n" for net in channel.core_bias)
+        copies.append(f"\n* drive node {driven.upper()}\n" + bias + channel.core_copy(channel, driven) +
                       "\n".join(sources) + "\n")
 
     def pair(driven, side):
@@ -311,8 +307,7 @@ def core_deck(settings, channel, levels):
     return f"""* model bench: {channel.core_title} with nodes A and B held, at {settings['corner']}
 .include {settings['header']}
 .include {settings['netlist']}
-{includes(channel)}.include {ROOT}/benches/fixture.sp
-
+{includes(channel)}
 {spice.supply(float(settings['vdd']))}
 {''.join(copies)}
 .control

@@ -36,6 +36,7 @@ Each note gives a failure met on the way, its cause and its fix.
 | input_pair_headroom.md | input_ota's pair was crushed at ff_hot with its gates at the shunt. |
 | latch_flip_chgtol.md | A held latch flipped because its charge was under ngspice's chgtol. |
 | layout_first_drc.md | The first GDS of the core failed the kit's DRC in four ways. |
+| model_core_bias.md | The model drifted 0.06% above the transistors once the 10 kHz bank loaded ib, because the core deck made its own bias. |
 | model_internal_pole.md | The model's Q was 3 to 5% low with the schematic OTAs' poles. |
 | model_linear_range.md | The model's tanh came from the clipped output, not the pair. |
 | model_tail_current.md | The model's f0 was 4% low with ideal tail currents. |
