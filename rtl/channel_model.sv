@@ -100,8 +100,15 @@ module channel_model #(
     if (given != 17) $fatal(1, "channel_model: %s gives %0d of the 17 core parameters", path, given);
     if (gm1 <= 0 || gm2 <= 0 || gm3 <= 0 || gin <= 0 || c_a <= 0 || c_b <= 0 || c_b_enabled <= 0 ||
         pole1 <= 0 || pole2 <= 0 || pole3 <= 0 || pole_in <= 0 ||
-        range1 <= 0 || range2 <= 0 || range3 <= 0 || range_in <= 0 || go_a < 0 || go_b < 0)
+        range1 <= 0 || range2 <= 0 || range3 <= 0 || range_in <= 0)
       $fatal(1, "channel_model: %s holds a parameter out of range", path);
+
+    // A node's conductance is the real part of its admittance at f0, which the
+    // 10 kHz core's node A takes below zero at hot corners through coupling that
+    // lags. Refuse it only where it would undamp the pole pair or the loop's DC.
+    if ((gm3 + go_b) / c_b + go_a / c_a <= 0 || (gm3 + go_b) / c_b_enabled + go_a / c_a <= 0 ||
+        gm1 * gm2 + go_a * (gm3 + go_b) <= 0)
+      $fatal(1, "channel_model: the conductances in %s leave the core undamped", path);
     loaded = 1'b1;
   endtask
 

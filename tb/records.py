@@ -87,8 +87,12 @@ def model_at(point):
     if len(found) != 1 or not (found[0].parent / "model10k.txt").is_file():
         sys.exit(f"records: the model bench at {point} left {len(found)} parameter files of the 1 kHz channel "
                  "and needs the 10 kHz channel's beside them")
+    # A run that stopped in its tone sweep leaves both parameter files behind.
+    printed = figures((found[0].parent / "command.log").read_text())
+    if "max_error_10k_db" not in printed:
+        sys.exit(f"records: the model bench at {point} printed no figures, see {found[0].parent / 'command.log'}")
     parameters_10k = channel_model.read_parameters((found[0].parent / "model10k.txt").read_text())
-    return Model(found[0], parameters_10k, figures((found[0].parent / "command.log").read_text()))
+    return Model(found[0], parameters_10k, printed)
 
 
 def quality(path):

@@ -294,6 +294,24 @@ def test_model_refuses_a_missing_or_unknown_parameter(tmp_path):
     assert not any(line.startswith("tone ") for line in done.stdout.splitlines())
 
 
+def test_model_takes_a_small_negative_conductance(tmp_path):
+    # the 10 kHz core's node A at ff_hot, -0.03 nS at 10 kHz
+    parameters = dict(PARAMETERS_10K, go_a=-3e-11)
+    done = sweep(tmp_path, parameters, tones=2, low=9e3, high=11e3, settle=2.5e-3, record=1e-3)
+    assert done.returncode == 0 and "FATAL" not in done.stdout + done.stderr, done.stdout + done.stderr
+    tones = [line.split() for line in done.stdout.splitlines() if line.startswith("tone")]
+    for _, hz, real, imaginary in tones:
+        expected = complex(linear_response(float(hz), parameters))
+        assert abs(complex(float(real), float(imaginary)) / expected) == pytest.approx(1, abs=0.01)
+
+
+def test_model_refuses_an_undamped_core(tmp_path):
+    parameters = dict(PARAMETERS_10K, go_a=-PARAMETERS_10K["gm3"] * PARAMETERS_10K["c_a"] / PARAMETERS_10K["c_b"] * 1.1)
+    done = sweep(tmp_path, parameters, tones=2, low=9e3, high=11e3, settle=2.5e-3, record=1e-3)
+    assert done.returncode != 0 or "FATAL" in done.stdout + done.stderr
+    assert not any(line.startswith("tone ") for line in done.stdout.splitlines())
+
+
 # THE DOUBLE-SAMPLED READ
 HARNESS = """`timescale 1ns/1ps
 module read_harness;
