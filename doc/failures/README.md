@@ -39,6 +39,7 @@ Each note gives a failure met on the way, its cause and its fix.
 | model_core_bias.md | The model drifted 0.06% above the transistors once the 10 kHz bank loaded ib, because the core deck made its own bias. |
 | model_internal_pole.md | The model's Q was 3 to 5% low with the schematic OTAs' poles. |
 | model_linear_range.md | The model's tanh came from the clipped output, not the pair. |
+| model_negative_conductance.md | The model refused the 10 kHz core's node A conductance, below zero at 10 kHz at hot corners. |
 | model_tail_current.md | The model's f0 was 4% low with ideal tail currents. |
 | model_unknown_enable.md | An unknown cmp_en in the reset fault gave node B no capacitance in the model. |
 | nmos_leakage_ff_hot.md | Long NMOS leakage at ff_hot made nA mirrors overshoot. |
