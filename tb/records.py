@@ -88,11 +88,11 @@ def model_at(point):
         sys.exit(f"records: the model bench at {point} left {len(found)} parameter files of the 1 kHz channel "
                  "and needs the 10 kHz channel's beside them")
     # A run that stopped in its tone sweep leaves both parameter files behind.
-    printed = figures((found[0].parent / "command.log").read_text())
-    if "max_error_10k_db" not in printed:
+    values = figures((found[0].parent / "command.log").read_text())
+    if "max_error_10k_db" not in values:
         sys.exit(f"records: the model bench at {point} printed no figures, see {found[0].parent / 'command.log'}")
     parameters_10k = channel_model.read_parameters((found[0].parent / "model10k.txt").read_text())
-    return Model(found[0], parameters_10k, printed)
+    return Model(found[0], parameters_10k, values)
 
 
 def quality(path):
@@ -171,6 +171,11 @@ def table(header, rows):
     return ["| " + " | ".join(header) + " |", "|" + "---|" * len(header), *("| " + " | ".join(row) + " |" for row in rows)]
 
 
+def printed(folder):
+    """What one run printed, from its deck and from its post script."""
+    return "".join(path.read_text() for path in (folder / "run.log", folder / "post.log") if path.is_file())
+
+
 def seed_figures(bench, figure):
     """One figure of each of a bench's 30 seeds at tt, from its run folder, run once."""
     folder = BUILD / f"{bench}_tt" / "spec" / bench
@@ -182,9 +187,9 @@ def seed_figures(bench, figure):
         sign_off("signoff/nonexcess.toml", bench, "tt", samples=True)
     values = []
     for log in logs():
-        found = re.findall(rf"(?m)^{figure} = (\S+)", log.read_text())
+        found = re.findall(rf"(?m)^{figure} = (\S+)", printed(log.parent))
         if not found:
-            sys.exit(f"records: {log} holds no {figure}")
+            sys.exit(f"records: {log.parent} holds no {figure}")
         values.append((int(log.parent.name.rsplit("_", 1)[1]), float(found[-1])))
     if len(values) != 30:
         sys.exit(f"records: the {bench} bench left {len(values)} seeds, not 30")
@@ -197,7 +202,7 @@ def nominal_figure(bench, figure, point="tt,load_a=0"):
     if not list(folder.glob("*/run.log")):
         sign_off("signoff/nonexcess.toml", bench, point)
     logs = list(folder.glob("*/run.log"))
-    found = re.findall(rf"(?m)^{figure} = (\S+)", logs[0].read_text()) if len(logs) == 1 else []
+    found = re.findall(rf"(?m)^{figure} = (\S+)", printed(logs[0].parent)) if len(logs) == 1 else []
     if not found:
         sys.exit(f"records: no {figure} of the {bench} bench at {point}")
     return float(found[-1])
@@ -311,6 +316,9 @@ def residual(program):
         low = min(models[point].f0_10k_error_pct(code, 1 + (mean - 3 * sigma) / 100) for code in codes)
         high = max(models[point].f0_10k_error_pct(code, 1 + (mean + 3 * sigma) / 100) for code in codes)
         count = sum(abs(error) > TONE_LIMIT_PCT for error in errors[point])
+        if max(-low, high) > TONE_LIMIT_PCT:
+            misses.append(f"10 kHz channel at {point}, 3 sigma of the ratio on codes {', '.join(map(str, codes))}: "
+                          f"{low:+.2f}% to {high:+.2f}% (a projection, not a seed)")
         summary.append([point, ", ".join(map(str, codes)), " and ".join(f"{error:+.2f}" for error in drawn),
                         f"{min(errors[point]):+.2f} to {max(errors[point]):+.2f}", f"{low:+.2f} to {high:+.2f}",
                         f"{count} of {len(errors[point])}"])
