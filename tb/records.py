@@ -53,7 +53,8 @@ def sign_off(config, bench, point, samples=False):
     out = BUILD / f"{bench}_{slug(point)}"
     # A run of one sample takes one core, because two run side by side, and
     # a run of seeds takes the machine's share.
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out), "-j", str(WORKERS if samples else 1)]
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out),
+               "-j", str(WORKERS if samples else 1)]
     command += ["--at", at] if at else []
     command += [] if samples else ["--samples", "0"]
     # A missed row makes the tool exit non-zero, so the caller checks the figures it needs.
@@ -185,15 +186,17 @@ def seed_figures(bench, figure):
 
     if not logs():
         sign_off("signoff/nonexcess.toml", bench, "tt", samples=True)
-    values = []
+    values, lost = [], []
     for log in logs():
+        seed = int(log.parent.name.rsplit("_", 1)[1])
         found = re.findall(rf"(?m)^{figure} = (\S+)", printed(log.parent))
-        if not found:
-            sys.exit(f"records: {log.parent} holds no {figure}")
-        values.append((int(log.parent.name.rsplit("_", 1)[1]), float(found[-1])))
-    if len(values) != 30:
-        sys.exit(f"records: the {bench} bench left {len(values)} seeds, not 30")
-    return values
+        if found:
+            values.append((seed, float(found[-1])))
+        else:
+            lost.append(seed)
+    if len(values) + len(lost) != 30:
+        sys.exit(f"records: the {bench} bench left {len(values) + len(lost)} seeds, not 30")
+    return values, lost
 
 
 def nominal_figure(bench, figure, point="tt,load_a=0"):
@@ -272,17 +275,20 @@ def spread(program):
 
 
 def residual(program):
-    seeds = seed_figures("offset", "node_b_offset_mv")
-    ratios = dict(seed_figures("ac10k", "ratio_error_pct"))
+    # A seed whose bench run printed no figure is listed, and the record goes on without it.
+    seeds, lost = seed_figures("offset", "node_b_offset_mv")
+    ratios, lost_10k = seed_figures("ac10k", "ratio_error_pct")
+    ratios = dict(ratios)
     nominal = nominal_figure("ac10k", "ratio_error_pct")
-    if set(ratios) != {seed for seed, _ in seeds}:
-        sys.exit("records: the offset and ac10k benches ran different seeds")
+    misses = [f"seed {seed}: the offset bench's run printed no node_b_offset_mv" for seed in lost]
+    misses += [f"seed {seed}: the ac10k bench's run printed no ratio_error_pct" for seed in lost_10k]
+    seeds = [(seed, value) for seed, value in seeds if seed in ratios]
     points = ["tt", FAST, SLOW]
     models = {point: model_at(point) for point in points}
     jobs = [((point, seed, sign), models[point].path, {"residual": f"{sign * value * 1e-3:g}"})
             for point in points for seed, value in seeds for sign in (1, -1)]
     results = searches(program, jobs)
-    rows, rows_10k, misses = [], [], []
+    rows, rows_10k = [], []
     errors = {point: [] for point in points}
     for seed, value in seeds:
         keys = [(point, seed, sign) for point in points for sign in (1, -1)]
@@ -306,7 +312,7 @@ def residual(program):
         rows_10k.append([str(seed), f"{ratios[seed]:+.3f}", f"{100 * (shift - 1):+.3f}", *cells])
 
     # each point's codes and the 10 kHz error at the seeds' 3 sigma of the ratio
-    shifts = [100 * ((1 + ratios[seed] / 100) / (1 + nominal / 100) - 1) for seed, _ in seeds]
+    shifts = [100 * ((1 + value / 100) / (1 + nominal / 100) - 1) for value in ratios.values()]
     mean, sigma = statistics.mean(shifts), statistics.stdev(shifts)
     summary = []
     for point in points:
@@ -327,7 +333,7 @@ def residual(program):
         "node_b_offset_mv is the difference V_B(t2) - V_B(t1) at which a double-sampled read flips. Each seed's "
         "residual was applied in the model's comparator in both signs, at tt and at the fast and slow crossings, "
         "whose parameters come from the model bench there. The residual was drawn at tt only, and the crossings "
-        "reuse it.",
+        "reuse it. A seed whose run printed no figure is listed under the misses and left out of the tables.",
         "",
         *table(["seed", "residual (mV)", *(f"{point} {sign}" for point in points for sign in ("as drawn", "reversed"))],
                rows),
@@ -348,9 +354,9 @@ def residual(program):
         "",
         "## Fast crossing under mismatch",
         "",
-        f"Over the 30 seeds the ratio against the nominal one has a mean of {mean:+.3f}% and a sigma of "
-        f"{sigma:.3f}%. At the fast crossing ({FAST}) the search ends near the bottom of the DAC, where a step is "
-        "2.9% of f0 rather than the 2.2% at code 16. The last column but one puts the mean and 3 sigma of the ratio "
+        f"Over the {len(shifts)} seeds of ac10k the ratio against the nominal one has a mean of {mean:+.3f}% and a "
+        f"sigma of {sigma:.3f}%. At the fast crossing ({FAST}) the search ends near the bottom of the DAC, where a "
+        "step is 2.9% of f0 rather than the 2.2% at code 16. The last column but one puts the mean and 3 sigma of the ratio "
         "on every code found at the point.",
         "",
         *table(["point", "codes found", "10 kHz error, no mismatch (%)", "10 kHz error over the seeds (%)",

@@ -44,6 +44,7 @@ Each note gives a failure met on the way, its cause and its fix.
 | model_unknown_enable.md | An unknown cmp_en in the reset fault gave node B no capacitance in the model. |
 | nmos_leakage_ff_hot.md | Long NMOS leakage at ff_hot made nA mirrors overshoot. |
 | node_wiring_balance.md | The two nets of nodes A and B had unequal wiring neighbours in the drawn core. |
+| offset_seed_timestep.md | One seed of the offset bench stopped in a trial with timestep too small at the bench reference, after the 10 kHz channel joined. |
 | operating_point_sensitivity.md | Whether ngspice reached the operating point at ss_cold from zero flipped with a few percent in one width. |
 | pcell_temp_file.md | Two layout builds at once lost the kit's PCell temporary file. |
 | powerup_seed.md | The first power-up seed collapsed the supply, kept the tone and hid the offset bench's vectors. |
