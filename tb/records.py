@@ -333,7 +333,7 @@ def residual(program):
         "node_b_offset_mv is the difference V_B(t2) - V_B(t1) at which a double-sampled read flips. Each seed's "
         "residual was applied in the model's comparator in both signs, at tt and at the fast and slow crossings, "
         "whose parameters come from the model bench there. The residual was drawn at tt only, and the crossings "
-        "reuse it. A seed whose run printed no figure is listed under the misses and left out of the tables.",
+        "reuse it.",
         "",
         *table(["seed", "residual (mV)", *(f"{point} {sign}" for point in points for sign in ("as drawn", "reversed"))],
                rows),
