@@ -39,12 +39,15 @@ Each note gives a failure met on the way, its cause and its fix.
 | input_pair_headroom.md | input_ota's pair was crushed at ff_hot with its gates at the shunt. |
 | latch_flip_chgtol.md | A held latch flipped because its charge was under ngspice's chgtol. |
 | layout_first_drc.md | The first GDS of the core failed the kit's DRC in four ways. |
+| model_core_bias.md | The model drifted 0.06% above the transistors once the 10 kHz bank loaded ib, because the core deck made its own bias. |
 | model_internal_pole.md | The model's Q was 3 to 5% low with the schematic OTAs' poles. |
 | model_linear_range.md | The model's tanh came from the clipped output, not the pair. |
+| model_negative_conductance.md | The model refused the 10 kHz core's node A conductance, below zero at 10 kHz at hot corners. |
 | model_tail_current.md | The model's f0 was 4% low with ideal tail currents. |
 | model_unknown_enable.md | An unknown cmp_en in the reset fault gave node B no capacitance in the model. |
 | nmos_leakage_ff_hot.md | Long NMOS leakage at ff_hot made nA mirrors overshoot. |
 | node_wiring_balance.md | The two nets of nodes A and B had unequal wiring neighbours in the drawn core. |
+| offset_seed_timestep.md | One seed of the offset bench stopped in a trial with timestep too small at the bench reference, after the 10 kHz channel joined. |
 | operating_point_sensitivity.md | Whether ngspice reached the operating point at ss_cold from zero flipped with a few percent in one width. |
 | ota10k_cascode_lift.md | The short cascodes of the 10 kHz OTAs lost the lift of their bias stack, and a wide replica starved input_ota10k's cascode bias. |
 | ota10k_fold_pole.md | gm1's 10 kHz pole was 858 kHz with the pair at a quarter length. |
