@@ -88,7 +88,7 @@ TEMPERATURES := 0 27 70
 temperature: $(addprefix temperature-,$(TEMPERATURES))
 
 temperature-%: venv layout
-	signoff sim signoff/nonexcess.toml ac10k --corner tt --at temp=$* --samples 0 \
+	signoff sim signoff/nonexcess.toml ac10k --corner tt --at temp=$* --at load_a=0 --samples 0 \
 	  --out build/temperature/$* > build/temperature-$*.log 2>&1 || { tail -n 5 build/temperature-$*.log; exit 1; }
 	@grep -E 'f0' build/temperature/$*/spec/values.csv
 
@@ -98,7 +98,7 @@ temperature-%: venv layout
 PLOT_VENV := build/plot-venv
 
 plots: $(PLOT_VENV)/.done
-	$(PLOT_VENV)/bin/python3 doc/plots.py build/signoff/nonexcess/spec doc
+	$(PLOT_VENV)/bin/python3 doc/plots.py build/signoff/nonexcess/spec doc build/temperature
 
 $(PLOT_VENV)/.done:
 	/usr/bin/python3 -m venv $(PLOT_VENV)

@@ -26,6 +26,7 @@ def circuit(settings, supply, en10k):
     return f"""
 .include {settings['header']}
 .include {settings['netlist']}
+.include {ROOT}/circuits/gyrator10k.sp
 .include {ROOT}/circuits/channel.sp
 .include {ROOT}/benches/fixture.sp
 

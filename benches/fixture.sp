@@ -15,9 +15,11 @@ clinen sensen 0 10p
 * the ratio at any pin voltage and cannot pull the pin below ground while the
 * supply ramps. An ideal source here left the operating point of the whole
 * channel unsolved at ss_cold and ff_hot. The 10 pF hold the mirror's inner
-* nodes still when the latch fires.
-.subckt reference iref
-iset 0 top 50n
+* nodes still when the latch fires. The set current follows the supply below
+* 0.8 V, because a fixed 50 nA into the mirror while the supply ramped from zero
+* stopped power-up transients at ss_cold with too small a timestep on its nodes.
+.subckt reference iref vdd
+bset 0 top i = 50n * min(1, v(vdd) / 0.8) $ 50 nA above 0.8 V, rising with the supply below
 xmdiode gate gate 0 0 sg13_lv_nmos w=1u l=20u
 xmstack top top gate 0 sg13_lv_nmos w=1u l=20u
 xmout drain gate 0 0 sg13_lv_nmos w=1u l=20u
@@ -45,7 +47,7 @@ venable cmp_en 0 0
 * Reference, shunt, code 16 with calibration idle, and the logic input that
 * loads cmp. The stab bench wires its own channel copy to this.
 .subckt bench_support shunt sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en cmp vdd
-xreference iref reference
+xreference iref vdd reference
 xshunt shunt sensep sensen shunt_model
 xidle d0 d1 d2 d3 d4 strobe clamp cmp_en vdd idle_logic
 xlogic logic_in cmp vdd 0 sg13g2_buf_1
@@ -81,7 +83,7 @@ xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en en10k cmp bpp bpn
 * The channel with its reference, shunt and the logic input on cmp, for a bench
 * that drives the code, strobe, clamp, cmp_en and en10k itself.
 .subckt driven_fixture shunt d0 d1 d2 d3 d4 strobe clamp cmp_en en10k cmp bpp bpn bpp10k bpn10k vdd
-xreference iref reference
+xreference iref vdd reference
 xshunt shunt sensep sensen shunt_model
 xlogic logic_in cmp vdd 0 sg13g2_buf_1
 xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en en10k cmp bpp bpn bpp10k bpn10k vdd 0 channel

@@ -53,6 +53,47 @@ def bandpass(runs, out):
     figure.savefig(out / "bandpass.png", dpi=100)
 
 
+def bandpass10k(runs, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner, label in CORNERS.items():
+        columns = table.read_table(folder(runs, "ac10k", corner) / "ac10k.txt", ["frequency", "gain", "gain_1k"])
+        axes.semilogx(columns["frequency"], 20 * np.log10(columns["gain"]), label=label)
+    axes.set_xlim(3000, 30000)
+    axes.set_ylim(-10, 25)
+    ticks = [3000, 5000, 7000, 10000, 15000, 20000, 30000]
+    axes.xaxis.set_major_locator(FixedLocator(ticks))
+    axes.xaxis.set_minor_locator(NullLocator())
+    axes.set_xticklabels([f"{tick // 1000}k" for tick in ticks])
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain from the shunt (dB)")
+    axes.set_title("10 kHz channel at code 16, schematic core")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "bandpass10k.png", dpi=100)
+
+
+def temperature(runs, out):
+    """Both centres at code 16 against temperature, from the runs of make temperature."""
+    points, centres = [], {"f0_1k_hz": [], "f0_hz": []}
+    for path in sorted(runs.iterdir(), key=lambda path: float(path.name)):
+        log = next((path / "spec/ac10k").glob("tt_load_a_0*/post.log"))
+        printed = dict(line.split(" = ") for line in log.read_text().splitlines() if " = " in line)
+        points.append(float(path.name))
+        for name in centres:
+            centres[name].append(float(printed[name]))
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(points, 100 * (np.array(centres["f0_1k_hz"]) / 1000 - 1), "o-", label="1 kHz channel")
+    axes.plot(points, 100 * (np.array(centres["f0_hz"]) / 10000 - 1), "s--", label="10 kHz channel")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("centre against its tone (%)")
+    axes.set_title("Centres at code 16 with a constant 50 nA reference, tt, 1.2 V")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "temperature.png", dpi=100)
+
+
 def calibration(runs, out):
     columns = table.read_table(folder(runs, "cal", "tt") / "trajectory.txt",
                                ["time", "d4", "d3", "d2", "d1", "d0", "cmp_en", "clamp", "node_b"])
@@ -97,8 +138,11 @@ def model(runs, out):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plots.py RUNS OUT, where RUNS is build/signoff/nonexcess/spec of a sign-off run")
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: plots.py RUNS OUT [TEMPERATURE_RUNS], where RUNS is build/signoff/nonexcess/spec of a"
+                 " sign-off run and TEMPERATURE_RUNS is build/temperature of make temperature")
     runs, out = Path(sys.argv[1]), Path(sys.argv[2])
-    for plot in (bandpass, calibration, model):
+    for plot in (bandpass, bandpass10k, calibration, model):
         plot(runs, out)
+    if len(sys.argv) == 4:
+        temperature(Path(sys.argv[3]), out)
