@@ -1,5 +1,6 @@
 comparator block bench
 .include benches/channel_includes.sp
+.param reframp=1 $ the bench reference's current ramps with the supply in the seed
 
 * The latch nodes hold only a few fC, under the default chgtol, so a time step
 * could flip a held latch without failing the truncation check.

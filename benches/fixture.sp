@@ -15,11 +15,15 @@ clinen sensen 0 10p
 * the ratio at any pin voltage and cannot pull the pin below ground while the
 * supply ramps. An ideal source here left the operating point of the whole
 * channel unsolved at ss_cold and ff_hot. The 10 pF hold the mirror's inner
-* nodes still when the latch fires. The set current follows the supply below
-* 0.8 V, because a fixed 50 nA into the mirror while the supply ramped from zero
-* stopped power-up transients at ss_cold with too small a timestep on its nodes.
+* nodes still when the latch fires. A deck that sets reframp to 1 ramps the set
+* current with the supply in its power-up seed, because a fixed 50 nA into the
+* mirror while the supply ramped from zero stopped the comparator bench's seed at
+* ss_cold with too small a timestep. Ramping it in every bench, or making it
+* follow v(vdd), stopped seeds of the 10 kHz benches instead.
+.param reframp=0
 .subckt reference iref vdd
-bset 0 top i = 50n * min(1, v(vdd) / 0.8) $ 50 nA above 0.8 V, rising with the supply below
+iset 0 top {50n * (1 - reframp)}
+iramp 0 top dc 0 pwl(0 {50n * reframp * (1 - powerup)} 1m {50n * reframp}) $ the same 50 nA, ramped with the supply in a power-up seed
 xmdiode gate gate 0 0 sg13_lv_nmos w=1u l=20u
 xmstack top top gate 0 sg13_lv_nmos w=1u l=20u
 xmout drain gate 0 0 sg13_lv_nmos w=1u l=20u

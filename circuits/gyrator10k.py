@@ -21,23 +21,17 @@ xmenp enb en10k vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ logic inverter
 xmenn enb en10k vss vss sg13_lv_nmos w=0.3u l=0.5u $ logic inverter
 
 * ENABLE RAMPS
-* The bank's switches follow ramp (8 nA into 15 pF) and the trickle's switches
-* follow rampb (2 nA into 3.75 pF), so both turn over about a millisecond. The
-* long units take their channel charge from the ib line as they turn on, and at a
-* logic edge that pulled the line down by 40 mV. ramp rises with en10k and rampb
-* falls. ramp also holds the balance units below, which leak 2.7 nA into it at
-* ff_hot, so its currents are four units.
+* The bank's switches follow ramp and the trickle's switches follow rampb, each
+* driven by 2 nA into 3.75 pF, so both turn over about a millisecond. The long units
+* take their channel charge from the ib line as they turn on, and at a logic edge
+* that pulled the line down by 40 mV. ramp rises with en10k and rampb falls.
 xmrr pramp ib vss vss sg13_lv_nmos w=0.15u l=100u $ 2 nA for both ramps
 xmrd pramp pramp vdd vdd sg13_lv_pmos w=0.3u l=20u $ ramp current mirror
-xmru rup pramp vdd vdd sg13_lv_pmos w=1.2u l=20u $ 8 nA pull-up
+xmru rup pramp vdd vdd sg13_lv_pmos w=0.3u l=20u $ 2 nA pull-up
 xmrp ramp enb rup vdd sg13_lv_pmos w=0.3u l=0.5u $ ramp switch
 xmrn ramp enb rdn vss sg13_lv_nmos w=0.3u l=0.5u $ ramp switch
-xmrs_1 rdn ib vss vss sg13_lv_nmos w=0.15u l=100u $ one of four units, 8 nA pull-down
-xmrs_2 rdn ib vss vss sg13_lv_nmos w=0.15u l=100u $ one of four units, 8 nA pull-down
-xmrs_3 rdn ib vss vss sg13_lv_nmos w=0.15u l=100u $ one of four units, 8 nA pull-down
-xmrs_4 rdn ib vss vss sg13_lv_nmos w=0.15u l=100u $ one of four units, 8 nA pull-down
-xcramp_1 ramp vss cap_cmim w=70.7u l=70.7u $ half of 15 pF, 0.5 V/ms
-xcramp_2 ramp vss cap_cmim w=70.7u l=70.7u $ half of 15 pF
+xmrs rdn ib vss vss sg13_lv_nmos w=0.15u l=100u $ 2 nA pull-down
+xcramp ramp vss cap_cmim w=50u l=50u $ 3.75 pF, 0.5 V/ms
 xmqu qup pramp vdd vdd sg13_lv_pmos w=0.3u l=20u $ 2 nA pull-up
 xmqp rampb en10k qup vdd sg13_lv_pmos w=0.3u l=0.5u $ ramp switch
 xmqn rampb en10k qdn vss sg13_lv_nmos w=0.3u l=0.5u $ ramp switch
@@ -45,8 +39,7 @@ xmqs qdn ib vss vss sg13_lv_nmos w=0.15u l=100u $ 2 nA pull-down
 xcrampb rampb vss cap_cmim w=50u l=50u $ 3.75 pF, 0.5 V/ms
 
 * GATE LEAKAGE BALANCE
-* A unit conducting in saturation draws about 7 pA of gate current from ib (28 pA
-* at ff_hot, where a channel at Vds = 0 draws 2.3 times that), so the
+* A unit conducting in saturation draws about 7 pA of gate current from ib, so the
 * 93 units shifted ib by 0.4 mV (1% of every tail) between en10k low and high. These
 * units sit on ramp with source and drain tied, so while en10k is low each holds a
 * channel at zero current with twice a conducting unit's gate current and charge,

@@ -233,9 +233,12 @@ core is in the bench. The datasheet gives its figures.
      - Both channels' tail mirrors (xmpb, xmpt) grow to about 500 um2 a
        device, none on a signal node, and the ratio's mismatch is budgeted
        at 1.5% at 3 sigma.
-     - Waits for the 10 kHz channel (signoff/pending, channel_10khz): a
-       project row on the ratio of the two centres at code 16 over 30
-       seeds, and the model's calibration record with the 10 kHz f0.
+     - The project row f0_ratio (ratio of the two centres at code 16, 30
+       seeds) misses by a little: about 1.55% at 3 sigma in the sign-off
+       run. Larger 10 kHz mirrors and larger 10 kHz gm1 units did not
+       move it, because the largest term is the 1 kHz core's own gm1
+       branch of four units (signoff/pending, three attempts). The
+       model's seed record reports the 10 kHz f0 after each search.
    * - 18
      - Shortening every 10 kHz device to a quarter removes its OTAs' gain
        (about 36 dB), which takes Q to 5.7 and peak gain to 17.1 dB.
@@ -244,18 +247,21 @@ core is in the bench. The datasheet gives its figures.
        Loads, load cascodes, sinks and references keep their length at
        three times the width, and the pole target is 100 times f0 with the
        wiring counted.
-     - Waits for the 10 kHz channel: a project row on the 10 kHz OTAs' DC
-       gain (at least 60 dB) and the locked q_10k and peak_gain_10k rows.
+     - The project row ota10k_dc_gain and the locked q_10k and
+       peak_gain_10k rows in the sign-off run. The loop OTAs' pairs went
+       to a sixth of the length, not a quarter, for a 1 MHz pole with
+       the wiring counted (design note on the folding-node pole).
    * - 19
      - The DAC step is 2.9% of f0 at the fast crossing (code 5), so the
        ratio's errors can take the 10 kHz channel to -4.6% there.
      - high
      - The budget is kept per code. A half step, toggling the LSB on every
        clock, is the fallback that keeps the 5-bit DAC.
-     - The 1 kHz rows at both crossings (f0_calibrated_fast_crossing,
-       f0_calibrated_slow_crossing) are in the sign-off run. The 10 kHz
-       rows there and the model's record over the mismatch seeds wait for
-       the 10 kHz channel.
+     - The 1 kHz and 10 kHz rows at both crossings
+       (f0_calibrated_fast_crossing, f0_calibrated_slow_crossing,
+       f0_10k_calibrated_fast_crossing, f0_10k_calibrated_slow_crossing)
+       are in the sign-off run, and the model's seed record reports the
+       fast crossing under mismatch. The half step was not needed.
    * - 20
      - Switching the 10 kHz bank's gates onto the shared ib line (about
        1 pC into 7 pF) pulls it down by 0.15 V and leaves about 2 mV of
@@ -263,8 +269,12 @@ core is in the bench. The datasheet gives its figures.
      - medium
      - The 10 kHz bank's gates stay on ib, and series switches on the
        source side break its branches.
-     - Waits for the 10 kHz channel: the power bench prints ib's step at
-       both en10k edges.
+     - The power bench prints ib's excursion at both en10k edges, held
+       by project rows at 3 mV. Source-side switches alone left 40 mV,
+       from the units' channel charge, so the switches follow a ramp.
+       Their gate current shifted ib by 0.4 mV between the two states;
+       balance units bring that to 0.09 mV at tt and 0.30 mV at ff_hot,
+       which the cal rows carry (design note on the en10k step).
    * - 21
      - A tracking recheck sets the code to c + 1 for 14 tone periods,
        which moves the live f0 by up to 2.9% for about 25 ms.

@@ -67,9 +67,13 @@ Pole Q shows the path that every row takes. Q is sqrt(gm1 gm2)/gm3, so it is set
 | comparator | benches/comparator.sp | comparator, with its inputs on the core's vcm (DAC and gyrator) | comparator_tail_headroom and its crossings, comparator_coupling, comparator_hold_drift, comparator_decisions |
 | offset | benches/offset.sp | the whole channel, reads driven by the bench | node_b_offset, node_b_offset_noise |
 | dac | benches/dac.sp | dac, with the bank and the comparator's bias input as its load | dac_span_low, dac_span_high, dac_step, dac_step_mismatch |
-| ac, thd, noise, power, stab, startup | benches/*.sp | the whole channel | q, q_mismatch, peak_gain, peak_gain_low_supply, thd, thd_2mv, noise, power, power_low, cmfb_stability, startup |
-| cal | benches/cal.py | the whole channel with rtl/calibration.sv in d_cosim | f0_calibrated, channel_typical, f0_calibrated_fast_crossing, f0_calibrated_slow_crossing |
-| model | benches/model.py | every block, then rtl/channel_model.sv in Icarus | model_agreement, model_q, gm1_pole, gm2_pole |
+| ac, thd, noise, stab | benches/*.sp | the whole channel, 10 kHz channel off | q, q_mismatch, peak_gain, peak_gain_low_supply, thd, thd_2mv, noise, cmfb_stability |
+| power | benches/power.sp | the whole channel, en10k low, high and low again | power, power_low, power_both, en10k_ib_step_on, en10k_ib_step_off |
+| startup | benches/startup.sp | both channels from a supply ramp | startup, startup_10k |
+| ota_gain10k | benches/ota_gain10k.sp | ota10k, ota_damp10k, input_ota10k at their tails | ota10k_dc_gain |
+| ac10k, thd10k, noise10k, stab10k | benches/*10k.sp | the whole channel, 10 kHz channel on | q_10k, q_10k_mismatch, peak_gain_10k, f0_ratio, thd_10k, noise_10k, cmfb_stability_10k |
+| cal | benches/cal.py | the whole channel with rtl/calibration.sv in d_cosim (en10k low), then .ac of both channels at the found code (en10k high) | f0_calibrated, channel_typical, f0_calibrated_fast_crossing, f0_calibrated_slow_crossing, f0_10k_calibrated and its two crossings |
+| model | benches/model.py | every block of each channel, then rtl/channel_model.sv in Icarus for each | model_agreement, model_agreement_10k, model_q, gm1_pole, gm2_pole |
 | logic | tb/run.sh | rtl/calibration.sv around rtl/channel_model.sv | logic_bench, logic_reset |
 | flow | flow/run.sh | rtl/calibration.sv through the sg13g2_stdcell flow | flow_routing, flow_setup, flow_hold |
 
@@ -134,7 +138,8 @@ Both commands first make build/venv, a Python environment with numpy, scipy and 
 | `make crossings` | runs the block and channel benches at the crossings of doc/crossings.rst |
 | `make records` | runs the long records of the search around the model and writes doc/records |
 | `make model-cases` | runs the model bench at the three corners and writes the logic bench's parameter files in tests/cases |
-| `make plots` | draws the datasheet's plots from the last whole sign-off run (it installs matplotlib in a venv of its own) |
+| `make temperature` | runs the ac10k bench at tt at 0, 27 and 70 C for the datasheet's centres against temperature |
+| `make plots` | draws the datasheet's plots from the last whole sign-off run and from `make temperature` (it installs matplotlib in a venv of its own) |
 
 The flow bench (flow/run.sh) needs OpenROAD-flow-scripts in $FLOW_HOME (/opt/orfs/flow by default) with its ihp-sg13g2 platform.
 
