@@ -23,7 +23,7 @@ clinen sensen 0 10p
 .param reframp=0
 .subckt reference iref vdd
 iset 0 top {50n * (1 - reframp)}
-iramp 0 top dc 0 pwl(0 {50n * reframp * (1 - powerup)} 1m {50n * reframp}) $ the same 50 nA, ramped with the supply in a power-up seed
+iramp 0 top dc {50n * reframp} pwl(0 {50n * reframp * (1 - powerup)} 1m {50n * reframp}) $ the same 50 nA, ramped with the supply in a power-up seed
 xmdiode gate gate 0 0 sg13_lv_nmos w=1u l=20u
 xmstack top top gate 0 sg13_lv_nmos w=1u l=20u
 xmout drain gate 0 0 sg13_lv_nmos w=1u l=20u
