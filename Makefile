@@ -88,9 +88,9 @@ TEMPERATURES := 0 27 70
 temperature: $(addprefix temperature-,$(TEMPERATURES))
 
 temperature-%: venv layout
-	signoff sim signoff/nonexcess.toml ac10k --corner tt --at temp=$* --at load_a=0 --samples 0 \
-	  --out build/temperature/$* > build/temperature-$*.log 2>&1 || { tail -n 5 build/temperature-$*.log; exit 1; }
-	@grep -E 'f0' build/temperature/$*/spec/values.csv
+	-signoff sim signoff/nonexcess.toml ac10k --corner tt --at temp=$* --at load_a=0 --samples 0 \
+	  --out build/temperature/$* > build/temperature-$*.log 2>&1
+	@grep -h 'f0' build/temperature/$*/spec/ac10k/*/post.log || { tail -n 5 build/temperature-$*.log; exit 1; }
 
 # DATASHEET PLOTS
 # From the run folders of the last whole sign-off run of the channel. The

@@ -49,7 +49,6 @@ def logic():
 def search_deck(settings):
     vdd = float(settings["vdd"])
     return f"""* calibration search at {settings['corner']}
-.param powerup=0
 {circuit(settings, f"pwl(0 0 {RAMP_S:g} {vdd:g})", "0")}
 * The 10 kHz channel stays off in the search, which only reads the 1 kHz
 * channel, to keep the run short. The run starts at power-up, from zero with the supply ramping, because with

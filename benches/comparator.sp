@@ -1,6 +1,5 @@
 comparator block bench
 .include benches/channel_includes.sp
-.param reframp=1 $ the bench reference's current ramps with the supply in the seed
 
 * The latch nodes hold only a few fC, under the default chgtol, so a time step
 * could flip a held latch without failing the truncation check.
@@ -9,7 +8,7 @@ comparator block bench
 * SUPPLIES
 .param powerup=0 $ 1 ramps the supply from zero
 .param shift={10 * powerup} $ no control edge while it powers up
-vdd vdd 0 pwl(0 {vdd * (1 - powerup)} 1m {vdd})
+vdd vdd 0 pwl(0 {vdd * (1 - powerup)} {1m + 1m * powerup} {vdd}) $ 2 ms ramp in the seed; at 1 ms the seed stopped at ss_cold
 vss vss 0 0
 vsupply vdd vddcmp 0 $ probe, comparator supply current
 btemp celsius 0 v=temper $ the run's temperature, for UT

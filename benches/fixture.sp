@@ -15,15 +15,9 @@ clinen sensen 0 10p
 * the ratio at any pin voltage and cannot pull the pin below ground while the
 * supply ramps. An ideal source here left the operating point of the whole
 * channel unsolved at ss_cold and ff_hot. The 10 pF hold the mirror's inner
-* nodes still when the latch fires. A deck that sets reframp to 1 ramps the set
-* current with the supply in its power-up seed, because a fixed 50 nA into the
-* mirror while the supply ramped from zero stopped the comparator bench's seed at
-* ss_cold with too small a timestep. Ramping it in every bench, or making it
-* follow v(vdd), stopped seeds of the 10 kHz benches instead.
-.param reframp=0
+* nodes still when the latch fires.
 .subckt reference iref vdd
-iset 0 top {50n * (1 - reframp)}
-iramp 0 top dc {50n * reframp} pwl(0 {50n * reframp * (1 - powerup)} 1m {50n * reframp}) $ the same 50 nA, ramped with the supply in a power-up seed
+iset 0 top 50n
 xmdiode gate gate 0 0 sg13_lv_nmos w=1u l=20u
 xmstack top top gate 0 sg13_lv_nmos w=1u l=20u
 xmout drain gate 0 0 sg13_lv_nmos w=1u l=20u

@@ -1,6 +1,5 @@
 nonexcess noise at node B, for the search's records
 .include benches/channel_includes.sp
-.param powerup=0 $ the supply ramps from zero in the deck itself
 
 * SUPPLY
 vdd vdd 0 {vdd}

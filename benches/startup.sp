@@ -1,6 +1,5 @@
 nonexcess start-up of both channels after a supply ramp
 .include benches/channel_includes.sp
-.param powerup=0 $ the supply ramps from zero in the deck itself
 
 * SUPPLY RAMP
 vdd vdd 0 pwl(0 0 100u {vdd})

@@ -447,3 +447,43 @@ design notes, with their figures:
   headroom. ff_wcs gave 10.7 dB of preamplifier gain before the fix.
 - THD at ff and fs on a 1.08 V supply at 70 C and fs at 1.32 V and 70 C
   (thd bench), in the note on THD under load. Every one met -40 dBc.
+
+10 kHz channel
+--------------
+
+`make crossings` now lists the 10 kHz benches (ota_gain10k, ac10k, thd10k,
+noise10k, stab10k) as well. Only ac10k was run at the crossings for this
+landing, niced beside the CI run, and only four of its seven points finished:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - 10 kHz centre, load -1 / 0 / +1 A
+     - Ratio error
+     - Q
+     - Peak gain
+   * - ss_cold, temp=70
+     - 8208 / 8239 / 8208 Hz
+     - +1.26 to +1.27%
+     - 8.38 to 8.42
+     - 20.47 to 20.66 dB
+   * - ff_hot, temp=0
+     - 12613 / 12690 Hz / stopped
+     - -0.89 to -0.91%
+     - 8.54 to 8.60
+     - 20.62 to 20.91 dB
+   * - ss_bcs
+     - stopped at all three loads
+     -
+     -
+     -
+   * - ff_hot, vdd=1.08
+     - not finished within the bench's time-out, starved beside CI
+     -
+     -
+     -
+
+Every stop was a power-up seed ending with too small a timestep about 0.5 ms
+after en10k rose inside the seed (design note on the 10 kHz power-up seeds).
+ff_wcs, sf_hot_low and fs_hot_low were not run.

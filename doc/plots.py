@@ -36,41 +36,33 @@ def folder(runs, bench, corner):
     raise FileNotFoundError(f"no run of {bench} at {corner} under {runs}")
 
 
-def bandpass(runs, out):
+def response(runs, out, bench, file, ticks, title, name):
+    """Band-pass magnitude of one channel at the three corners."""
     figure, axes = plt.subplots(figsize=SIZE)
     for corner, label in CORNERS.items():
-        columns = table.read_table(folder(runs, "ac", corner) / "ac.txt", ["frequency", "gain"])
+        columns = table.read_table(folder(runs, bench, corner) / file, ["frequency", "gain"])
         axes.semilogx(columns["frequency"], 20 * np.log10(columns["gain"]), label=label)
-    axes.set_xlim(300, 3000)
+    axes.set_xlim(ticks[0], ticks[-1])
     axes.set_ylim(-10, 25)
-    hertz(axes)
+    axes.xaxis.set_major_locator(FixedLocator(ticks))
+    axes.xaxis.set_minor_locator(NullLocator())
+    axes.set_xticklabels([f"{tick // 1000}k" if tick >= 10000 else str(tick) for tick in ticks])
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain from the shunt (dB)")
-    axes.set_title("Band-pass response at code 16, extracted core")
+    axes.set_title(title)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(out / "bandpass.png", dpi=100)
+    figure.savefig(out / name, dpi=100)
+
+
+def bandpass(runs, out):
+    response(runs, out, "ac", "ac.txt", TICKS, "Band-pass response at code 16, extracted core", "bandpass.png")
 
 
 def bandpass10k(runs, out):
-    figure, axes = plt.subplots(figsize=SIZE)
-    for corner, label in CORNERS.items():
-        columns = table.read_table(folder(runs, "ac10k", corner) / "ac10k.txt", ["frequency", "gain", "gain_1k"])
-        axes.semilogx(columns["frequency"], 20 * np.log10(columns["gain"]), label=label)
-    axes.set_xlim(3000, 30000)
-    axes.set_ylim(-10, 25)
-    ticks = [3000, 5000, 7000, 10000, 15000, 20000, 30000]
-    axes.xaxis.set_major_locator(FixedLocator(ticks))
-    axes.xaxis.set_minor_locator(NullLocator())
-    axes.set_xticklabels([f"{tick // 1000}k" for tick in ticks])
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("gain from the shunt (dB)")
-    axes.set_title("10 kHz channel at code 16, schematic core")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "bandpass10k.png", dpi=100)
+    response(runs, out, "ac10k", "ac10k.txt", [3000, 5000, 7000, 10000, 15000, 20000, 30000],
+             "10 kHz channel at code 16, schematic core", "bandpass10k.png")
 
 
 def temperature(runs, out):

@@ -30,9 +30,12 @@ The datasheet (doc/datasheet.md) holds every figure, at each corner, with its so
 | internal pole of gm1 and gm2 in the drawn core (own rows) | at least 200 kHz | met | model bench, extracted core |
 | residual of the double-sampled read at node B, 3 sigma, 30 seeds (own rows) | 1.5 mV, and 0.9 mV for noise room | met | offset bench, whole channel, extracted core |
 | comparator's tail headroom, coupling ratio, hold drift and decisions (own rows) | 4 UT, 10, 0.2 mV, 0 errors | met | comparator bench, inputs at the core's vcm, extracted core |
+| 10 kHz channel: f0 after the 1 kHz search, Q (also under mismatch), peak gain, THD, noise, power of both channels, CMFB phase margin, start-up, model | 4%, 6 to 11, 18.5 to 21.5 dB, -40 dBc, 40 uVrms, 1.8 uW, 45 deg, 50 mV, 1.5 dB | STATUS10K | cal, ac10k, thd10k, noise10k, power, stab10k, startup and model benches, 10 kHz core from its schematic |
+| 10 kHz OTAs' DC gain, f0 after the search at both crossings, ib's excursion at the en10k edges (own rows) | 60 dB, 4%, 3 mV | STATUSOWN | ota_gain10k, cal and power benches |
+| ratio of the two centres at code 16, 3 sigma of 30 seeds (own row f0_ratio) | within 1.5% | not met, pending (about 1.55%) | ac10k bench |
 | drawn core: DRC, LVS, core Q, own rule script | clean, 6 to 11 | met | `signoff run signoff/gyrator.toml`, `make layout_rules` |
 
-The planted faults are caught: gm3_two_units (gm3's tail at two bank units) fails the q row, gm2_four_units (gm2's tail at gm1's four units) fails the model's own Q row, both remade into the netlist and the layout, search_state_reset fails the reset test, and clamp_late (clamp released at the next clock edge in the second read) fails the search's bench. The layout fault bank_centre_unit fails LVS in the core's own configuration.
+The planted faults are caught: gm3_two_units (gm3's tail at two bank units) fails the q row, gm2_four_units (gm2's tail at gm1's four units) fails the model's own Q row, both remade into the netlist and the layout, search_state_reset fails the reset test, clamp_late (clamp released at the next clock edge in the second read) fails the search's bench, and gm3_10k_two_units (gm3 of the 10 kHz core at two bank units instead of three) fails q_10k. The layout fault bank_centre_unit fails LVS in the core's own configuration.
 
 ![drawn gyrator core](doc/gyrator_layout.png)
 

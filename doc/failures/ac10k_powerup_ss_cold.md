@@ -7,3 +7,7 @@ The cause has not been found, and nothing was changed for it. The 1 kHz ac bench
 ## Later
 
 The same stop came back at tt with load 0 once the pair was 0.65 um long (`signoff sim signoff/nonexcess.toml ac10k --corner tt --samples 0`, timestep too small at 0.70 ms on node shunt), each time in the supply ramp of the power-up seed with en10k following the supply. The 1 kHz benches, which hold en10k low, had not stopped there. In every power-up seed of a 10 kHz bench (fixture10k, stab10k, the cal bench's .ac) the logic now holds en10k low until 1 ms after the ramp, as after a reset, and the channel's own enable ramp then starts the 10 kHz core inside the seed's 30 ms. The same three points then ran at tt. The startup bench still ramps the supply with en10k high, which is the start-up it judges.
+
+## Still open
+
+Raising en10k inside the seed did not end it. The same stop, about 0.5 ms after en10k rises and the 10 kHz branches turn on, came back in a few of the ac10k bench's 30 seeds (1 to 3 of 30 with the bench reference's current made to follow the supply, none with a fixed current), at ff_hot and 0 C with +1 A, and at all three loads of ss_bcs (`make crossings-ac10k@...`). ngspice names the shunt node or the bench reference's node. The cause is not found. The CI run of this landing met every 10 kHz row at the three corners with no such stop.
