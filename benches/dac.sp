@@ -14,7 +14,7 @@ vdda vdda 0 pwl(0 {vdd * (1 - powerup)} 1m {vdd}) $ dac supply alone, for its ow
 
 * REFERENCE SINK
 vpref iref irefb 0
-xreference irefb vdd reference
+xreference irefb reference
 
 * CODE INPUTS THROUGH KIT BUFFERS
 * A counter of pulse sources steps the code every hold time from 1 ms, and is

@@ -16,7 +16,7 @@ clinen sensen 0 10p
 * supply ramps. An ideal source here left the operating point of the whole
 * channel unsolved at ss_cold and ff_hot. The 10 pF hold the mirror's inner
 * nodes still when the latch fires.
-.subckt reference iref vdd
+.subckt reference iref
 iset 0 top 50n
 xmdiode gate gate 0 0 sg13_lv_nmos w=1u l=20u
 xmstack top top gate 0 sg13_lv_nmos w=1u l=20u
@@ -45,7 +45,7 @@ venable cmp_en 0 0
 * Reference, shunt, code 16 with calibration idle, and the logic input that
 * loads cmp. The stab bench wires its own channel copy to this.
 .subckt bench_support shunt sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en cmp vdd
-xreference iref vdd reference
+xreference iref reference
 xshunt shunt sensep sensen shunt_model
 xidle d0 d1 d2 d3 d4 strobe clamp cmp_en vdd idle_logic
 xlogic logic_in cmp vdd 0 sg13g2_buf_1
@@ -81,7 +81,7 @@ xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en en10k cmp bpp bpn
 * The channel with its reference, shunt and the logic input on cmp, for a bench
 * that drives the code, strobe, clamp, cmp_en and en10k itself.
 .subckt driven_fixture shunt d0 d1 d2 d3 d4 strobe clamp cmp_en en10k cmp bpp bpn bpp10k bpn10k vdd
-xreference iref vdd reference
+xreference iref reference
 xshunt shunt sensep sensen shunt_model
 xlogic logic_in cmp vdd 0 sg13g2_buf_1
 xchannel sensep sensen iref d0 d1 d2 d3 d4 strobe clamp cmp_en en10k cmp bpp bpn bpp10k bpn10k vdd 0 channel

@@ -156,7 +156,7 @@ def bias_deck(settings, levels):
     for state, enable in (("idle", "0"), ("enabled", "vdd")):
         parts.append(f"""
 * comparator {state}
-xref_{state} iref_{state} vdd reference
+xref_{state} iref_{state} reference
 xdac_{state} iref_{state} 0 0 0 0 vdd ib_{state} ivcm_{state} icmp_{state} vdd 0 dac
 vib_{state} ib_{state} 0 {hold(levels[f'v({INNER}.ib)'])}
 vivcm_{state} ivcm_{state} 0 {hold(levels[f'v({INNER}.ivcm)'])}
