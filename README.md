@@ -30,8 +30,8 @@ The datasheet (doc/datasheet.md) holds every figure, at each corner, with its so
 | internal pole of gm1 and gm2 in the drawn core (own rows) | at least 200 kHz | met | model bench, extracted core |
 | residual of the double-sampled read at node B, 3 sigma, 30 seeds (own rows) | 1.5 mV, and 0.9 mV for noise room | met | offset bench, whole channel, extracted core |
 | comparator's tail headroom, coupling ratio, hold drift and decisions (own rows) | 4 UT, 10, 0.2 mV, 0 errors | met | comparator bench, inputs at the core's vcm, extracted core |
-| 10 kHz channel: f0 after the 1 kHz search, Q (also under mismatch), peak gain, THD, noise, power of both channels, CMFB phase margin, start-up, model | 4%, 6 to 11, 18.5 to 21.5 dB, -40 dBc, 40 uVrms, 1.8 uW, 45 deg, 50 mV, 1.5 dB | STATUS10K | cal, ac10k, thd10k, noise10k, power, stab10k, startup and model benches, 10 kHz core from its schematic |
-| 10 kHz OTAs' DC gain, f0 after the search at both crossings, ib's excursion at the en10k edges (own rows) | 60 dB, 4%, 3 mV | STATUSOWN | ota_gain10k, cal and power benches |
+| 10 kHz channel: f0 after the 1 kHz search, Q (also under mismatch), peak gain, THD, noise, power of both channels, CMFB phase margin, start-up, model | 4%, 6 to 11, 18.5 to 21.5 dB, -40 dBc, 40 uVrms, 1.8 uW, 45 deg, 50 mV, 1.5 dB | met in the CI run of commit 1a505c3, except startup_10k at ss_cold, whose transient stopped there (met on the final benches in a single run; datasheet, 10 kHz channel) | cal, ac10k, thd10k, noise10k, power, stab10k, startup and model benches, 10 kHz core from its schematic |
+| 10 kHz OTAs' DC gain, f0 after the search at both crossings, ib's excursion at the en10k edges (own rows) | 60 dB, 4%, 3 mV | met in the CI run of commit 1a505c3 | ota_gain10k, cal and power benches |
 | ratio of the two centres at code 16, 3 sigma of 30 seeds (own row f0_ratio) | within 1.5% | not met, pending (about 1.55%) | ac10k bench |
 | drawn core: DRC, LVS, core Q, own rule script | clean, 6 to 11 | met | `signoff run signoff/gyrator.toml`, `make layout_rules` |
 
