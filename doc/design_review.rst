@@ -234,8 +234,9 @@ core is in the bench. The datasheet gives its figures.
        device, none on a signal node, and the ratio's mismatch is budgeted
        at 1.5% at 3 sigma.
      - The project row f0_ratio (ratio of the two centres at code 16, 30
-       seeds) misses by a little: about 1.55% at 3 sigma in the sign-off
-       run. Larger 10 kHz mirrors and larger 10 kHz gm1 units did not
+       seeds) is not met, and the sign-off run's figure is one draw of
+       30 seeds that may understate the spread (datasheet, 10 kHz
+       channel). Larger 10 kHz mirrors and larger 10 kHz gm1 units did not
        move it, because the largest term is the 1 kHz core's own gm1
        branch of four units (signoff/pending, three attempts). The
        model's seed record reports the 10 kHz f0 after each search.

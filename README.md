@@ -32,7 +32,7 @@ The datasheet (doc/datasheet.md) holds every figure, at each corner, with its so
 | comparator's tail headroom, coupling ratio, hold drift and decisions (own rows) | 4 UT, 10, 0.2 mV, 0 errors | met | comparator bench, inputs at the core's vcm, extracted core |
 | 10 kHz channel: f0 after the 1 kHz search, Q (also under mismatch), peak gain, THD, noise, power of both channels, CMFB phase margin, start-up, model | 4%, 6 to 11, 18.5 to 21.5 dB, -40 dBc, 40 uVrms, 1.8 uW, 45 deg, 50 mV, 1.5 dB | met in the CI run of commit 1a505c3, except startup_10k at ss_cold, whose transient stopped there (met on the final benches in a single run; datasheet, 10 kHz channel) | cal, ac10k, thd10k, noise10k, power, stab10k, startup and model benches, 10 kHz core from its schematic |
 | 10 kHz OTAs' DC gain, f0 after the search at both crossings, ib's excursion at the en10k edges (own rows) | 60 dB, 4%, 3 mV | met in the CI run of commit 1a505c3 | ota_gain10k, cal and power benches |
-| ratio of the two centres at code 16, 3 sigma of 30 seeds (own row f0_ratio) | within 1.5% | not met, pending (about 1.55%) | ac10k bench |
+| ratio of the two centres at code 16, 3 sigma of 30 seeds (own row f0_ratio) | within 1.5% | not met, pending; the CI run's figure (datasheet, 10 kHz channel) is one draw of 30 seeds | ac10k bench |
 | drawn core: DRC, LVS, core Q, own rule script | clean, 6 to 11 | met | `signoff run signoff/gyrator.toml`, `make layout_rules` |
 
 The planted faults are caught: gm3_two_units (gm3's tail at two bank units) fails the q row, gm2_four_units (gm2's tail at gm1's four units) fails the model's own Q row, both remade into the netlist and the layout, search_state_reset fails the reset test, clamp_late (clamp released at the next clock edge in the second read) fails the search's bench, and gm3_10k_two_units (gm3 of the 10 kHz core at two bank units instead of three) fails q_10k. The layout fault bank_centre_unit fails LVS in the core's own configuration.
@@ -92,8 +92,8 @@ Pole Q shows the path that every row takes. Q is sqrt(gm1 gm2)/gm3, so it is set
 | cmp_en | in | comparator enable, high while the search runs |
 | en10k | in | 10 kHz channel enable; its tails ramp on and off over about a millisecond |
 | cmp | out | comparator decision, 1 when node B (bpp - bpn) rose from the fall of clamp to the strobe |
-| bpp, bpn | out | band-pass output (node B) |
-| bpp10k, bpn10k | out | band-pass output of the 10 kHz channel (its node B), held at vss while en10k is low |
+| bpp, bpn | out | band-pass output, node B itself and unbuffered; every figure holds with nothing else on these pins, and any conductance on them adds to gm3 and lowers Q and the peak gain in proportion |
+| bpp10k, bpn10k | out | band-pass output of the 10 kHz channel, its node B itself and unbuffered, held at vss while en10k is low; every figure holds with nothing else on these pins, and any conductance on them adds to its gm3 and lowers Q and the peak gain in proportion |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 ### Calibration search

@@ -18,8 +18,8 @@ The plots come from doc/plots.py (`make plots`) on the ac, ac10k, model and cal 
 | cmp_en | in | comparator enable, high while the search runs |
 | en10k | in | 10 kHz channel enable; its tails ramp on and off over about a millisecond |
 | cmp | out | comparator decision, 1 when node B (bpp - bpn) rose from the fall of clamp to the strobe |
-| bpp, bpn | out | band-pass output (node B) |
-| bpp10k, bpn10k | out | band-pass output of the 10 kHz channel (its node B), held at vss while en10k is low |
+| bpp, bpn | out | band-pass output, node B itself and unbuffered; every figure holds with nothing else on these pins, and any conductance on them adds to gm3 and lowers Q and the peak gain in proportion |
+| bpp10k, bpn10k | out | band-pass output of the 10 kHz channel, its node B itself and unbuffered, held at vss while en10k is low; every figure holds with nothing else on these pins, and any conductance on them adds to its gm3 and lowers Q and the peak gain in proportion |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 The search (rtl/calibration.sv) runs on the 32 kHz system clock with a 1 kHz tone reference whose edges fall on falling clock edges. Its ports are listed in the README.
@@ -128,8 +128,10 @@ Every figure in this table comes from the CI run of commit 1a505c3 (`.ci/run` on
 | CMFB phase margin, weaker loop (cmfb_stability_10k) | at least 45 deg | 57.1 deg | 59.1 deg | 53.4 deg | stab10k bench |
 | common mode 10 ms after a supply ramp (startup_10k) | at most 50 mV | 6.6 mV | 8.5 mV (see below) | 45.7 mV | startup bench, both channels on |
 | model against transistors, 5 to 20 kHz (model_agreement_10k) | at most 1.5 dB | 0.037 dB | 0.036 dB | 0.043 dB | model bench |
-| ratio of the centres at code 16, 30 seeds (f0_ratio, own row) | within 1.5% at 3 sigma | -1.48% to +1.55% (mean +0.04%, sigma 0.50%), not met | | | ac10k bench |
+| ratio of the centres at code 16, 30 seeds (f0_ratio, own row) | within 1.5% at 3 sigma | not met; -1.50% to +1.58% at 3 sigma (mean +0.04%, sigma 0.51%) in one draw of 30 seeds | | | ac10k bench |
 | ib's excursion when en10k rises, falls (en10k_ib_step_on, en10k_ib_step_off, own rows) | at most 3 mV | 1.43 mV, 1.69 mV | | | power bench |
+
+The f0_ratio figure is one draw of 30 seeds, and a sigma estimated from 30 seeds is itself uncertain. Summing the variances of the loop branches of both channels (bank units of 1.8% each, tail mirrors of 0.45% a tail) gives a sigma near 0.7%, about 2.2% at 3 sigma, so the spread of the ratio in production may well be wider than this draw shows.
 
 With en10k low the 1 kHz rows above hold, and the 1 kHz channel draws 0.452 uW with the idle 10 kHz channel in place. ib moves by -0.085 mV at tt when en10k rises (-0.30 mV at ff_hot in the power bench run alone), which moves both centres by about 0.25% (0.8%) against the state in which the search ran; the cal rows above carry it. The 1 kHz centre at code 16 fell from 1044 to 1038 Hz at tt against the previous landing, mostly from the balance units' gate current on ib while en10k is low.
 
