@@ -52,6 +52,28 @@ def gain_at(frequency, magnitude, target):
     return 10 ** (np.interp(np.log10(target), np.log10(frequency), level) / 20)
 
 
+def code_span(codes, centres, middle=16):
+    """Centre at the lowest and highest code against the middle code, and the largest step between adjacent codes, in %.
+
+    A centre that could not be measured is NaN, and so is every figure that needs it.
+    """
+    codes, centres = np.asarray(codes, float), np.asarray(centres, float)
+    if len(codes) != len(centres) or len(codes) < 3:
+        raise ValueError("one centre for each of at least three codes is needed")
+    if np.any(codes != np.arange(len(codes))):
+        raise ValueError("the codes must run from 0 upward in steps of one")
+    if not 0 < middle < len(codes) - 1:
+        raise ValueError(f"code {middle} is not inside the sweep")
+    if np.any(centres <= 0) or np.any(np.isinf(centres)):
+        raise ValueError("centres must be positive and finite, or NaN where missing")
+
+    reference = centres[middle]
+    low = 100 * (reference - centres[0]) / reference
+    high = 100 * (centres[-1] - reference) / reference
+    step = 100 * np.max(np.abs(np.diff(centres))) / reference
+    return low, high, step
+
+
 def thd_dbc(time, signal, fundamental, periods, harmonics=9):
     """THD of the last whole periods of a transient, resampled evenly, in dB below the fundamental."""
     time, signal = np.asarray(time, float), np.asarray(signal, float)

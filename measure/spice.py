@@ -55,15 +55,21 @@ def failures(log):
     return [line for line in log.splitlines() if ERROR.search(line) or FALLBACK.search(line)]
 
 
-def simulate(bench, folder, name, text):
-    """One ngspice deck in the run folder; any error or fallback line in its log stops the bench."""
+def run(folder, name, text):
+    """One ngspice deck in the run folder: its log, and the first line that voids it or None."""
     (folder / f"{name}.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    errors = failures(log)
-    if done.returncode or errors:
-        sys.exit(f"{bench}: ngspice failed in {name}: {(errors or [f'exit code {done.returncode}'])[0]}")
+    errors = failures(log) + ([f"exit code {done.returncode}"] if done.returncode else [])
+    return log, (errors[0] if errors else None)
+
+
+def simulate(bench, folder, name, text):
+    """One ngspice deck in the run folder; any error or fallback line in its log stops the bench."""
+    log, error = run(folder, name, text)
+    if error:
+        sys.exit(f"{bench}: ngspice failed in {name}: {error}")
     return log
 
 

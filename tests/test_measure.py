@@ -45,6 +45,52 @@ def test_q_needs_both_skirts():
         filter.q_factor(frequency, np.abs(biquad(frequency, quality=2.0)))
 
 
+# CENTRE ACROSS THE CODES
+def test_code_span_of_centres_that_follow_the_units():
+    codes = np.arange(32)
+    low, high, step = filter.code_span(codes, 1000.0 * (30 + codes) / 46)
+    assert low == pytest.approx(100 * 16 / 46)
+    assert high == pytest.approx(100 * 15 / 46)
+    assert step == pytest.approx(100 / 46)
+
+
+def test_code_span_tells_a_compressed_top_and_a_doubled_step():
+    codes = np.arange(32)
+    centres = 1000.0 * (30 + codes) / 46
+    centres[31] = centres[16] * 1.15
+    low, high, step = filter.code_span(codes, centres)
+    assert high == pytest.approx(15.0)
+    assert step == pytest.approx(100 * (60 / 46 - 1.15))
+    centres = 1000.0 * (30 + codes) / 46
+    centres[9:] += 1000.0 / 46
+    assert filter.code_span(codes, centres)[2] == pytest.approx(200 / 47)
+
+
+def test_code_span_leaves_out_what_a_missing_centre_needs():
+    codes = np.arange(32)
+    centres = 1000.0 * (30 + codes) / 46
+    centres[0] = np.nan
+    low, high, step = filter.code_span(codes, centres)
+    assert np.isnan(low) and np.isnan(step)
+    assert high == pytest.approx(100 * 15 / 46)
+    centres[0], centres[31] = 1000.0 * 30 / 46, np.nan
+    low, high, step = filter.code_span(codes, centres)
+    assert low == pytest.approx(100 * 16 / 46)
+    assert np.isnan(high) and np.isnan(step)
+
+
+@pytest.mark.parametrize("codes, centres", [
+    (np.arange(32)[::-1], np.linspace(1200, 700, 32)),
+    (np.arange(32), np.r_[np.inf, np.linspace(700, 1300, 31)]),
+    (np.delete(np.arange(33), 5), np.linspace(700, 1300, 32)),
+    (np.arange(32), np.r_[0.0, np.linspace(700, 1300, 31)]),
+    (np.arange(10), np.linspace(700, 1300, 10)),
+])
+def test_code_span_refuses_a_garbled_sweep(codes, centres):
+    with pytest.raises(ValueError):
+        filter.code_span(codes, centres)
+
+
 # DISTORTION
 def test_thd_of_a_known_harmonic():
     time = np.linspace(0, 0.03, 30001)
