@@ -66,7 +66,7 @@ signoff: venv
 # process mixes). Every bench and point has its own run folder under
 # build/crossings, so make -j runs them side by side; each log goes beside it.
 CROSSING_POINTS := ss_cold,temp=70 ff_hot,temp=0 ff_hot,vdd=1.08 ss_bcs ff_wcs sf_hot_low fs_hot_low
-CROSSING_BENCHES := ota_gain core_ac comparator dac ac thd noise power stab startup cal ota_gain10k ac10k thd10k noise10k stab10k
+CROSSING_BENCHES := ota_gain core_ac comparator dac ac thd noise power stab startup cal ota_gain10k ac10k thd10k noise10k stab10k span
 comma := ,
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach point,$(CROSSING_POINTS),$(bench)@$(subst =,-,$(subst $(comma),+,$(point)))))
 

@@ -97,14 +97,16 @@ print {" ".join(f"final_{pin}" for pin in PINS.split())}
 """
 
 
-def ac_deck(settings, code):
+def ac_deck(settings, code, name="response", data="ac.txt", en10k=True):
+    """Both channels' band-pass responses at a code from a power-up seed, deck name.sp writing data."""
     vdd = float(settings["vdd"])
     # a set bit follows the supply, also while it ramps, and en10k rises 1 ms after
     # the ramp in the power-up seed, as after a reset
     sources = "\n".join(f"vd{bit} d{bit} {'vdd' if code >> bit & 1 else '0'} 0" for bit in range(5))
+    enable = f"pwl(0 {{{vdd:g} * (1 - powerup)}} 2m {{{vdd:g} * (1 - powerup)}} 2.00002m {vdd:g})" if en10k else "0"
     return f"""* band-pass responses of both channels at code {code}, calibration idle, at {settings['corner']}
 .param powerup=0
-{circuit(settings, spice.ramped(vdd), f"pwl(0 {{{vdd:g} * (1 - powerup)}} 2m {{{vdd:g} * (1 - powerup)}} 2.00002m {vdd:g})")}
+{circuit(settings, spice.ramped(vdd), enable)}
 iload 0 shunt dc 0 ac 0.1
 {sources}
 vstrobe strobe 0 0
@@ -112,14 +114,14 @@ vclamp clamp vdd 0
 venable cmp_en 0 0
 
 .control
-{spice.powerup("response")}
+{spice.powerup(name)}
 save bpp bpn bpp10k bpn10k shunt
 ac dec 400 300 30k
 let gain = abs((v(bpp) - v(bpn)) / v(shunt))
 let gain10k = abs((v(bpp10k) - v(bpn10k)) / v(shunt))
 set wr_singlescale
 set wr_vecnames
-wrdata ac.txt gain gain10k
+wrdata {data} gain gain10k
 .endc
 .end
 """

@@ -21,10 +21,11 @@ xbuf1 code1 d1 vdd vss sg13g2_buf_1
 xbuf2 code2 d2 vdd vss sg13g2_buf_1
 xbuf3 code3 d3 vdd vss sg13g2_buf_1
 xbuf4 code4 d4 vdd vss sg13g2_buf_1
-xdac iref code0 code1 code2 code3 code4 ib ivcm icmp vdd vss dac
-xcore ib ivcm bpp bpn ap an in_ib vcm cma cma cmb cmb vdd vss gyrator
+xdac iref code0 code1 code2 code3 code4 ibc ivcm icmp vdd vss dac
+xcore ib ibc ivcm bpp bpn ap an in_ib vcm cma cma cmb cmb vdd vss gyrator
 xinput sensep sensen bpp bpn in_ib vcm vdd vss input_ota
 cwib ib vss 20f
+cwibc ibc vss 20f
 cwvcm vcm vss 30f
 cwicmp icmp vss 20f
 cwinib in_ib vss 10f

@@ -29,14 +29,15 @@ xbufs latch strobe vdd vss sg13g2_buf_1
 xbufk hold clamp vdd vss sg13g2_buf_1
 xbufe enable cmp_en vdd vss sg13g2_buf_1
 xbuft en10ki en10k vdd vss sg13g2_buf_1
-xdac iref code0 code1 code2 code3 code4 ib ivcm icmp vdd vss dac
-xcore ib ivcm bpp bpn ap an in_ib vcm cma cma cmb cmb vdd vss gyrator
+xdac iref code0 code1 code2 code3 code4 ibc ivcm icmp vdd vss dac
+xcore ib ibc ivcm bpp bpn ap an in_ib vcm cma cma cmb cmb vdd vss gyrator
 xinput sensep sensen bpp bpn in_ib vcm vdd vss input_ota
-xcore10k ib en10ki bpp10k bpn10k ap10k an10k in_ib10k vcm cma10k cma10k cmb10k cmb10k vdd vss gyrator10k
+xcore10k ib ibc en10ki bpp10k bpn10k ap10k an10k in_ib10k vcm cma10k cma10k cmb10k cmb10k vdd vss gyrator10k
 xinput10k sensep sensen bpp10k bpn10k in_ib10k vcm vdd vss input_ota10k
 xcmp bpp bpn latch hold enable icmp decision vdd vss comparator
 xbufc cmp decision vdd vss sg13g2_buf_1
 cwib ib vss 20f
+cwibc ibc vss 20f
 cwvcm vcm vss 30f
 cwicmp icmp vss 20f
 cwinib in_ib vss 10f

@@ -30,10 +30,10 @@ xbuf2 c2 p2 vdd 0 sg13g2_buf_1
 xbuf3 c3 p3 vdd 0 sg13g2_buf_1
 xbuf4 c4 p4 vdd 0 sg13g2_buf_1
 
-xdac iref c0 c1 c2 c3 c4 ib ivcm icmp vdda 0 dac
+xdac iref c0 c1 c2 c3 c4 ibc ivcm icmp vdda 0 dac
 
-* CORE BANK ON IB
-vpib ib ibl 0
+* CORE BANK'S DIODE STACK ON IBC
+vpib ibc ibl 0
 xbank ibl 0 bank
 
 * VCM REPLICA DIODE

@@ -10,8 +10,9 @@ from typing import Callable
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
+from cal import ac_deck  # noqa: E402
 from measure import filter, model, spice, table  # noqa: E402
 
 TONES = 31
@@ -20,6 +21,7 @@ VIN_AC = 0.5              # each side of a differential drive
 SWEEP = "ac dec 40 100 10meg"
 INNER = "xfixture.xchannel"
 UNITS = ("db", "hz", "khz", "ns", "pf", "mv", "na", "pct")
+OFFSET_CODES = (0, 16, 31)
 
 
 def hold(level):
@@ -62,7 +64,7 @@ class Channel:
         return f"{head}_{self.tag}_{unit}" if head and unit in UNITS else f"{name}_{self.tag}"
 
     def levels(self):
-        nets = ["vcm", "ib", "ivcm", "icmp", *self.node_a, *(gate for _, gate, *_ in self.otas.values())]
+        nets = ["vcm", "ib", "ibc", "ivcm", "icmp", *self.node_a, *(gate for _, gate, *_ in self.otas.values())]
         return [f"v({INNER}.{net})" for net in nets] + [
             f"v({node})" for node in self.node_b] + ["v(xfixture.sensep)", "v(xfixture.sensen)"]
 
@@ -74,20 +76,20 @@ class Channel:
 
 
 def drawn_core(channel, driven):
-    return (f"xcore_{driven} ib_{driven} ivcm_{driven} {driven}_bpp {driven}_bpn {driven}_ap {driven}_an in_ib_{driven} "
+    return (f"xcore_{driven} ib_{driven} ibc_{driven} ivcm_{driven} {driven}_bpp {driven}_bpn {driven}_ap {driven}_an in_ib_{driven} "
             f"vcm_{driven} cma_{driven} cma_{driven} cmb_{driven} cmb_{driven} vdd 0 gyrator\n")
 
 
 def core_10k(channel, driven):
     a_p, a_n = channel.node_a
     b_p, b_n = channel.node_b
-    return (f"xcore_{driven} ib_{driven} vdd {driven}_{b_p} {driven}_{b_n} {driven}_{a_p} {driven}_{a_n} {channel.input_tail}_{driven} "
+    return (f"xcore_{driven} ib_{driven} ibc_{driven} vdd {driven}_{b_p} {driven}_{b_n} {driven}_{a_p} {driven}_{a_n} {channel.input_tail}_{driven} "
             f"vcm_{driven} cma_{driven} cma_{driven} cmb_{driven} cmb_{driven} vdd 0 {channel.core_cell}\n")
 
 
 CHANNEL_1K = Channel(
     tag="", title="channel", core_title="drawn core", fixture="fixture", node_a=("ap", "an"), node_b=("bpp", "bpn"),
-    core_cell="gyrator", core_file="", input_tail="in_ib", core_bias=("ib", "ivcm", "vcm", "in_ib"),
+    core_cell="gyrator", core_file="", input_tail="in_ib", core_bias=("ib", "ibc", "ivcm", "vcm", "in_ib"),
     otas={  # gm3's outputs are crossed onto its own inputs at node B
         "gm1": ("ota", "xcore.ib1", "b", "a", True),
         "gm2": ("ota", "xcore.ib2", "a", "b", True),
@@ -103,7 +105,7 @@ CHANNEL_1K = Channel(
 CHANNEL_10K = Channel(
     tag="10k", title="10 kHz channel", core_title="10 kHz core", fixture="fixture10k", node_a=("ap10k", "an10k"),
     node_b=("bpp10k", "bpn10k"), core_cell="gyrator10k", core_file="circuits/gyrator10k.sp", input_tail="in_ib10k",
-    core_bias=("ib", "vcm", "in_ib10k"),
+    core_bias=("ib", "ibc", "vcm", "in_ib10k"),
     otas={
         "gm1": ("ota10k", "xcore10k.ib1", "b", "a", True),
         "gm2": ("ota10k", "xcore10k.ib2", "a", "b", True),
@@ -157,8 +159,8 @@ def bias_deck(settings, levels):
         parts.append(f"""
 * comparator {state}
 xref_{state} iref_{state} reference
-xdac_{state} iref_{state} 0 0 0 0 vdd ib_{state} ivcm_{state} icmp_{state} vdd 0 dac
-vib_{state} ib_{state} 0 {hold(levels[f'v({INNER}.ib)'])}
+xdac_{state} iref_{state} 0 0 0 0 vdd ibc_{state} ivcm_{state} icmp_{state} vdd 0 dac
+vibc_{state} ibc_{state} 0 {hold(levels[f'v({INNER}.ibc)'])}
 vivcm_{state} ivcm_{state} 0 {hold(levels[f'v({INNER}.ivcm)'])}
 xcmp_{state} inp_{state} inn_{state} 0 en_{state} en_{state} icmp_{state} out_{state} vdd 0 comparator
 xbuf_{state} logic_{state} out_{state} vdd 0 sg13g2_buf_1
@@ -352,7 +354,29 @@ def operating_point(settings, channel):
     return spice.read_prints(log, channel.levels()), response["frequency"], joined(response, "gain")
 
 
-def measure(settings, channel, netlist, point, comparator):
+def code_offset(settings, centre16):
+    """Bias units beyond (30 + code) that the tails carry, from a line through the 1 kHz centre at codes 0, 16 and 31.
+
+    Codes 0 and 31 run with en10k low, as the code-16 channel deck whose centre is
+    given. Both channels take the offset, because both banks hang on the same DAC and
+    diodes.
+    """
+    folder = Path(settings["dir"])
+    centres = []
+    for code in OFFSET_CODES:
+        if code == 16:
+            centres.append(centre16)
+            continue
+        name = f"code{code}"
+        spice.simulate("model", folder, name, ac_deck(settings, code, name, f"{name}.txt", en10k=False))
+        columns = table.read_table(folder / f"{name}.txt", ["frequency", "gain"])
+        low = columns["frequency"] < 3e3
+        centres.append(filter.peak(columns["frequency"][low], columns["gain"][low])[0])
+    slope, intercept = np.polyfit(OFFSET_CODES, centres, 1)
+    return intercept / slope - 30
+
+
+def measure(settings, channel, netlist, point, comparator, offset):
     """Parameters of one channel's model, its tone sweep against the transistors, and its figures."""
     folder = Path(settings["dir"])
     at = channel.centre_hz
@@ -423,9 +447,10 @@ def measure(settings, channel, netlist, point, comparator):
         "pole2": model.pole_from_phase(core_frequency, gm2, at),
         "pole3": ota["gm3"]["pole"], "pole_in": ota["gin"]["pole"],
         "range1": ota["gm1"]["range"], "range2": ota["gm2"]["range"], "range3": ota["gm3"]["range"], "range_in": ota["gin"]["range"],
+        "code_offset": offset,
     }
     for name, value in parameters.items():
-        if not math.isfinite(value) or (value <= 0 and not name.startswith("go_")):
+        if not math.isfinite(value) or (value <= 0 and not name.startswith("go_") and name != "code_offset"):
             sys.exit(f"model: parameter {channel.figure(name)} is {value:.4g}")
 
     # MODEL AGAINST TRANSISTORS
@@ -475,11 +500,15 @@ def main():
     settings = spice.environment("model")
     netlist = Path(settings["netlist"]).read_text()
 
-    figures = {}
-    for channel in CHANNELS:
-        point = operating_point(settings, channel)
+    points = [operating_point(settings, channel) for channel in CHANNELS]
+    _, frequency, transistors = points[CHANNELS.index(CHANNEL_1K)]
+    offset = code_offset(settings, filter.peak(frequency, np.abs(transistors))[0])
+    if not offset > -30:
+        sys.exit(f"model: the tails' offset of {offset:.4g} units leaves no bias at code 0")
+    figures = {"code_offset_units": offset}
+    for channel, point in zip(CHANNELS, points):
         comparator = comparator_load(settings, point[0]) if channel.comparator else None
-        figures.update(measure(settings, channel, netlist, point, comparator))
+        figures.update(measure(settings, channel, netlist, point, comparator, offset))
 
     # the centres' ratio at code 16, model and transistors
     figures["ratio_error_pct"] = 100 * (figures["f0_10k_hz"] / (10 * figures["f0_hz"]) - 1)

@@ -18,8 +18,12 @@ xmvp vcm vcm vtail vtail sg13_lv_pmos w=6u l=4u
 xmvt vtail vcm vdd vdd sg13_lv_pmos w=0.3u l=20u
 
 * INPUT
-vinp inp vcm dc 0 ac 0.5
-vinn inn vcm dc 0 ac 0.5 180
+* The inputs and the shorted outputs sit on a buffered copy of vcm. Held on vcm
+* itself, the shorted outputs' common-mode current went into the 4 nA generator and
+* moved vcm by up to 130 mV at ff_hot.
+evcm vcmb 0 vcm 0 1
+vinp inp vcmb dc 0 ac 0.5
+vinn inn vcmb dc 0 ac 0.5 180
 
 * OPEN OUTPUT ON NODE A CAPACITANCE
 xopen inp inn outp outn ibo vcm cmopen cmopen vdd vss ota
@@ -30,8 +34,8 @@ xcgn outn vss cap_cmim w=44.72u l=44.72u
 
 * SHORTED OUTPUT FOR GM
 xshort inp inn shortp shortn ibs vcm cmshort cmshort vdd vss ota
-vshp shortp vcm dc 0
-vshn shortn vcm dc 0
+vshp shortp vcmb dc 0
+vshn shortn vcmb dc 0
 
 .control
 save v(outp) v(outn) i(vshp) i(vshn)

@@ -19,8 +19,11 @@ xmvt vtail vcm vdd vdd sg13_lv_pmos w=0.3u l=20u
 
 * INPUTS
 * The loop OTAs' inputs sit at vcm and input_ota10k's at the shunt, near ground.
-vinp inp vcm dc 0 ac 0.5
-vinn inn vcm dc 0 ac 0.5 180
+* The loop OTAs' inputs and shorted outputs sit on a buffered copy of vcm, because
+* the shorted outputs' common-mode current moved the 4 nA generator by 130 mV.
+evcm vcmb 0 vcm 0 1
+vinp inp vcmb dc 0 ac 0.5
+vinn inn vcmb dc 0 ac 0.5 180
 vsensep sensep 0 dc 0 ac 0.5
 vsensen sensen 0 dc 0 ac 0.5 180
 
@@ -67,12 +70,12 @@ gcminn bnin 0 cmin vcm 1u
 * GM1 AND GM2 SHORTED FOR GM
 ib1s ib1s vss 24n
 x1short inp inn s1p s1n ib1s vcm cms1 cms1 vdd vss ota10k
-vs1p s1p vcm dc 0
-vs1n s1n vcm dc 0
+vs1p s1p vcmb dc 0
+vs1n s1n vcmb dc 0
 ib2s ib2s vss 96n
 x2short inp inn s2p s2n ib2s vcm cms2 cms2 vdd vss ota10k
-vs2p s2p vcm dc 0
-vs2n s2n vcm dc 0
+vs2p s2p vcmb dc 0
+vs2n s2n vcmb dc 0
 
 .control
 save v(ap1) v(an1) v(bp2) v(bn2) v(bp3) v(bn3) v(bpin) v(bnin) i(vs1p) i(vs1n) i(vs2p) i(vs2n)

@@ -1,4 +1,4 @@
-"""Centre of both channels at every code: a walk through the codes from power-up, then .ac at each code."""
+"""Centre of both channels at every code: a walk through the codes from the power-up seed, then .ac at each code."""
 
 import sys
 from pathlib import Path
@@ -6,47 +6,59 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from cal import circuit  # noqa: E402
 from measure import filter, spice, table  # noqa: E402
 
 CODES = 32
 MIDDLE = 16
-POWERUP_S = 30e-3  # as benches/powerup.ngs
 HOLD_S = 1e-3      # on each code of the walk
+SAMPLE_S = 1e-4    # the walk's written grid; a code's state is taken one sample before its hold ends
 EDGE_S = 20e-9
-EN10K_S = 2e-3     # en10k rises 1 ms after the supply ramp, as after a reset
 SPLIT_HZ = 3e3     # between the two channels' peaks
 
 
+def walk():
+    """Codes after the middle one: up to the top, then down to the bottom."""
+    return list(range(MIDDLE + 1, CODES)) + list(range(CODES - 2, -1, -1))
+
+
 def bit_sources(vdd):
-    """A PWL source a bit: code 0 through the power-up, then each code in turn for HOLD_S."""
+    """A PWL source a bit: the middle code, following the supply while the seed ramps it, then the walk.
+
+    The walk's edges are pushed out of the power-up seed's run, as in benches/dac.sp.
+    """
     lines = []
     for bit in range(5):
-        level, points = 0.0, [(0.0, 0.0)]
-        for code in range(1, CODES):
+        level = vdd if MIDDLE >> bit & 1 else 0.0
+        points = [("0", f"{{{level:g} * (1 - powerup)}}"), ("1m", f"{level:g}")]
+        for index, code in enumerate(walk(), start=1):
             new = vdd if code >> bit & 1 else 0.0
             if new != level:
-                at = POWERUP_S + (code - 1) * HOLD_S
-                points += [(at, level), (at + EDGE_S, new)]
+                at = (index + 1) * HOLD_S  # after the middle code's first hold, 2 ms from the seed
+                points += [(f"{{{at:.9g} + 1 * powerup}}", f"{level:g}"), (f"{{{at + EDGE_S:.9g} + 1 * powerup}}", f"{new:g}")]
                 level = new
-        values = " ".join(f"{time:.9g} {value:g}" for time, value in points)
-        lines.append(f"vd{bit} d{bit} 0 pwl({values})")
+        lines.append(f"vd{bit} d{bit} 0 pwl({' '.join(f'{time} {value}' for time, value in points)})")
     return "\n".join(lines)
 
 
+def hold_ends():
+    """{code: time at the end of its first hold}: the middle code for 2 ms, then each code of the walk for HOLD_S."""
+    ends = {MIDDLE: 2 * HOLD_S}
+    for index, code in enumerate(walk(), start=1):
+        ends.setdefault(code, (index + 2) * HOLD_S)
+    return ends
+
+
 def walk_deck(settings):
-    """The power-up at code 0 and the walk up through the codes, writing the state at the end of each hold."""
+    """The middle code from the power-up seed, then the walk, every node written on a grid of SAMPLE_S."""
     vdd = float(settings["vdd"])
-    ends = [POWERUP_S + code * HOLD_S for code in range(CODES)]
-    control = [f"stop when time > {ends[0] - 10e-6:.9g}", f"tran 10u {ends[-1]:.9g} 0 10u uic"]
-    for code in range(CODES):
-        control += [f"wrnodev state{code}.ic", "delete all"]
-        if code + 1 < CODES:
-            control += [f"stop when time > {ends[code + 1] - 10e-6:.9g}", "resume"]
-    return f"""* power-up and walk through the codes at {settings['corner']}
-{circuit(settings, f"pwl(0 0 1m {vdd:g})", f"pwl(0 0 {EN10K_S:g} 0 {EN10K_S + EDGE_S:.9g} {vdd:g})")}
+    end = max(hold_ends().values())
+    enable = f"pwl(0 {{{vdd:g} * (1 - powerup)}} 2m {{{vdd:g} * (1 - powerup)}} 2.00002m {vdd:g})"
+    return f"""* walk through the codes from the middle code at {settings['corner']}
+.param powerup=0
+{circuit(settings, spice.ramped(vdd), enable)}
 iload 0 shunt dc 0
 {bit_sources(vdd)}
 vstrobe strobe 0 0
@@ -54,11 +66,18 @@ vclamp clamp vdd 0
 venable cmp_en 0 0
 
 .control
-save vdd
-{chr(10).join(control)}
+{spice.powerup("walk")}tran {SAMPLE_S:g} {end:.9g} 0 10u
+linearize
+set filetype=ascii
+write walk.raw
 .endc
 .end
 """
+
+
+def nodesets(names, row):
+    """.nodeset lines of every node voltage at one point of the walk."""
+    return "".join(f".nodeset {name} = {value:.9g}\n" for name, value in zip(names, row) if name.startswith("v("))
 
 
 def ac_deck(settings, code):
@@ -105,12 +124,14 @@ def main():
     # A code whose operating point is not reached gives no centre, and every
     # figure that needs it is left out, so its row is reported as not measured.
     spice.simulate("span", folder, "walk", walk_deck(settings))
+    names, rows = spice.read_raw(folder / "walk.raw")
+    times = [row[names.index("time")] for row in rows]
     centre, centre10k = np.full(CODES, np.nan), np.full(CODES, np.nan)
-    for code in range(CODES):
-        state = folder / f"state{code}.ic"
-        if not state.is_file():
+    for code, end in sorted(hold_ends().items()):
+        at = int(round(end / SAMPLE_S)) - 1
+        if not 0 <= at < len(rows) or abs(times[at] - (end - SAMPLE_S)) > 1e-9:
             sys.exit(f"span: the walk wrote no state at code {code}")
-        (folder / f"state{code}.nodeset").write_text(state.read_text().replace("\n.ic ", "\n.nodeset "))
+        (folder / f"state{code}.nodeset").write_text(nodesets(names, rows[at]))
         _, error = spice.run(folder, f"ac{code}", ac_deck(settings, code))
         if error:
             print(f"span: no centre at code {code}: {error}", file=sys.stderr)

@@ -1,8 +1,9 @@
-"""Types out circuits/gyrator10k.sp, whose mirror bank is 93 switched units on the 1 kHz bank's diode line."""
+"""Types out circuits/gyrator10k.sp, whose mirror bank is 93 switched units on the 1 kHz bank's diode line, each under a cascode."""
 
 from pathlib import Path
 
 UNIT = "sg13_lv_nmos w=0.15u l=100u"
+CASCODE = "sg13_lv_nmos w=0.15u l=20u"  # the 1 kHz bank's cascode unit
 SWITCH_WIDTH = 0.3  # switch width per unit finger, um
 BRANCHES = [  # output node, units, label, trickle length in um
     ("ib1", 12, "gm1, 12 units", 200),
@@ -13,7 +14,7 @@ BRANCHES = [  # output node, units, label, trickle length in um
 PREFIXES = "abci"
 
 TOP = """\
-.subckt gyrator10k ib en10k bpp10k bpn10k ap10k an10k in_ib10k vcm cma_sense cma_trim cmb_sense cmb_trim vdd vss
+.subckt gyrator10k ib ibc en10k bpp10k bpn10k ap10k an10k in_ib10k vcm cma_sense cma_trim cmb_sense cmb_trim vdd vss
 
 * ENABLE
 * Logic devices are 0.5 um long, because minimum-length devices leak tens of nA at ff_hot.
@@ -47,8 +48,10 @@ xcrampb rampb vss cap_cmim w=50u l=50u $ 3.75 pF, 0.5 V/ms
 * the trickle devices' 11 units of gate area.
 * MIRROR BANK
 * The units hang on the 1 kHz bank's diode line at all times and are switched on
-* the source side, so that the line's gate load never changes with en10k. Every
-* unit is its own instance so that each draws its own mismatch.
+* the source side, so that the line's gate load never changes with en10k. Each has
+* a cascode unit gated from the 1 kHz bank's cascode diodes, which holds its drain
+* near ib as in the 1 kHz branches. Every unit is its own instance so that each draws
+* its own mismatch.
 
 * While en10k is low each OTA runs on a trickle branch of a fraction of a unit,
 * so every node keeps a defined operating point with no switch on a signal node.
@@ -108,7 +111,8 @@ def netlist():
         lines += [f"* {label}"]
         lines.append(f"xms{prefix} s{prefix} ramp vss vss sg13_lv_nmos w={units * SWITCH_WIDTH:g}u l=0.13u ng={units}"
                      " $ a finger per unit for an equal drop, microvolts at 2 nA")
-        lines += [f"xm{prefix}{unit:02d} {node} ib s{prefix} vss {UNIT}" for unit in range(1, units + 1)]
+        lines += [f"xm{prefix}{unit:02d} d{prefix} ib s{prefix} vss {UNIT}" for unit in range(1, units + 1)]
+        lines += [f"xmk{prefix}{unit:02d} {node} ibc d{prefix} vss {CASCODE}" for unit in range(1, units + 1)]
         lines.append(f"xmt{prefix} {node} ib t{prefix} vss sg13_lv_nmos w=0.15u l={trickle}u $ trickle of {200 / trickle:g} units while off")
         lines.append(f"xmst{prefix}1 t{prefix} rampb u{prefix} vss sg13_lv_nmos w=0.15u l=0.13u $ trickle switch, stacked against leakage while on")
         lines.append(f"xmst{prefix}2 u{prefix} rampb vss vss sg13_lv_nmos w=0.15u l=0.13u $ trickle switch, stacked against leakage while on")

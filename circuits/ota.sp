@@ -56,22 +56,23 @@ xmp2_3 foldp inn tail tail sg13_lv_pmos w=6u l=4u $ quarter of the side, weak in
 xmp2_4 foldp inn tail tail sg13_lv_pmos w=6u l=4u $ quarter of the side, weak inversion, gate area for offset
 
 * FOLDING SINKS
-* Each fold node sinks 1.5 times the pair current (5/8 Itail fixed, Itail/8 trim), so
+* Each fold node sinks 1.5 times the pair current (Itail/2 fixed, Itail/4 trim), so
 * its cascode and load run at Itail/4. The reference stays at Itail/4, because gate
 * leakage of the long sinks took up to a quarter of an Itail/8 reference at ff_hot.
+* The trim is two units a side. At ff_hot and code 0 the reference sits at 2.2 UT, where
+* a unit's current still rises with Vds, and the fixed sinks run 19% above it, more
+* than a trim of one unit could take out.
 xmpr nbias ib vdd vdd sg13_lv_pmos w=4u l=4u ng=2 $ two units, Itail/4
 xmnr_1 nbias nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of two for the reference
 xmnr_2 nbias nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of two for the reference
-xmfp_1 foldp nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of five for 5/8 Itail
-xmfp_2 foldp nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of five for 5/8 Itail
-xmfp_3 foldp nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of five for 5/8 Itail
-xmfp_4 foldp nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of five for 5/8 Itail
-xmfp_5 foldp nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of five for 5/8 Itail
-xmfn_1 foldn nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of five for 5/8 Itail
-xmfn_2 foldn nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of five for 5/8 Itail
-xmfn_3 foldn nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of five for 5/8 Itail
-xmfn_4 foldn nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of five for 5/8 Itail
-xmfn_5 foldn nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of five for 5/8 Itail
+xmfp_1 foldp nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of four for Itail/2
+xmfp_2 foldp nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of four for Itail/2
+xmfp_3 foldp nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of four for Itail/2
+xmfp_4 foldp nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of four for Itail/2
+xmfn_1 foldn nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of four for Itail/2
+xmfn_2 foldn nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of four for Itail/2
+xmfn_3 foldn nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of four for Itail/2
+xmfn_4 foldn nbias vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, one of four for Itail/2
 
 * CASCODE BIAS
 * The stack puts the fold node about one sink Vgs above vss, which the long sinks
@@ -111,7 +112,9 @@ xmsn2_4 sense vcm sensen sensen sg13_lv_pmos w=1u l=4u $ quarter, same current d
 * The loop leaves the cell as sense and trim, which the level above joins, so
 * a bench can break it with no probe inside the drawn core.
 xmnt trim trim vss vss sg13_lv_nmos w=0.15u l=100u $ Itail/8, the sink density
-xmtp foldp trim vss vss sg13_lv_nmos w=0.15u l=100u $ trim sink, 1:1 with the diode
-xmtn foldn trim vss vss sg13_lv_nmos w=0.15u l=100u $ trim sink, 1:1 with the diode
+xmtp_1 foldp trim vss vss sg13_lv_nmos w=0.15u l=100u $ trim sink, one of two on the diode
+xmtp_2 foldp trim vss vss sg13_lv_nmos w=0.15u l=100u $ trim sink, one of two on the diode
+xmtn_1 foldn trim vss vss sg13_lv_nmos w=0.15u l=100u $ trim sink, one of two on the diode
+xmtn_2 foldn trim vss vss sg13_lv_nmos w=0.15u l=100u $ trim sink, one of two on the diode
 
 .ends ota

@@ -3,7 +3,7 @@
 * Every device keeps the inversion coefficient of its counterpart in ota at
 * three times the current, so W/L is three times ota's. Only the input pair and
 * the folding-node cascodes are shortened, because they set the internal pole.
-* Loads, sinks and references keep ota's lengths, which holds the DC gain.
+* Loads, trim sinks and references keep ota's lengths, which holds the DC gain.
 
 * TAIL MIRROR
 * With 6.5 um fingers the loads and references at L = 4 um ran 12% high against
@@ -27,24 +27,27 @@ xmp2_3 foldp inn tail tail sg13_lv_pmos w=2.92u l=0.65u ng=2 $ quarter of the si
 xmp2_4 foldp inn tail tail sg13_lv_pmos w=2.92u l=0.65u ng=2 $ quarter of the side, two fingers on one drain
 
 * FOLDING SINKS
+* The fixed sinks and their reference are twice ota's length. At ff_hot and code 0 its
+* reference sat at 2.2 UT, and the sinks ran 19% above it, more than the trim could take
+* out. ota doubles its trim instead, which here left node B's loop 26 deg of margin.
 xmpr nbias ib vdd vdd sg13_lv_pmos w=12u l=4u ng=6 $ Itail/4
-xmnr_1 nbias nbias vss vss sg13_lv_nmos w=0.45u l=100u ng=3 $ Itail/8, one of two for the reference
-xmnr_2 nbias nbias vss vss sg13_lv_nmos w=0.45u l=100u ng=3 $ Itail/8, one of two for the reference
-xmfp_1 foldp nbias vss vss sg13_lv_nmos w=0.45u l=100u ng=3 $ Itail/8, one of five for 5/8 Itail
-xmfp_2 foldp nbias vss vss sg13_lv_nmos w=0.45u l=100u ng=3 $ Itail/8, one of five for 5/8 Itail
-xmfp_3 foldp nbias vss vss sg13_lv_nmos w=0.45u l=100u ng=3 $ Itail/8, one of five for 5/8 Itail
-xmfp_4 foldp nbias vss vss sg13_lv_nmos w=0.45u l=100u ng=3 $ Itail/8, one of five for 5/8 Itail
-xmfp_5 foldp nbias vss vss sg13_lv_nmos w=0.45u l=100u ng=3 $ Itail/8, one of five for 5/8 Itail
-xmfn_1 foldn nbias vss vss sg13_lv_nmos w=0.45u l=100u ng=3 $ Itail/8, one of five for 5/8 Itail
-xmfn_2 foldn nbias vss vss sg13_lv_nmos w=0.45u l=100u ng=3 $ Itail/8, one of five for 5/8 Itail
-xmfn_3 foldn nbias vss vss sg13_lv_nmos w=0.45u l=100u ng=3 $ Itail/8, one of five for 5/8 Itail
-xmfn_4 foldn nbias vss vss sg13_lv_nmos w=0.45u l=100u ng=3 $ Itail/8, one of five for 5/8 Itail
-xmfn_5 foldn nbias vss vss sg13_lv_nmos w=0.45u l=100u ng=3 $ Itail/8, one of five for 5/8 Itail
+xmnr_1 nbias nbias vss vss sg13_lv_nmos w=0.45u l=200u ng=3 $ Itail/8, one of two for the reference
+xmnr_2 nbias nbias vss vss sg13_lv_nmos w=0.45u l=200u ng=3 $ Itail/8, one of two for the reference
+xmfp_1 foldp nbias vss vss sg13_lv_nmos w=0.45u l=200u ng=3 $ Itail/8, one of five for 5/8 Itail
+xmfp_2 foldp nbias vss vss sg13_lv_nmos w=0.45u l=200u ng=3 $ Itail/8, one of five for 5/8 Itail
+xmfp_3 foldp nbias vss vss sg13_lv_nmos w=0.45u l=200u ng=3 $ Itail/8, one of five for 5/8 Itail
+xmfp_4 foldp nbias vss vss sg13_lv_nmos w=0.45u l=200u ng=3 $ Itail/8, one of five for 5/8 Itail
+xmfp_5 foldp nbias vss vss sg13_lv_nmos w=0.45u l=200u ng=3 $ Itail/8, one of five for 5/8 Itail
+xmfn_1 foldn nbias vss vss sg13_lv_nmos w=0.45u l=200u ng=3 $ Itail/8, one of five for 5/8 Itail
+xmfn_2 foldn nbias vss vss sg13_lv_nmos w=0.45u l=200u ng=3 $ Itail/8, one of five for 5/8 Itail
+xmfn_3 foldn nbias vss vss sg13_lv_nmos w=0.45u l=200u ng=3 $ Itail/8, one of five for 5/8 Itail
+xmfn_4 foldn nbias vss vss sg13_lv_nmos w=0.45u l=200u ng=3 $ Itail/8, one of five for 5/8 Itail
+xmfn_5 foldn nbias vss vss sg13_lv_nmos w=0.45u l=200u ng=3 $ Itail/8, one of five for 5/8 Itail
 
 * CASCODE BIAS
 xmpc ncas ib vdd vdd sg13_lv_pmos w=6u l=4u ng=3 $ Itail/8
 xmnc2 ncas ncas ncasl vss sg13_lv_nmos w=0.15u l=0.13u $ the cascodes' length, so the lift tracks their threshold
-xmnc1 ncasl ncasl vss vss sg13_lv_nmos w=0.45u l=200u ng=3 $ sink replica at twice the sink density
+xmnc1 ncasl ncasl vss vss sg13_lv_nmos w=0.45u l=200u ng=3 $ sink replica at the sink density
 
 * CASCODES AND LOADS
 xmcp outp ncas foldp vss sg13_lv_nmos w=1.56u l=0.13u $ L/4 at the kit minimum, for the fold pole
@@ -73,7 +76,7 @@ xmsn2_1 sense vcm sensen sensen sg13_lv_pmos w=3u l=4u $ quarter, same current d
 xmsn2_2 sense vcm sensen sensen sg13_lv_pmos w=3u l=4u $ quarter, same current density as ota's
 xmsn2_3 sense vcm sensen sensen sg13_lv_pmos w=3u l=4u $ quarter, same current density as ota's
 xmsn2_4 sense vcm sensen sensen sg13_lv_pmos w=3u l=4u $ quarter, same current density as ota's
-xmnt trim trim vss vss sg13_lv_nmos w=0.45u l=100u ng=3 $ Itail/8, the sink density
+xmnt trim trim vss vss sg13_lv_nmos w=0.45u l=100u ng=3 $ Itail/8, half the fixed sinks' length, which keeps the loop's pole
 xmtp foldp trim vss vss sg13_lv_nmos w=0.45u l=100u ng=3 $ trim sink, 1:1 with the diode
 xmtn foldn trim vss vss sg13_lv_nmos w=0.45u l=100u ng=3 $ trim sink, 1:1 with the diode
 

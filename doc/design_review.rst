@@ -284,6 +284,12 @@ core is in the bench. The datasheet gives its figures.
        time, and the interval is set for 5 K of drift.
      - Waits for the tracking mode (later work): the model's
        temperature-ramp record with tracking.
+   * - 22
+     - At ff_hot the bank's diodes sat at 3 to 5 UT of Vds, so f0 reached
+       28.9% above code 16.
+     - medium
+     - A cascode over every output unit holds its drain at the diodes' Vds.
+     - Project rows f0_span_low, f0_span_high and f0_step.
 
 Cal bench run time
 ------------------
@@ -335,91 +341,86 @@ the design note on the wiring of nodes A and B.
      - Difference
    * - B (bpp, bpn)
      - vss
-     - 198.4
-     - 200.0
+     - 202.2
+     - 203.7
      - -0.8%
    * -
      - x1_tail
-     - 12.54
-     - 12.61
+     - 12.52
+     - 12.58
      - -0.5%
    * -
      - x3_tail
-     - 5.37
-     - 5.45
-     - -1.4%
+     - 5.35
+     - 5.42
+     - -1.3%
    * -
      - x2_sensen / x2_sensep
      - 5.02
-     - 5.06
-     - -0.8%
+     - 5.07
+     - -1.0%
    * -
      - vcm
      - 3.11
      - 3.32
-     - -6.4%
+     - -6.3%
    * -
      - x2_ncas
      - 2.27
      - 2.32
-     - -2.0%
+     - -2.2%
    * -
      - x3_ncas
      - 1.95
      - 2.00
-     - -2.6%
+     - -2.5%
    * -
      - x1_foldn / x1_foldp
-     - 1.89
-     - 1.74
-     - +7.8%
+     - 1.92
+     - 1.81
+     - +6.1%
    * -
      - x3_foldn / x3_foldp
-     - 1.22
-     - 1.18
-     - +3.0%
-   * -
-     - vdd
-     - 1.01
-     - 1.01
-     - -0.3%
+     - 1.19
+     - 1.16
+     - +2.6%
    * -
      - every net but the pair
-     - 239.4
-     - 241.1
+     - 242.9
+     - 244.5
      - -0.7%
    * - A (ap, an)
      - vss
-     - 175.6
-     - 176.9
+     - 183.2
+     - 184.5
      - -0.7%
    * -
      - x2_tail
-     - 12.39
-     - 12.45
-     - -0.5%
+     - 12.37
+     - 12.42
+     - -0.4%
    * -
      - x1_sensep / x1_sensen
-     - 4.88
-     - 4.92
-     - -0.7%
+     - 4.87
+     - 4.91
+     - -0.8%
    * -
      - x1_ncas
      - 2.32
      - 2.27
-     - +2.0%
+     - +2.2%
    * -
      - x2_foldn / x2_foldp
-     - 2.01
-     - 1.90
-     - +5.6%
+     - 2.04
+     - 1.96
+     - +4.1%
    * -
      - vcm
-     - 1.70
+     - 1.71
      - 1.72
-     - -1.1%
+     - -0.6%
    * -
      - every net but the pair
-     - 204.7
-     - 205.6
+     - 212.3
+     - 213.1
      - -0.4%

@@ -11,7 +11,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "circuits"))
-from gyrator import BRANCHES, UNIT, netlist  # noqa: E402
+from gyrator import netlist  # noqa: E402
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
           "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
@@ -21,6 +21,8 @@ METALS = [None, "Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 PITCH = 0.6       # Metal3 tracks and Metal4 spines
 CAP_PITCH = 1.5   # tracks under the capacitor via stacks
 STACK = 0.9       # unit pitch in the long NMOS stacks
+DRAIN_BUS = 2.0   # from the right end of a stack's longest unit to its first drain bus
+SOURCE_BUS = 1.4  # from the left end of a stack's units to its first source bus
 TIE_EVERY = 10    # stack units between substrate ties, about 10 um against LU.b's 20 um
 GAP = 3.0         # between groups, over the 1.8 um NWell space of unlike nets
 SPACE = 2.0       # between a part and a channel
@@ -47,12 +49,12 @@ def mirror(pieces):
 INPUT = ("xmp2_1", "xmp1_1", "xmp1_2", "xmp2_2"), ("xmp1_3", "xmp2_3", "xmp2_4", "xmp1_4")
 SENSE_P = ("xmsp2_1", "xmsp1_1", "xmsp1_2", "xmsp2_2"), ("xmsp1_3", "xmsp2_3", "xmsp2_4", "xmsp1_4")
 SENSE_N = ("xmsn2_1", "xmsn1_1", "xmsn1_2", "xmsn2_2"), ("xmsn1_3", "xmsn2_3", "xmsn2_4", "xmsn1_4")
-FOLD = ("xmfp_1", "xmfp_2", "xmfp_3", "xmfp_4", "xmfp_5"), ("xmfn_1", "xmfn_2", "xmfn_3", "xmfn_4", "xmfn_5")
+FOLD = ("xmfp_1", "xmfp_2", "xmfp_3", "xmfp_4"), ("xmfn_1", "xmfn_2", "xmfn_3", "xmfn_4")
 OTA = {"rows": [("vdd", ["xmpr"], ["xmsp", "xmsn"]), ("sensep", *SENSE_P), ("sensen", *SENSE_N), ("tail", *INPUT),
                 (None, ["xmcp", "xmcn", "xmnc2"], []), ("vdd", ["xmpc"], ["xmlp", "xmln"]),
                 ("loadp", ["xmkp"], []), ("loadn", ["xmkn"], [])],
        "mirror": [("vdd", *mirror(16))],
-       "sinks": [FOLD, (("xmtp",), ("xmtn",)), (("xmnr_1", "xmnr_2"), ("xmnt",))]}
+       "sinks": [FOLD, (("xmtp_1", "xmtp_2"), ("xmtn_1", "xmtn_2")), (("xmnr_1", "xmnr_2"), ("xmnt",))]}
 OTA_DAMP = {"rows": [("tail", *INPUT), (None, ["xmcp", "xmcn", "xmnc2"], []),
                      ("vdd", ["xmpr", "xmpc", "xmlp", "xmln"], []), ("loadp", ["xmkp"], []),
                      ("loadn", ["xmkn"], [])],
@@ -61,7 +63,7 @@ OTA_DAMP = {"rows": [("tail", *INPUT), (None, ["xmcp", "xmcn", "xmnc2"], []),
 REPLICA = {"rows": [("vtail", ["xmvp"], []), ("vdd", ["xmvt"], [])], "sinks": ["xmvd_1", "xmvd_2", "xmvs_1", "xmvs_2"]}
 PLAN = {"x1": OTA, "x2": OTA, "x3": OTA_DAMP, "": REPLICA}
 BIAS = "xmnc1"  # of each OTA, 200 um long
-# Bank and vcm replica at the left, bias stack and OTAs at the right, node B below and node A above
+# Bank, its cascodes and vcm replica at the left, bias stack and OTAs at the right, node B below and node A above
 COLUMNS = [["bank", ("",)], ["bias", ("x2",), ("x3",), ("x1",)]]
 # Each node's two spines stand between vss lines (GUARD is an extra vss spine), and in every channel but the
 # left column's the two tracks of a node share one span between two vss guard tracks, so both nets of a node
@@ -263,20 +265,25 @@ def rows(instances, key="rows"):
 
 
 # LONG NMOS STACKS
-def stack(cell, units, x, y):
-    """Units (d, g, w, l) one above the other, sources on a Metal1 strap at the left, gates on Metal2 straps
-    across, drains on Metal2 buses at the right; a dummy has no drain. Returns (x, lowest y, net) of each line."""
-    gates = sorted({g for d, g, _, _ in units if d})
-    drains = sorted({d for d, _, _, _ in units if d})
+def stack(cell, units, x, y, drains=(), sources=()):
+    """Units (d, g, s, w, l) one above the other, gates on Metal2 straps across, drains on Metal2 buses at the
+    right, sources on vss on a Metal1 strap at the left and other sources on Metal2 buses at the left, between
+    the strap and the units; a dummy has no drain. The buses of the nets in drains and sources come first, in
+    that order, even if no unit uses them. Returns (x, lowest y, net) of each line."""
+    gates = sorted({g for d, g, *_ in units if d})
+    drains = list(drains) + sorted({d for d, *_ in units if d} - set(drains))
+    sources = list(sources) + sorted({s for d, _, s, *_ in units if d and s != "vss"} - set(sources))
     longest = max(l for *_, l in units)
     at_gate = {net: x + 10 + 8 * index for index, net in enumerate(gates)}
-    at_drain = {net: x + longest + 2.0 + 2 * PITCH * index for index, net in enumerate(drains)}
+    at_drain = {net: x + longest + DRAIN_BUS + 2 * PITCH * index for index, net in enumerate(drains)}
+    at_source = {net: x - SOURCE_BUS - 2 * PITCH * index for index, net in enumerate(sources)}
+    strap = min(at_source.values()) - 2 * PITCH if sources else x + 0.15  # on the source contacts if all on vss
     lowest, bottom = {}, y
-    for index, (d, g, w, l) in enumerate(units):
+    for index, (d, g, s, w, l) in enumerate(units):
         assert w <= 0.16, "the gate contacts sit above a channel narrower than the source and drain contacts"
         if index % TIE_EVERY == 0:
             pcell(cell, "ptap1", db.DTrans(x, y), w=longest + 0.74, l=0.5)
-            box(cell, "Metal1", x + 0.07, y + 0.1, x + longest + 0.6, y + 0.4)
+            box(cell, "Metal1", strap - 0.08, y + 0.1, x + longest + 0.6, y + 0.4)
             y += 1.2
         pcell(cell, "nmos", db.DTrans(x, y), w=w, l=l, ng=1)
         gate = at_gate[g] if d else x + l / 2
@@ -289,31 +296,80 @@ def stack(cell, units, x, y):
             via(cell, at_drain[d], y + 0.15, 1, 2)
             lowest.setdefault((at_gate[g], g), y + 0.45)
             lowest.setdefault((at_drain[d], d), y + 0.15)
+            if s in at_source:
+                box(cell, "Metal1", at_source[s] - 0.15, y + 0.02, x + 0.23, y + 0.28)
+                via(cell, at_source[s], y + 0.15, 1, 2)
+                lowest.setdefault((at_source[s], s), y + 0.15)
+            elif sources:
+                box(cell, "Metal1", strap - 0.08, y + 0.02, x + 0.23, y + 0.28)
         else:
-            box(cell, "Metal1", x + 0.07, y + 0.02, x + l + 0.67, y + 0.6)
+            box(cell, "Metal1", strap - 0.08, y + 0.02, x + l + 0.67, y + 0.6)
         y += STACK
-    box(cell, "Metal1", x + 0.07, bottom + 0.1, x + 0.23, y)
-    box(cell, "Metal1", x, y - 0.5, x + 0.3, y)
-    lowest[(x + 0.15, "vss")] = y - 0.25
+    box(cell, "Metal1", strap - 0.08, bottom + 0.1, strap + 0.08, y)
+    box(cell, "Metal1", strap - 0.15, y - 0.5, strap + 0.15, y)
+    lowest[(strap, "vss")] = y - 0.25
     return [(at, low, net) for (at, net), low in lowest.items()]
 
 
 def bank_units():
-    """The mirror bank in common centroid about its middle: the odd unit at the centre, a dummy at each end."""
-    w, l = (microns(word.split("=")[1]) for word in UNIT.split()[1:])
-    diodes = sum(name.startswith("xmd") for name in GYRATOR)
-    kinds = [("ib", diodes)] + [(node, units) for node, units, _ in BRANCHES]
-    centre = [node for node, units in kinds if units % 2]
+    """The mirror bank in common centroid about its middle, the odd unit at the centre and a dummy at each end,
+    and its cascodes in the same order, one over each unit of its branch: (bank, cascodes)."""
+    found = transistors("")[0]
+    drains, above, sizes = {}, {}, {"ib": set(), "ibc": set()}  # units on each bank node, cascode drains over it
+    for name in found:
+        d, g, s, _ = GYRATOR[name][0]
+        if g in sizes:
+            sizes[g].add(single(found, name)[5:7])
+            if g == "ib":
+                drains[d] = drains.get(d, 0) + 1
+            else:
+                above.setdefault(s, []).append(d)
+    for node, units in drains.items():
+        tops = sorted(set(above.get(node, [])))
+        if len(above.get(node, [])) != units or len(tops) != 1:
+            sys.exit(f"layout/gyrator.py: the bank draws a cascode over each unit, but circuits/gyrator.sp has "
+                     f"{units} units on {node} and {len(above.get(node, []))} cascodes on it "
+                     f"(drains {', '.join(tops) or 'none'})")
+    if any(len(size) != 1 for size in sizes.values()):
+        sys.exit("layout/gyrator.py: the bank draws its units alike and its cascodes alike, "
+                 "but circuits/gyrator.sp sizes them apart")
+    (w, l), (wc, lc) = (size.pop() for size in sizes.values())
+    centre = [node for node, units in drains.items() if units % 2]
     assert len(centre) <= 1, "one unit at most can sit at the centre"
-    half = sorted(((index + 0.5) / (units // 2), node) for node, units in kinds for index in range(units // 2))
-    side = [(node, "ib", w, l) for _, node in half]
-    dummy = (None, "vss", w, l)
-    return [dummy] + side[::-1] + [(node, "ib", w, l) for node in centre] + side + [dummy]
+    half = sorted(((index + 0.5) / (units // 2), rank, node)
+                  for rank, (node, units) in enumerate(drains.items()) for index in range(units // 2))
+    side = [node for *_, node in half]
+    order = side[::-1] + centre + side
+    bank = [(node, "ib", "vss", w, l) for node in order]
+    cascodes = [(above[node][0], "ibc", node, wc, lc) for node in order]
+    return [(None, "vss", "vss", w, l)] + bank + [(None, "vss", "vss", w, l)], \
+        [(None, "vss", "vss", wc, lc)] + cascodes + [(None, "vss", "vss", wc, lc)]
+
+
+def bank(cell):
+    """The bank's stack under its cascodes' stack, which is mirrored so that the source bus of each cascode is
+    the drain bus of the bank node under it. Returns the terminals of the nets that leave the bank."""
+    units_, cascodes = bank_units()
+    nodes = sorted({d for d, *_ in units_ if d} | {s for _, _, s, *_ in cascodes if s != "vss"})
+    lower = stack(cell, units_, 0.0, 0.0, drains=nodes)
+    part, base = layout.create_cell("part"), cell.dbbox().top
+    upper = stack(part, cascodes, 0.0, 0.0, sources=nodes)
+    axis = max(l for *_, l in units_) + DRAIN_BUS - SOURCE_BUS  # the mirror takes source bus k onto drain bus k
+    place(cell, part, db.DTrans(db.DTrans.M90, axis, base))
+    lowest = {}
+    for x, y, net in lower + [(axis - x, base + y, net) for x, y, net in upper]:
+        lowest[(round(x, 3), net)] = min(y, lowest.get((round(x, 3), net), y))
+    # A node that joins only the two stacks stays inside, its bus running from its lowest unit to the top.
+    inner = [net for net in nodes if net not in PORTS]
+    for (x, net), y in lowest.items():
+        if net in inner:
+            vertical(cell, "Metal2", x, y, cell.dbbox().top - 0.25)
+    return [(x, y, net) for (x, net), y in lowest.items() if net not in inner]
 
 
 def units(found, names):
     """Stack units of the named devices, one device a unit."""
-    return [device[:2] + device[5:7] for device in (single(found, name) for name in names)]
+    return [device[:3] + device[5:7] for device in (single(found, name) for name in names)]
 
 
 def sinks(instance):
@@ -389,7 +445,9 @@ def route(y, terminals, found, pitch, band=None):
             box(top, "Metal5", band - 0.2, at[net] - 0.15, right + 0.2, at[net] + 0.15)
             via(top, band, at[net], 3, 5, pad=0.38)
             right = band
-        box(top, "Metal3", left - 0.2, at[net] - 0.15, right + 0.2, at[net] + 0.15)
+        middle = (left + right) / 2  # at least 0.5 um long, over the least area where a riser lands on its bus
+        box(top, "Metal3", min(left - 0.2, middle - 0.25), at[net] - 0.15, max(right + 0.2, middle + 0.25),
+            at[net] + 0.15)
     for x, start, net, kind in terminals:
         if kind in ("up", "down"):
             metal = 2 if kind == "up" else 4
@@ -409,10 +467,10 @@ def levels(blocks):
     found = []
     for entry in blocks:
         if isinstance(entry, str):
-            chosen = bank_units() if entry == "bank" else \
-                sum((units(transistors(name)[0], [BIAS]) for name in PLAN if name), [])
             cell = layout.create_cell(entry)
-            found.append((entry, cell, stack(cell, chosen, 0.0, 0.0), "up"))
+            terminals = bank(cell) if entry == "bank" else \
+                stack(cell, sum((units(transistors(name)[0], [BIAS]) for name in PLAN if name), []), 0.0, 0.0)
+            found.append((entry, cell, terminals, "up"))
             continue
         name, (row, terminals) = entry[0], rows(entry)
         found += [(f"{name} sinks", *sinks(name), "up"), (f"{name} lower", row["lower"], terminals["lower"], "up"),

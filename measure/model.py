@@ -158,10 +158,16 @@ def node_capacitors(netlist, cell, nodes):
 
 
 
+def bias_scale(parameters, code):
+    """Every OTA bias against code 16: (30 + code) of 46 units, and code_offset units that the code does not scale."""
+    offset = parameters["code_offset"]
+    return (30 + offset + code) / (46 + offset)
+
+
 def linear_response(frequency, parameters, code=16, enabled=False):
     """Node B over the shunt voltage for the model's equations, small signal, at a code."""
     s = 2j * np.pi * np.asarray(frequency, float)
-    scale = (30 + code) / 46
+    scale = bias_scale(parameters, code)
     p = parameters
 
     def lag(name):
@@ -175,8 +181,7 @@ def linear_response(frequency, parameters, code=16, enabled=False):
 
 def centre_hz(parameters, code, low, high, tones=31):
     """Centre of the band-pass fit to the model's small-signal response at a code, over tones from low to high at code 16."""
-    scale = (30 + code) / 46
-    frequency = scale * np.geomspace(low, high, tones)
+    frequency = bias_scale(parameters, code) * np.geomspace(low, high, tones)
     return bandpass_fit(frequency, linear_response(frequency, parameters, code))[0]
 
 

@@ -85,3 +85,27 @@ def read_prints(text, names):
         except ValueError:
             raise ValueError(f"{name} is not a number: {found[-1]}") from None
     return values
+
+
+def read_raw(path):
+    """Names and values (points by variables) of an ngspice raw file written with filetype=ascii."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise ValueError(f"{path} is not an ngspice ascii raw file") from None
+    names = [line.split()[1] for line in lines[start:start + count]]
+    numbers = [word for line in lines[values_at:] for word in line.split()]
+    if len(names) != count or len(numbers) != points * (count + 1):
+        raise ValueError(f"{path} holds {len(numbers)} numbers for {points} points of {count} variables")
+    try:
+        data = [[float(word) for word in numbers[row * (count + 1) + 1:(row + 1) * (count + 1)]] for row in range(points)]
+    except ValueError:
+        raise ValueError(f"{path} holds a value that is not a number") from None
+    for row, index in enumerate(numbers[::count + 1]):
+        if index != str(row):
+            raise ValueError(f"{path} has point {index} where point {row} belongs")
+    return names, data

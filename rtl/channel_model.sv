@@ -25,6 +25,7 @@ module channel_model #(
   real c_a, c_b, c_b_enabled;    // c_b with the comparator idle and enabled
   real pole1, pole2, pole3, pole_in;
   real range1, range2, range3, range_in;
+  real code_offset;              // bias units beyond (30 + code) that the tails carry
   real residual = 0.0;           // V_B(t2) - V_B(t1) at which a read flips, V
   real noise = 0.0;              // rms noise at node B at one instant, V
   int  seed = 1;
@@ -89,6 +90,7 @@ module channel_model #(
         "range2":      range2 = value;
         "range3":      range3 = value;
         "range_in":    range_in = value;
+        "code_offset": code_offset = value;
         "residual":    begin residual = value; given--; end
         "noise":       begin noise = value; given--; end
         "seed":        begin seed = int'(value); given--; end
@@ -97,10 +99,10 @@ module channel_model #(
     end
     $fclose(file);
 
-    if (given != 17) $fatal(1, "channel_model: %s gives %0d of the 17 core parameters", path, given);
+    if (given != 18) $fatal(1, "channel_model: %s gives %0d of the 18 core parameters", path, given);
     if (gm1 <= 0 || gm2 <= 0 || gm3 <= 0 || gin <= 0 || c_a <= 0 || c_b <= 0 || c_b_enabled <= 0 ||
         pole1 <= 0 || pole2 <= 0 || pole3 <= 0 || pole_in <= 0 ||
-        range1 <= 0 || range2 <= 0 || range3 <= 0 || range_in <= 0)
+        range1 <= 0 || range2 <= 0 || range3 <= 0 || range_in <= 0 || code_offset <= -30.0)
       $fatal(1, "channel_model: %s holds a parameter out of range", path);
 
     // A node's conductance is the real part of its admittance at f0, which the
@@ -112,11 +114,18 @@ module channel_model #(
     loaded = 1'b1;
   endtask
 
+  // BIAS SCALE
+  // Every OTA bias follows the DAC, (30 + code) of 46 units, and the tails
+  // carry code_offset units more that the code does not scale.
+  function automatic real bias_scale(input logic [4:0] code);
+    return (30.0 + code_offset + code) / (46.0 + code_offset);
+  endfunction
+
   // CENTRE FREQUENCY
   // Resonance of the linear core at a code with node B's capacitance cb, poles left out.
   function automatic real resonance_hz(input logic [4:0] code, input real cb);
     real scale;
-    scale = (30.0 + code) / 46.0;
+    scale = bias_scale(code);
     return scale * $sqrt((gm1 * gm2 + go_a * (gm3 + go_b)) / (c_a * cb)) / (2.0 * PI);
   endfunction
 
@@ -130,7 +139,7 @@ module channel_model #(
   // pole pair at the present code with the comparator enabled.
   function automatic real correlation(input real dt);
     real scale, f0, q;
-    scale = (30.0 + code) / 46.0;
+    scale = bias_scale(code);
     f0 = resonance_hz(code, c_b_enabled);
     q = 2.0 * PI * f0 / (scale * ((gm3 + go_b) / c_b_enabled + go_a / c_a));
     return $exp(-PI * f0 * dt / q) * $cos(2.0 * PI * f0 * dt);
@@ -177,8 +186,7 @@ module channel_model #(
     real t1, t2, t3, tin, u1, u2, u3, uin;
     real va_next, vb_next, next1, next2, next3, next_in;
 
-    // every OTA bias follows the DAC, (30 + code) of 46 units
-    scale = (30.0 + code) / 46.0;
+    scale = bias_scale(code);
     g1 = gm1 * scale;
     g2 = gm2 * scale;
     g3 = gm3 * scale;

@@ -166,11 +166,11 @@ module search_case ();
     if (load_step_ms >= 0.0) step_ns = load_step_ms * 1e6;
 
     // TARGET CODE
-    // f0 goes as (30 + code) / 46 over the capacitance, so both node
-    // capacitors are scaled to put the target's f0 on the tone.
+    // f0 goes as the bias over the capacitance, so both node capacitors
+    // are scaled to put the target's f0 on the tone.
     if (target >= 0.0) begin
       if (target > 31.0) fail($sformatf("target %.2f is outside the DAC", target));
-      ratio = model.centre_hz(5'd0) * (30.0 + target) / 30.0 / TONE_HZ;
+      ratio = model.centre_hz(5'd0) * (30.0 + model.code_offset + target) / (30.0 + model.code_offset) / TONE_HZ;
       model.c_a *= ratio;
       model.c_b *= ratio;
       model.c_b_enabled *= ratio;

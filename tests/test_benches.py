@@ -31,6 +31,43 @@ def test_a_fallback_or_error_voids_the_log(note):
     assert spice.failures(CLEAN_LOG + note + "\n") == [note]
 
 
+RAW = """Title: walk
+Plotname: Transient Analysis (linearized)
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(ib)\tvoltage
+\t2\ti(vdd)\tcurrent
+Values:
+ 0\t0.000000000000000e+00
+\t1.2e-01
+\t-3.5e-07
+
+ 1\t1.000000000000000e-04
+\t1.3e-01
+\t-3.6e-07
+"""
+
+
+def test_read_raw_gives_each_point(tmp_path):
+    path = tmp_path / "walk.raw"
+    path.write_text(RAW)
+    names, rows = spice.read_raw(path)
+    assert names == ["time", "v(ib)", "i(vdd)"]
+    assert rows == [[0.0, 0.12, -3.5e-07], [1e-04, 0.13, -3.6e-07]]
+
+
+@pytest.mark.parametrize("old, new", [("No. Points: 2", "No. Points: 3"), (" 1\t1.0000", " 2\t1.0000"),
+                                      ("\t1.3e-01", "\tnan-ish"), ("Values:", "Values")])
+def test_read_raw_refuses_a_garbled_file(tmp_path, old, new):
+    path = tmp_path / "walk.raw"
+    path.write_text(RAW.replace(old, new))
+    with pytest.raises(ValueError):
+        spice.read_raw(path)
+
+
 def test_simulate_stops_on_a_fallback(tmp_path):
     # a deck whose op needs no stepping passes, and the same log with a note added fails
     deck = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\necho Transient op started\n.endc\n.end\n"
@@ -96,11 +133,17 @@ def test_bank_is_typed_out_from_the_core(bank):
     assert (ROOT / "benches/bank.sp").read_text() == text
     core = (ROOT / "circuits/gyrator.sp").read_text()
     assert len(re.findall(r"(?m)^xmd\d+ ib ib vss vss ", text)) == len(re.findall(r"(?m)^xmd\d+ ib ib vss vss ", core)) == 46
+    assert len(re.findall(r"(?m)^xmr\d+ ibc ibc ib vss ", text)) == len(re.findall(r"(?m)^xmr\d+ ibc ibc ib vss ", core)) == 46
 
 
-def test_bank_refuses_a_core_without_diodes(bank, tmp_path):
+@pytest.mark.parametrize("units", [
+    "xmb01 ib2 ib vss vss sg13_lv_nmos w=0.15u l=100u\n",
+    "xmd01 ib ib vss vss sg13_lv_nmos w=0.15u l=100u\nxmd02 ib ib vss vss sg13_lv_nmos w=0.15u l=100u\n"
+    "xmr01 ibc ibc ib vss sg13_lv_nmos w=0.15u l=100u\n",
+])
+def test_bank_refuses_a_core_without_its_diode_stack(bank, tmp_path, units):
     core = tmp_path / "gyrator.sp"
-    core.write_text(".subckt gyrator ib vss\nxmb01 ib2 ib vss vss sg13_lv_nmos w=0.15u l=100u\n.ends\n")
+    core.write_text(f".subckt gyrator ib ibc vss\n{units}.ends\n")
     with pytest.raises(ValueError):
         bank.netlist(core)
 

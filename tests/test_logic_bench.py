@@ -14,7 +14,7 @@ TYPICAL = {
     "gm1": 6.578e-8, "gm2": 2.618e-7, "gm3": 1.648e-8, "gin": 1.679e-7, "go_a": 4.95e-11, "go_b": 1.75e-10,
     "c_a": 2.0008e-11, "c_b": 2.0213e-11, "c_b_enabled": 2.0268e-11,
     "pole1": 3.49e5, "pole2": 1.337e6, "pole3": 2.75e5, "pole_in": 1.725e6,
-    "range1": 0.0325, "range2": 0.0375, "range3": 0.0302, "range_in": 0.0317,
+    "range1": 0.0325, "range2": 0.0375, "range3": 0.0302, "range_in": 0.0317, "code_offset": 0.0,
 }
 
 BUG_HEADER = "// DELIBERATE TEST BUG: a copy of the search with a wrong decision, for the logic bench's tests.\n"

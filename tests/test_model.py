@@ -15,7 +15,7 @@ PARAMETERS = {
     "gm1": 6.6e-8, "gm2": 2.6e-7, "gm3": 1.65e-8, "gin": 1.7e-7, "go_a": 4e-11, "go_b": 1.8e-10,
     "c_a": 2.0e-11, "c_b": 2.02e-11, "c_b_enabled": 2.03e-11,
     "pole1": 1.6e5, "pole2": 6.5e5, "pole3": 2.7e5, "pole_in": 1.7e6,
-    "range1": 0.0325, "range2": 0.0375, "range3": 0.030, "range_in": 0.032,
+    "range1": 0.0325, "range2": 0.0375, "range3": 0.030, "range_in": 0.032, "code_offset": 0.0,
 }
 
 # the 10 kHz core at three times the tails on 0.3 of the capacitance
@@ -183,6 +183,17 @@ def test_centre_follows_the_dac_scale():
     assert centre == pytest.approx(1e4, rel=0.05)
     for code in (0, 5, 31):
         assert model.centre_hz(PARAMETERS_10K, code, 5e3, 20e3) == pytest.approx(centre * (30 + code) / 46, rel=1e-9)
+
+
+@pytest.mark.parametrize("offset", [3.5, -2.0])
+def test_centre_follows_the_offset_units(offset):
+    parameters = dict(PARAMETERS_10K, code_offset=offset)
+    centre = model.centre_hz(parameters, 16, 5e3, 20e3)
+    assert centre == pytest.approx(model.centre_hz(PARAMETERS_10K, 16, 5e3, 20e3), rel=1e-9)
+    for code in (0, 31):
+        expected = centre * (30 + offset + code) / (46 + offset)
+        assert model.centre_hz(parameters, code, 5e3, 20e3) == pytest.approx(expected, rel=1e-9)
+        assert model.centre_hz(parameters, code, 5e3, 20e3) != pytest.approx(centre * (30 + code) / 46, rel=1e-3)
 
 
 def test_read_parameters():

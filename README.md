@@ -23,6 +23,7 @@ The datasheet (doc/datasheet.md) holds every figure, at each corner, with its so
 | input noise, 900 to 1100 Hz, tt | at most 40 uVrms | met | noise bench (.noise), extracted core |
 | supply power, calibration idle, tt | at most 1.8 uW (stretch 0.9) | both met | power bench, extracted core |
 | DAC span below and above code 16, largest step, and under mismatch | 30%, 30%, 2.5% | met | dac bench, schematic |
+| f0 at codes 0 and 31 against code 16, and its largest step between codes (own rows f0_span_low, f0_span_high, f0_step) | 30%, 30%, 2.5% | RESULT_SPAN | span bench, whole channel, extracted core |
 | CMFB phase margin, start-up | 45 deg, 50 mV | met | stab and startup benches, extracted core |
 | model against transistors, 500 Hz to 2 kHz | at most 1.5 dB | met | model bench, SystemVerilog model against the extracted core |
 | search's bench around the model, reset test | 0 failures, 0 unknowns | met | logic bench, Icarus |
@@ -46,10 +47,10 @@ The planted faults are caught: gm3_two_units (gm3's tail at two bank units) fail
 | ota | circuits/ota.sp | loop OTA (gm1, gm2), PMOS-input folded cascode with cascoded loads and one continuous-time CMFB |
 | ota_damp | circuits/ota_damp.sp | damping OTA (gm3), the same circuit with replica loads and no CMFB |
 | input_ota | circuits/input_ota.sp | input transconductor, PMOS pair with its n-well on vdd, gates at the shunt |
-| gyrator | circuits/gyrator.sp, layout/gyrator.py | gm1, gm2, gm3, the cap_cmim nodes A and B, the tail mirror bank and the vcm replica; drawn, and simulated from its extraction |
+| gyrator | circuits/gyrator.sp, layout/gyrator.py | gm1, gm2, gm3, the cap_cmim nodes A and B, the tail mirror bank with a cascode over every unit, and the vcm replica; drawn, and simulated from its extraction |
 | dac | circuits/dac.sp | 5-bit binary-weighted current DAC, (30 + code) units of 2 nA, source-side switches |
 | ota10k, ota_damp10k, input_ota10k | circuits/ota10k.sp, circuits/ota_damp10k.sp, circuits/input_ota10k.sp | the 10 kHz channel's loop, damping and input OTAs, each device at its 1 kHz counterpart's inversion coefficient at three times the current, with estimated wire loads |
-| gyrator10k | circuits/gyrator10k.py, circuits/gyrator10k.sp | the 10 kHz core: its OTAs, nodes A and B of about 6 pF, a bank of 93 units on the 1 kHz bank's diode line switched on the source side by en10k's ramps, trickle bias and clamps for the idle state; schematic |
+| gyrator10k | circuits/gyrator10k.py, circuits/gyrator10k.sp | the 10 kHz core: its OTAs, nodes A and B of about 6 pF, a bank of 93 units on the 1 kHz bank's diode line, each under a cascode on the 1 kHz bank's cascode line, switched on the source side by en10k's ramps, trickle bias and clamps for the idle state; schematic |
 | comparator | circuits/comparator.sp | PMOS preamplifier, cap_cmim coupling capacitors with clamp switches, StrongARM latch and SR latch; reads node B by correlated double sampling |
 | channel | circuits/channel.sp | the top, with the logic's outputs and the comparator's output through sg13g2 buffers |
 | calibration | rtl/calibration.sv | successive-approximation search of the code against the tone phase |
@@ -69,14 +70,15 @@ Pole Q shows the path that every row takes. Q is sqrt(gm1 gm2)/gm3, so it is set
 | core_ac | benches/core_ac.sp | gyrator, input_ota, dac, comparator | core_q |
 | comparator | benches/comparator.sp | comparator, with its inputs on the core's vcm (DAC and gyrator) | comparator_tail_headroom and its crossings, comparator_coupling, comparator_hold_drift, comparator_decisions |
 | offset | benches/offset.sp | the whole channel, reads driven by the bench | node_b_offset, node_b_offset_noise |
-| dac | benches/dac.sp | dac, with the bank and the comparator's bias input as its load | dac_span_low, dac_span_high, dac_step, dac_step_mismatch |
+| dac | benches/dac.sp | dac, with the bank's diode stack and the comparator's bias input as its load | dac_span_low, dac_span_high, dac_step, dac_step_mismatch |
+| span | benches/span.py | the whole channel, both channels on, walked up through the codes from a power-up at code 0, then .ac at each code | f0_span_low, f0_span_high, f0_step |
 | ac, thd, noise, stab | benches/*.sp | the whole channel, 10 kHz channel off | q, q_mismatch, peak_gain, peak_gain_low_supply, thd, thd_2mv, noise, cmfb_stability |
 | power | benches/power.sp | the whole channel, en10k low, high and low again | power, power_low, power_both, en10k_ib_step_on, en10k_ib_step_off |
 | startup | benches/startup.sp | both channels from a supply ramp | startup, startup_10k |
 | ota_gain10k | benches/ota_gain10k.sp | ota10k, ota_damp10k, input_ota10k at their tails | ota10k_dc_gain |
 | ac10k, thd10k, noise10k, stab10k | benches/*10k.sp | the whole channel, 10 kHz channel on | q_10k, q_10k_mismatch, peak_gain_10k, f0_ratio, thd_10k, noise_10k, cmfb_stability_10k |
 | cal | benches/cal.py | the whole channel with rtl/calibration.sv in d_cosim (en10k low), then .ac of both channels at the found code (en10k high) | f0_calibrated, channel_typical, f0_calibrated_fast_crossing, f0_calibrated_slow_crossing, f0_10k_calibrated and its two crossings |
-| model | benches/model.py | every block of each channel, then rtl/channel_model.sv in Icarus for each | model_agreement, model_agreement_10k, model_q, gm1_pole, gm2_pole |
+| model | benches/model.py | every block of each channel, the 1 kHz centre at codes 0, 16 and 31 for the bias the code does not scale, then rtl/channel_model.sv in Icarus for each | model_agreement, model_agreement_10k, model_q, gm1_pole, gm2_pole |
 | logic | tb/run.sh | rtl/calibration.sv around rtl/channel_model.sv | logic_bench, logic_reset |
 | flow | flow/run.sh | rtl/calibration.sv through the sg13g2_stdcell flow | flow_routing, flow_setup, flow_hold |
 

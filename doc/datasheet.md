@@ -172,7 +172,7 @@ rtl/channel_model.sv is a real-number model of the channel that reads like the c
     C_A dV_A/dt = gm1 V_B - go_A V_A
     C_B dV_B/dt = gin V_in - gm2 V_A - gm3 V_B - go_B V_B
 
-Every conductance and pole scales with (30 + code)/46. Each OTA's output is limited by a tanh at its linear range and lags behind one pole at its internal pole. The comparator gives 1 when V_B(t2) + n2 - V_B(t1) - n1 exceeds the read's residual, with V_B(t1) taken at clamp's fall and V_B(t2) at the strobe. The noise at the two instants is node B's rms at one instant, correlated through the band-pass by rho = exp(-pi f0 dt / Q) cos(2 pi f0 dt). The model steps at a fixed 1 us by the trapezoidal rule.
+Every conductance and pole scales with (30 + d + code)/(46 + d), the DAC's (30 + code) units of 46 with d units that the tails carry whatever the code. The model bench fits d to the 1 kHz centre of the transistors at codes 0, 16 and 31 (code_offset in the table below). Each OTA's output is limited by a tanh at its linear range and lags behind one pole at its internal pole. The comparator gives 1 when V_B(t2) + n2 - V_B(t1) - n1 exceeds the read's residual, with V_B(t1) taken at clamp's fall and V_B(t2) at the strobe. The noise at the two instants is node B's rms at one instant, correlated through the band-pass by rho = exp(-pi f0 dt / Q) cos(2 pi f0 dt). The model steps at a fixed 1 us by the trapezoidal rule.
 
 The model bench measures every parameter in the same run at the same corner. gm1, gm2, their phase and the admittance of nodes A and B come from the extracted core, with its DAC at code 16 and one node driven while the other is held. gm3, input_ota and the comparator come from their own cells, biased at the channel's operating point. Nothing is fitted to f0 or Q.
 

@@ -5,6 +5,7 @@ Each note gives a failure met on the way, its cause and its fix.
 | note | failure |
 |---|---|
 | ac10k_powerup_ss_cold.md | The 10 kHz benches' power-up seeds stopped in the supply ramp with en10k following the supply. |
+| bank_vds_span.md | The DAC reached only 28.9% of f0 above code 16 at ff_hot, because the bank's diodes sat at 3 to 5 UT of Vds. |
 | bench_reference_mirror.md | The bench's 50 nA reference sank 17% more through DIBL at the iref pin. |
 | cal_logic_path.md | The cal bench could not find the make-built logic, because ngspice lowers the case of deck strings. |
 | cal_search_operating_point.md | Any XSPICE device in the cal deck broke ngspice's stepping at ss_cold, so the search starts at power-up. |
@@ -29,11 +30,12 @@ Each note gives a failure met on the way, its cause and its fix.
 | dac_switch_leakage.md | Branch switches and their inverters leaked through gate tunnelling and at ff_hot. |
 | damp_sinks_in_triode.md | gm3's folding sinks in triode at fs and ff hot raised Q and gain. |
 | drawn_devices_mismatch.md | Sinks and quad quarters drawn apart were multi-finger instances in the schematic, which drew too little mismatch. |
+| en10k_ib_step.md | Switching the 10 kHz bank on its source side still stepped the ib line by 40 mV and moved it 0.4 mV by gate current. |
 | f0_centre.md | The first core's centre was a quarter high, because the kit's slope factor is low. |
 | fold_node_wiring.md | Wiring on the folding nodes of the first drawn core raised Q to 19 and more. |
 | gate_leakage_references.md | Gate leakage of the long sinks starved the OTA references at ff_hot. |
+| gm1_common_mode_range.md | gm1's common-mode loop ran out of range at low codes at ff_hot once the tails followed the DAC. |
 | gm1_offset.md | gm1's folding sinks set most of the node B offset. |
-| en10k_ib_step.md | Switching the 10 kHz bank on its source side still stepped the ib line by 40 mV and moved it 0.4 mV by gate current. |
 | idle_10k_core.md | The idle 10 kHz core lost its common mode on a trickle, and its clamps and trickle switches leaked at ff_hot. |
 | input_ota_headroom_ff_low_supply.md | input_ota ran out of headroom at fast corners on a 1.08 V supply. |
 | input_pair_headroom.md | input_ota's pair was crushed at ff_hot with its gates at the shunt. |
@@ -51,14 +53,17 @@ Each note gives a failure met on the way, its cause and its fix.
 | operating_point_sensitivity.md | Whether ngspice reached the operating point at ss_cold from zero flipped with a few percent in one width. |
 | ota10k_cascode_lift.md | The short cascodes of the 10 kHz OTAs lost the lift of their bias stack, and a wide replica starved input_ota10k's cascode bias. |
 | ota10k_fold_pole.md | gm1's 10 kHz pole was 858 kHz with the pair at a quarter length. |
+| ota_gain_bench_vcm.md | The OTA gain benches held shorted outputs on their own vcm generator. |
 | pcell_temp_file.md | Two layout builds at once lost the kit's PCell temporary file. |
 | powerup_seed.md | The first power-up seed collapsed the supply, kept the tone and hid the offset bench's vectors. |
 | python_bench_operating_point.md | The decks of the cal and model benches still solved their operating points from zero. |
 | read_residual_bench.md | The first read residual bench took 100 min of CPU for its 30 seeds. |
 | search_strobe_runt.md | The search decoded a runt strobe at the first read of each trial. |
 | sinks_in_triode.md | A cascode gate on the sinks' own gate left them in triode. |
+| span_bench_operating_point.md | The span bench could not seed every code from the power-up at code 16, and Newton needed up to 1341 iterations. |
 | spine_band_short.md | A Metal3 track shorted bpn and vcm in the spine band. |
 | spine_coupling.md | The ap spine beside the bpn spine coupled node A to node B. |
-| tail_mirror_fingers_10k.md | The 10 kHz OTAs' loads ran 12% high against their long tail mirror diode. |
 | tail_mirror_finger_width.md | Tail mirrors drawn in 11.2 um fingers ran every other OTA branch 8 to 14% above its tail. |
+| tail_mirror_fingers_10k.md | The 10 kHz OTAs' loads ran 12% high against their long tail mirror diode. |
 | thd_load_gm2_cascodes.md | gm2's cascodes at Itail/8 nearly cut off under node A's load DC, which set the 2 mV THD. |
+| transient_timestep_trtol.md | Transients stopped with too small a timestep about 1 ms after en10k rose, until trtol was tightened. |
