@@ -97,8 +97,8 @@ print {" ".join(f"final_{pin}" for pin in PINS.split())}
 """
 
 
-def ac_deck(settings, code, name="response", data="ac.txt", en10k=True):
-    """Both channels' band-pass responses at a code from a power-up seed, deck name.sp writing data."""
+def ac_deck(settings, code, name="response", data="ac.txt", en10k=True, low_hz=300):
+    """Both channels' band-pass responses from low_hz at a code from a power-up seed, deck name.sp writing data."""
     vdd = float(settings["vdd"])
     # a set bit follows the supply, also while it ramps, and en10k rises 1 ms after
     # the ramp in the power-up seed, as after a reset
@@ -116,7 +116,7 @@ venable cmp_en 0 0
 .control
 {spice.powerup(name)}
 save bpp bpn bpp10k bpn10k shunt
-ac dec 400 300 30k
+ac dec 400 {low_hz:g} 30k
 let gain = abs((v(bpp) - v(bpn)) / v(shunt))
 let gain10k = abs((v(bpp10k) - v(bpn10k)) / v(shunt))
 set wr_singlescale

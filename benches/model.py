@@ -359,7 +359,8 @@ def code_offset(settings, centre16):
 
     Codes 0 and 31 run with en10k low, as the code-16 channel deck whose centre is
     given. Both channels take the offset, because both banks hang on the same DAC and
-    diodes.
+    diodes. The sweeps start at 30 Hz, a decade below the cal bench's, so that a core
+    whose centre lies far below the design's still shows its peak.
     """
     folder = Path(settings["dir"])
     centres = []
@@ -368,7 +369,7 @@ def code_offset(settings, centre16):
             centres.append(centre16)
             continue
         name = f"code{code}"
-        spice.simulate("model", folder, name, ac_deck(settings, code, name, f"{name}.txt", en10k=False))
+        spice.simulate("model", folder, name, ac_deck(settings, code, name, f"{name}.txt", en10k=False, low_hz=30))
         columns = table.read_table(folder / f"{name}.txt", ["frequency", "gain"])
         low = columns["frequency"] < 3e3
         centres.append(filter.peak(columns["frequency"][low], columns["gain"][low])[0])

@@ -45,6 +45,7 @@ Each note gives a failure met on the way, its cause and its fix.
 | model_internal_pole.md | The model's Q was 3 to 5% low with the schematic OTAs' poles. |
 | model_linear_range.md | The model's tanh came from the clipped output, not the pair. |
 | model_negative_conductance.md | The model refused the 10 kHz core's node A conductance, below zero at 10 kHz at hot corners. |
+| model_offset_sweep.md | The planted fault gm2_four_units stopped the model bench at ff_hot, whose fit of the code offset swept from 300 Hz. |
 | model_tail_current.md | The model's f0 was 4% low with ideal tail currents. |
 | model_unknown_enable.md | An unknown cmp_en in the reset fault gave node B no capacitance in the model. |
 | nmos_leakage_ff_hot.md | Long NMOS leakage at ff_hot made nA mirrors overshoot. |
