@@ -4,7 +4,7 @@ Each note gives a failure met on the way, its cause and its fix.
 
 | note | failure |
 |---|---|
-| ac10k_powerup_ss_cold.md | The 10 kHz benches' power-up seeds stopped with too small a timestep, first in the supply ramp with en10k following the supply, later in a few mismatch seeds. |
+| ac10k_powerup_ss_cold.md | The 10 kHz benches' power-up seeds stopped with too small a timestep, first in the supply ramp with en10k following the supply, later in a mismatch seed on the 10 kHz trickle switches' nodes. |
 | bank_vds_span.md | The DAC reached only 28.9% of f0 above code 16 at ff_hot, because the bank's diodes sat at 3 to 5 UT of Vds. |
 | bench_reference_mirror.md | The bench's 50 nA reference sank 17% more through DIBL at the iref pin. |
 | cal_logic_path.md | The cal bench could not find the make-built logic, because ngspice lowers the case of deck strings. |

@@ -12,7 +12,8 @@ The same stop came back at tt with load 0 once the pair was 0.65 um long (`signo
 
 Raising en10k inside the seed did not end it. The same stop, about 0.5 ms after en10k rises and the 10 kHz branches turn on, came back in a few of the ac10k bench's 30 seeds (1 to 3 of 30 with the bench reference's current made to follow the supply, none with a fixed current), at ff_hot and 0 C with +1 A, and at all three loads of ss_bcs (`make crossings-ac10k@...`). ngspice names the shunt node or the bench reference's node. The cause is not found. The CI run of this landing met every 10 kHz row at the three corners with no such stop.
 
-## Retry
+## Wiring on the trickle nodes
 
-In `signoff run signoff/nonexcess.toml --only spec` on commit 3c3e368 (bank cascodes, trtol = 1) the seed of the ac10k bench's sample 19 at tt stopped so at 1.139 ms, on the bench reference's node, and the deck then failed on node values that were not numbers, so q_10k_mismatch and f0_ratio had no value. The same deck, run again by hand from the start with a 2 us step limit instead of 10 us, ran through to 30 ms (15242 time points) and gave a ratio error of +1.50%. benches/powerup.ngs now does that itself: when the seed's transient ends before 30 ms it prints the time at which it stopped, runs once more from the start with a 2 us step limit, and a second stop still fails the deck. A seed that runs through is unchanged (sample 1, 3520 time points). The cause of the stop is still not found.
+In `signoff run signoff/nonexcess.toml --only spec` on commit 3c3e368 (bank cascodes, trtol = 1) the seed of sample 19 at tt stopped so at 1.139 ms in both the ac and the ac10k bench, naming the bench reference's node, and the decks then failed on node values that were not numbers, so q_mismatch, q_10k_mismatch and f0_ratio had no value. The waveforms written up to the stop showed the source node of the 10 kHz core's gm2 trickle branch (tb) falling from 1.04 V to 0.65 V in the last step, as rampb rose with the supply and the stacked trickle switches turned on. That node and the one between the stacked switches had only the femtofarads of three 0.15 um wide devices.
 
+A first fix ran a stopped seed once more with a 2 us step limit (commit 3b80af8). The seed then ran through, but signoff reads the stop in the run's log and still gives the run no value, rightly, so that was taken back. Each trickle switch's two nodes now carry 1 fF of estimated wiring, as the folding nodes of the 10 kHz OTAs carry theirs. The same two decks of sample 19, with the capacitors added, ran through with no stop (3575 and 3162 time points in their seeds).
