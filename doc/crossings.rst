@@ -487,3 +487,60 @@ landing, niced beside the CI run, and only four of its seven points finished:
 Every stop was a power-up seed ending with too small a timestep about 0.5 ms
 after en10k rose inside the seed (design note on the 10 kHz power-up seeds).
 ff_wcs, sf_hot_low and fs_hot_low were not run.
+
+Span of f0 across the DAC
+-------------------------
+
+The span bench (whole channel, extracted 1 kHz core, the 10 kHz core from its
+schematic, load 0 A, calibration idle) ran at all seven points on this
+landing's circuits with `make crossings-span@POINT`, two at a time beside a
+sign-off run. Every run met f0_span_low, f0_span_high and f0_step. The 10 kHz
+columns are printed by the bench and judged by no row.
+
+.. list-table:: f0 at codes 0 and 31 against code 16, and the largest step between adjacent codes over f0 at code 16. Limits 30%, 30% and 2.5%.
+   :header-rows: 1
+
+   * - Point
+     - f0 at code 16
+     - Below, above code 16
+     - Largest step
+     - 10 kHz below, above
+   * - ss_cold, temp=70
+     - 784.8 Hz
+     - 34.67%, 32.36%
+     - 2.18%
+     - 34.58%, 32.27%
+   * - ff_hot, temp=0
+     - 1204.4 Hz
+     - 34.48%, 32.11%
+     - 2.17%
+     - 34.26%, 31.66%
+   * - ff_hot, vdd=1.08
+     - 963.0 Hz
+     - 32.53%, 30.67%
+     - 2.06%
+     - 32.50%, 30.23%
+   * - ss_bcs
+     - 1216.3 Hz
+     - 34.65%, 32.30%
+     - 2.17%
+     - 34.66%, 32.32%
+   * - ff_wcs
+     - 802.5 Hz
+     - 32.36%, 30.49%
+     - 2.06%
+     - 32.15%, 29.99%
+   * - sf_hot_low
+     - 954.9 Hz
+     - 34.31%, 32.04%
+     - 2.16%
+     - 34.25%, 31.96%
+   * - fs_hot_low
+     - 944.3 Hz
+     - 34.37%, 32.18%
+     - 2.16%
+     - 34.21%, 31.94%
+
+Fast devices at 70 C keep the least margin above code 16 (0.5 to 0.7 points),
+most of it already in the DAC's own output (31.5% above code 16 at ff_hot in
+the dac bench), the rest in the mirrors between the DAC and the tails.
