@@ -234,11 +234,12 @@ core is in the bench. The datasheet gives its figures.
        device, none on a signal node, and the ratio's mismatch is budgeted
        at 1.5% at 3 sigma.
      - The project row f0_ratio (ratio of the two centres at code 16, 30
-       seeds) is not met, and the sign-off run's figure is one draw of
-       30 seeds that may understate the spread (datasheet, 10 kHz
-       channel). Larger 10 kHz mirrors and larger 10 kHz gm1 units did not
-       move it, because the largest term is the 1 kHz core's own gm1
-       branch of four units (signoff/pending, three attempts). The
+       seeds) is not met; the sign-off run's figure is one draw of 30
+       seeds, and a second draw on the circuits before and after the
+       bank's cascodes is in the datasheet (10 kHz channel). Larger
+       10 kHz mirrors and larger 10 kHz gm1 units did not move it,
+       because the largest term is the 1 kHz core's own gm1 branch of
+       four units (signoff/pending, three attempts). The
        model's seed record reports the 10 kHz f0 after each search.
    * - 18
      - Shortening every 10 kHz device to a quarter removes its OTAs' gain

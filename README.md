@@ -22,8 +22,8 @@ The datasheet (doc/datasheet.md) holds every figure, at each corner, with its so
 | THD, 2 mV peak at f0 (stretch) | at most -40 dBc | met | thd bench, extracted core |
 | input noise, 900 to 1100 Hz, tt | at most 40 uVrms | met | noise bench (.noise), extracted core |
 | supply power, calibration idle, tt | at most 1.8 uW (stretch 0.9) | both met | power bench, extracted core |
-| DAC span below and above code 16, largest step, and under mismatch | 30%, 30%, 2.5% | met | dac bench, schematic |
-| f0 at codes 0 and 31 against code 16, and its largest step between codes (own rows f0_span_low, f0_span_high, f0_step) | 30%, 30%, 2.5% | RESULT_SPAN | span bench, whole channel, extracted core |
+| DAC span below and above code 16, largest step, and under mismatch (its output current) | 30%, 30%, 2.5% | met | dac bench, schematic |
+| f0 at codes 0 and 31 against code 16, and its largest step between codes (own rows f0_span_low, f0_span_high, f0_step) | 30%, 30%, 2.5% | met at the three corners and at the seven crossings (datasheet, results; doc/crossings.rst) | span bench, whole channel, extracted core |
 | CMFB phase margin, start-up | 45 deg, 50 mV | met | stab and startup benches, extracted core |
 | model against transistors, 500 Hz to 2 kHz | at most 1.5 dB | met | model bench, SystemVerilog model against the extracted core |
 | search's bench around the model, reset test | 0 failures, 0 unknowns | met | logic bench, Icarus |
@@ -31,8 +31,8 @@ The datasheet (doc/datasheet.md) holds every figure, at each corner, with its so
 | internal pole of gm1 and gm2 in the drawn core (own rows) | at least 200 kHz | met | model bench, extracted core |
 | residual of the double-sampled read at node B, 3 sigma, 30 seeds (own rows) | 1.5 mV, and 0.9 mV for noise room | met | offset bench, whole channel, extracted core |
 | comparator's tail headroom, coupling ratio, hold drift and decisions (own rows) | 4 UT, 10, 0.2 mV, 0 errors | met | comparator bench, inputs at the core's vcm, extracted core |
-| 10 kHz channel: f0 after the 1 kHz search, Q (also under mismatch), peak gain, THD, noise, power of both channels, CMFB phase margin, start-up, model | 4%, 6 to 11, 18.5 to 21.5 dB, -40 dBc, 40 uVrms, 1.8 uW, 45 deg, 50 mV, 1.5 dB | met in the CI run of commit 1a505c3, except startup_10k at ss_cold, whose transient stopped there (met on the final benches in a single run; datasheet, 10 kHz channel) | cal, ac10k, thd10k, noise10k, power, stab10k, startup and model benches, 10 kHz core from its schematic |
-| 10 kHz OTAs' DC gain, f0 after the search at both crossings, ib's excursion at the en10k edges (own rows) | 60 dB, 4%, 3 mV | met in the CI run of commit 1a505c3 | ota_gain10k, cal and power benches |
+| 10 kHz channel: f0 after the 1 kHz search, Q (also under mismatch), peak gain, THD, noise, power of both channels, CMFB phase margin, start-up, model | 4%, 6 to 11, 18.5 to 21.5 dB, -40 dBc, 40 uVrms, 1.8 uW, 45 deg, 50 mV, 1.5 dB | met in the CI run of commit 1ed22f0 | cal, ac10k, thd10k, noise10k, power, stab10k, startup and model benches, 10 kHz core from its schematic |
+| 10 kHz OTAs' DC gain, f0 after the search at both crossings, ib's excursion at the en10k edges (own rows) | 60 dB, 4%, 3 mV | met in the CI run of commit 1ed22f0 | ota_gain10k, cal and power benches |
 | ratio of the two centres at code 16, 3 sigma of 30 seeds (own row f0_ratio) | within 1.5% | not met, pending; the CI run's figure (datasheet, 10 kHz channel) is one draw of 30 seeds | ac10k bench |
 | drawn core: DRC, LVS, core Q, own rule script | clean, 6 to 11 | met | `signoff run signoff/gyrator.toml`, `make layout_rules` |
 
@@ -71,7 +71,7 @@ Pole Q shows the path that every row takes. Q is sqrt(gm1 gm2)/gm3, so it is set
 | comparator | benches/comparator.sp | comparator, with its inputs on the core's vcm (DAC and gyrator) | comparator_tail_headroom and its crossings, comparator_coupling, comparator_hold_drift, comparator_decisions |
 | offset | benches/offset.sp | the whole channel, reads driven by the bench | node_b_offset, node_b_offset_noise |
 | dac | benches/dac.sp | dac, with the bank's diode stack and the comparator's bias input as its load | dac_span_low, dac_span_high, dac_step, dac_step_mismatch |
-| span | benches/span.py | the whole channel, both channels on, walked up through the codes from a power-up at code 0, then .ac at each code | f0_span_low, f0_span_high, f0_step |
+| span | benches/span.py | the whole channel, both channels on, from the power-up at code 16 walked up to code 31 and down to code 0, then .ac at each code from the walk's state there | f0_span_low, f0_span_high, f0_step |
 | ac, thd, noise, stab | benches/*.sp | the whole channel, 10 kHz channel off | q, q_mismatch, peak_gain, peak_gain_low_supply, thd, thd_2mv, noise, cmfb_stability |
 | power | benches/power.sp | the whole channel, en10k low, high and low again | power, power_low, power_both, en10k_ib_step_on, en10k_ib_step_off |
 | startup | benches/startup.sp | both channels from a supply ramp | startup, startup_10k |
