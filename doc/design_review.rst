@@ -295,13 +295,14 @@ core is in the bench. The datasheet gives its figures.
 Cal bench run time
 ------------------
 
-The search transient of the cal bench, one thread per run, in the sign-off run
-of this landing with the machine's 8 cores shared (times printed by the bench
+The search transient of the cal bench, one thread per run, in the CI run of
+commit 1ed22f0 with the machine's 8 cores shared (times printed by the bench
 as search_run_s, on the extracted core). Each was one clean search of 100 ms
 with the double-sampled read. A search that restarts twice runs 296 ms, which
-took 689 s at tt and 0 C outside the sign-off run (design note on the restarted
-search). No search log of the sign-off run holds an error or a time reversal.
-The datasheet gives each run's code and f0.
+took 689 s at tt and 0 C outside the sign-off run, on the circuits of an
+earlier landing (design note on the restarted search). No search log of that
+CI run holds an error, a time reversal or a stopped timestep. The datasheet
+gives each run's code and f0.
 
 .. list-table::
    :header-rows: 1
@@ -309,15 +310,15 @@ The datasheet gives each run's code and f0.
    * - Point
      - Search transient
    * - tt
-     - 245 s
+     - 579 s
    * - ss_cold
-     - 254 s
+     - 616 s
    * - ff_hot
-     - 255 s
+     - 604 s
    * - ff_hot at 0 C (fast crossing)
-     - 242 s
+     - 594 s
    * - ss_cold at 70 C (slow crossing)
-     - 216 s
+     - 530 s
 
 Balance of nodes A and B
 ------------------------

@@ -60,7 +60,7 @@ The figures below come from the CI run of commit 1ed22f0 on a clean clone (`.ci/
 | largest step of f0 between adjacent codes over f0 at code 16 (f0_step, own row) | at most 2.5% | 2.18% | 2.18% | 2.06% | span bench, extracted |
 | CMFB phase margin, weaker loop (cmfb_stability) | at least 45 deg | 66.7 deg | 68.3 deg | 65.2 deg | stab bench, extracted |
 | common mode 10 ms after a supply ramp, both channels on (startup) | at most 50 mV | 4.7 mV | 7.9 mV | 24.3 mV | startup bench, extracted |
-| model against transistors, 500 Hz to 2 kHz (model_agreement) | at most 1.5 dB | 0.003 dB | 0.006 dB | 0.004 dB | model bench: model in Icarus against the .ac, extracted |
+| model against transistors, 500 Hz to 2 kHz (model_agreement) | at most 1.5 dB | 0.004 dB | 0.002 dB | 0.002 dB | model bench: model in Icarus against the .ac, extracted |
 | search's bench around the model (logic_bench) | 0 failures | 0 | | | logic bench, Icarus |
 | unknown outputs after reset (logic_reset) | 0 | 0 | | | logic bench, Icarus |
 | violations after routing (flow_routing) | 0 | 0 | | | flow bench, ORFS, sg13g2_stdcell |
@@ -79,7 +79,7 @@ The project adds these rows of its own:
 | the same residual with room for noise (node_b_offset_noise) | within 0.9 mV | 0.31 mV | | | offset bench, whole channel, extracted |
 | internal pole of gm1 in the drawn core (gm1_pole) | at least 200 kHz | 256 kHz | 277 kHz | 241 kHz | model bench, extracted |
 | internal pole of gm2 in the drawn core (gm2_pole) | at least 200 kHz | 994 kHz | 1113 kHz | 770 kHz | model bench, extracted |
-| model Q at code 16 (model_q) | 6 to 11 | 8.19 | 8.20 | 7.61 | model bench |
+| model Q at code 16 (model_q) | 6 to 11 | 8.20 | 8.20 | 7.61 | model bench |
 | comparator preamplifier's tail Vsd, inputs at the core's vcm (comparator_tail_headroom) | at least 4 UT | 5.62 UT | 5.95 UT | 5.52 UT | comparator bench, extracted core for vcm |
 | the same at the crossings: ss at 70 C, ff at 0 C, ff at 1.08 V | at least 4 UT | | 6.01 UT | 5.05 UT, 5.41 UT | comparator bench |
 | coupling capacitor over the latch's input capacitance (comparator_coupling) | at least 10 | 21.1 | 23.9 | 18.5 | comparator bench |
@@ -122,17 +122,17 @@ Every figure in this table comes from the CI run of commit 1ed22f0 (`.ci/run` on
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | f0 after calibration at the found code (f0_10k_calibrated) | within 4% | -1.29% (code 16) | +0.57% (code 16) | -0.92% (code 17) | cal bench: the search on the 1 kHz channel in d_cosim with en10k low, then .ac of both channels at the found code with en10k high |
-| the same at the fast crossing, ff at 0 C (f0_10k_calibrated_fast_crossing, own row) | within 4% | | | -1.89% (code 8) | cal bench |
-| the same at the slow crossing, ss at 70 C (f0_10k_calibrated_slow_crossing, own row) | within 4% | | +0.03% (code 28) | | cal bench |
+| the same at the fast crossing, ff at 0 C (f0_10k_calibrated_fast_crossing, own row) | within 4% | | | -1.90% (code 8) | cal bench |
+| the same at the slow crossing, ss at 70 C (f0_10k_calibrated_slow_crossing, own row) | within 4% | | +0.02% (code 28) | | cal bench |
 | pole Q, load -1, 0, +1 A (q_10k) | 6 to 11 | 8.50 to 8.55 | 8.41 to 8.47 | 8.51 to 8.56 | ac10k bench |
-| pole Q under mismatch, 30 seeds (q_10k_mismatch) | 6 to 11 | 8.09 to 8.67 | | | ac10k bench |
+| pole Q under mismatch, 30 seeds (q_10k_mismatch) | 6 to 11 | 8.09 to 8.68 | | | ac10k bench |
 | peak gain, load -1, 0, +1 A (peak_gain_10k) | 18.5 to 21.5 dB | 20.58 to 20.82 dB | 20.33 to 20.62 dB | 20.60 to 20.87 dB | ac10k bench |
 | THD at 1 mV peak, load -1, 0, +1 A (thd_10k) | at most -40 dBc | -51.0 dBc | -49.5 dBc | -53.1 dBc | thd10k bench |
 | input noise, 9 to 11 kHz (noise_10k) | at most 40 uVrms | 28.52 uVrms | | | noise10k bench (.noise) |
 | both channels and the DAC, calibration idle (power_both) | at most 1.8 uW | 1.095 uW | | | power bench (transient), en10k high |
 | CMFB phase margin, weaker loop (cmfb_stability_10k) | at least 45 deg | 64.0 deg | 62.1 deg | 64.7 deg | stab10k bench |
 | common mode 10 ms after a supply ramp (startup_10k) | at most 50 mV | 24.4 mV | 15.6 mV | 36.1 mV | startup bench, both channels on |
-| model against transistors, 5 to 20 kHz (model_agreement_10k) | at most 1.5 dB | 0.036 dB | 0.035 dB | 0.036 dB | model bench |
+| model against transistors, 5 to 20 kHz (model_agreement_10k) | at most 1.5 dB | 0.035 dB | 0.035 dB | 0.035 dB | model bench |
 | ratio of the centres at code 16, 30 seeds (f0_ratio, own row) | within 1.5% at 3 sigma | not met; -2.78% to +2.19% at 3 sigma (mean -0.30%, sigma 0.83%) in one draw of 30 seeds | | | ac10k bench |
 | ib's excursion when en10k rises, falls (en10k_ib_step_on, en10k_ib_step_off, own rows) | at most 3 mV | 1.51 mV, 1.79 mV | 1.59 mV, 1.76 mV | 0.83 mV, 0.92 mV | power bench |
 
@@ -183,15 +183,15 @@ The model bench measures every parameter in the same run at the same corner. gm1
 
 | parameter at code 16 | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gm1 | 62.7 nS | 69.6 nS | 56.1 nS |
+| gm1 | 62.7 nS | 69.7 nS | 56.1 nS |
 | gm2 | 249.9 nS | 276.7 nS | 223.6 nS |
 | gm3 | 15.7 nS | 17.5 nS | 14.1 nS |
 | gin | 159.3 nS | 170.9 nS | 146.2 nS |
 | C_A | 20.03 pF | 21.98 pF | 18.07 pF |
 | C_B, calibration idle | 20.21 pF | 22.16 pF | 18.26 pF |
 | d, bias units that the tails carry beyond (30 + code) (code_offset) | 0.29 | 0.29 | 3.40 |
-| model f0, Q | 990.6 Hz, 8.19 | 1000.9 Hz, 8.20 | 981.7 Hz, 7.61 |
-| transistors' f0, Q | 990.6 Hz, 8.19 | 1001.0 Hz, 8.20 | 981.8 Hz, 7.60 |
+| model f0, Q | 990.5 Hz, 8.20 | 1000.9 Hz, 8.20 | 981.7 Hz, 7.61 |
+| transistors' f0, Q | 990.6 Hz, 8.19 | 1001.0 Hz, 8.19 | 981.9 Hz, 7.60 |
 
 The internal poles of gm1 and gm2 in the drawn core are the project rows gm1_pole and gm2_pole above.
 
