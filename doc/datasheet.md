@@ -39,7 +39,7 @@ The search (rtl/calibration.sv) runs on the 32 kHz system clock with a 1 kHz ton
 
 ## Results
 
-The figures below come from the CI run of commit 1ed22f0 on a clean clone (`.ci/run`, which runs `signoff run signoff/gyrator.toml` and `signoff run signoff/nonexcess.toml`), at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). Every bench that simulates the core or the channel reaches its operating point from a power-up transient that seeds Newton (benches/powerup.ngs). "Extracted" means the gyrator core was simulated from its extracted layout, with the 10 kHz channel, input_ota, the DAC, the comparator and the kit's buffers from their schematics; the 1 kHz benches hold en10k low. Model rows come from the SystemVerilog model in Icarus, whose parameters the same run measured at the same corner.
+The figures below come from the CI run of commit 1ed22f0 on a clean clone (`.ci/run`, which runs `signoff run signoff/gyrator.toml` and `signoff run signoff/nonexcess.toml`), at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). After that run the wiring on the 10 kHz core's trickle-switch nodes went from 1 fF to 10 fF (design note on the 10 kHz power-up seeds), and no whole run has been made since. Every bench that simulates the core or the channel reaches its operating point from a power-up transient that seeds Newton (benches/powerup.ngs). "Extracted" means the gyrator core was simulated from its extracted layout, with the 10 kHz channel, input_ota, the DAC, the comparator and the kit's buffers from their schematics; the 1 kHz benches hold en10k low. Model rows come from the SystemVerilog model in Icarus, whose parameters the same run measured at the same corner.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -75,8 +75,8 @@ The project adds these rows of its own:
 | peak gain at 1.08 V, ff at 70 C, load -1, 0, +1 A (peak_gain_low_supply) | 19 to 21.5 dB | | | 19.29 to 19.70 dB | ac bench, extracted |
 | f0 after calibration at the fast crossing, ff at 0 C, cap_cmim bcs (f0_calibrated_fast_crossing) | within 4% | | | -0.29% (code 8) | cal bench, extracted |
 | f0 after calibration at the slow crossing, ss at 70 C, cap_cmim wcs (f0_calibrated_slow_crossing) | within 4% | | -1.19% (code 28) | | cal bench, extracted |
-| residual of the double-sampled read at node B, 3 sigma of 30 seeds (node_b_offset) | within 1.5 mV | 0.31 mV | | | offset bench, whole channel, extracted |
-| the same residual with room for noise (node_b_offset_noise) | within 0.9 mV | 0.31 mV | | | offset bench, whole channel, extracted |
+| residual of the double-sampled read at node B, 3 sigma of 30 seeds (node_b_offset) | within 1.5 mV | 0.31 mV | | | offset bench, whole channel, extracted; from `signoff run signoff/nonexcess.toml --only spec` on commit 3c3e368, as the CI run of 1ed22f0 gave no value (sample 7's power-up stopped) |
+| the same residual with room for noise (node_b_offset_noise) | within 0.9 mV | 0.31 mV | | | offset bench, the same run |
 | internal pole of gm1 in the drawn core (gm1_pole) | at least 200 kHz | 256 kHz | 277 kHz | 241 kHz | model bench, extracted |
 | internal pole of gm2 in the drawn core (gm2_pole) | at least 200 kHz | 994 kHz | 1113 kHz | 770 kHz | model bench, extracted |
 | model Q at code 16 (model_q) | 6 to 11 | 8.20 | 8.20 | 7.61 | model bench |
@@ -86,7 +86,7 @@ The project adds these rows of its own:
 | held difference's drift over 0.5 ms, referred to node B (comparator_hold_drift) | within 0.2 mV | 0.00000 mV | 0.00000 mV | -0.00001 mV | comparator bench, no mismatch |
 | wrong decisions in the double-sampled pattern (comparator_decisions) | 0 | 0 | 0 | 0 | comparator bench |
 
-The residual's 30 seeds have a mean of +0.01 mV and a sigma of 0.10 mV, and every seed's residual is referred to node B's difference between the two edges. In the same runs node B's own DC, which the read cancels, spread from -1.82 to +1.04 mV (sigma 0.67 mV, mostly gm1's offset), and the preamplifier's tail kept 132 to 152 mV of Vsd in the channel (at least 5.10 UT at tt).
+In that run of commit 3c3e368 the residual's 30 seeds have a mean of +0.01 mV and a sigma of 0.10 mV, and every seed's residual is referred to node B's difference between the two edges. In the same runs node B's own DC, which the read cancels, spread from -1.82 to +1.04 mV (sigma 0.67 mV, mostly gm1's offset), and the preamplifier's tail kept 132 to 152 mV of Vsd in the channel (at least 5.10 UT at tt).
 
 The DAC rows read its output current into the bank; the span rows beside them read f0 itself, from .ac of the whole channel at every code (load 0 A, calibration idle, en10k high), after a walk through the codes from the power-up at code 16. Each output unit of the core's bank sits under a cascode whose gate line is biased by a stack of cascode diodes, so every unit's drain sits near the diodes' Vds and the tails follow the DAC's output over the codes; what remains at ff_hot is a part of about 3.4 units that the tails carry whatever the code (code_offset in the model's table). The 10 kHz centre, printed by the same bench and judged by no row, spans 34.65% and 32.28% at tt, 34.67% and 32.31% at ss_cold, and 32.12% and 29.97% at ff_hot. The span rows at the crossings are in doc/crossings.rst.
 
