@@ -55,8 +55,8 @@ The figures below come from the CI run of commit 1ed22f0 on a clean clone (`.ci/
 | bias at code 31 above code 16 (dac_span_high) | at least 30% | 32.5% | 32.5% | 31.4% | dac bench, schematic |
 | largest step (dac_step) | at most 2.5% | 2.19% | 2.20% | 2.12% | dac bench, schematic |
 | largest step under mismatch, 30 seeds (dac_step_mismatch) | at most 2.5% | 2.35% | | | dac bench, schematic |
-| f0 at code 0 below code 16, whole channel (f0_span_low, own row) | at least 30% | 34.66% | 34.65% | 32.36% | span bench, extracted |
-| f0 at code 31 above code 16, whole channel (f0_span_high, own row) | at least 30% | 32.30% | 32.30% | 30.49% | span bench, extracted |
+| f0 at code 0 below code 16, whole channel (f0_span_low, own row) | at least 30% | 34.66% | 34.66% | 32.36% | span bench, extracted |
+| f0 at code 31 above code 16, whole channel (f0_span_high, own row) | at least 30% | 32.30% | 32.29% | 30.48% | span bench, extracted |
 | largest step of f0 between adjacent codes over f0 at code 16 (f0_step, own row) | at most 2.5% | 2.18% | 2.18% | 2.06% | span bench, extracted |
 | CMFB phase margin, weaker loop (cmfb_stability) | at least 45 deg | 66.7 deg | 68.3 deg | 65.2 deg | stab bench, extracted |
 | common mode 10 ms after a supply ramp, both channels on (startup) | at most 50 mV | 4.7 mV | 7.9 mV | 24.3 mV | startup bench, extracted |
