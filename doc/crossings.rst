@@ -494,9 +494,10 @@ Span of f0 across the DAC
 The span bench (whole channel, extracted 1 kHz core, the 10 kHz core from its
 schematic, load 0 A, calibration idle) ran at all seven points on the
 circuits of commit 3c3e368 with `make crossings-span@POINT`, two at a time
-beside a sign-off run. This landing adds only 1 fF of wiring on each node of the
-10 kHz core's trickle switches, which are off while en10k is high. Every run met f0_span_low, f0_span_high and f0_step. The 10 kHz
-columns are printed by the bench and judged by no row.
+beside a sign-off run. This landing adds only 10 fF of wiring on each node
+of the 10 kHz core's trickle switches, which are off while en10k is high.
+Every run met f0_span_low, f0_span_high and f0_step. The 10 kHz columns are
+printed by the bench and judged by no row.
 
 .. list-table:: f0 at codes 0 and 31 against code 16, and the largest step between adjacent codes over f0 at code 16. Limits 30%, 30% and 2.5%.
    :header-rows: 1

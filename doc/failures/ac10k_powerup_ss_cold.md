@@ -16,7 +16,7 @@ Raising en10k inside the seed did not end it. The same stop, about 0.5 ms after 
 
 In `signoff run signoff/nonexcess.toml --only spec` on commit 3c3e368 (bank cascodes, trtol = 1) the seed of sample 19 at tt stopped so at 1.139 ms in both the ac and the ac10k bench, naming the bench reference's node, and the decks then failed on node values that were not numbers, so q_mismatch, q_10k_mismatch and f0_ratio had no value. The waveforms written up to the stop showed the source node of the 10 kHz core's gm2 trickle branch (tb) falling from 1.04 V to 0.65 V in the last step, as rampb rose with the supply and the stacked trickle switches turned on. That node and the one between the stacked switches had only the femtofarads of three 0.15 um wide devices.
 
-A first fix ran a stopped seed once more with a 2 us step limit (commit 3b80af8). The seed then ran through, but signoff reads the stop in the run's log and still gives the run no value, rightly, so that was taken back. Each trickle switch's two nodes now carry 1 fF of estimated wiring, as the folding nodes of the 10 kHz OTAs carry theirs. The same two decks of sample 19, with the capacitors added, ran through with no stop (3575 and 3162 time points in their seeds).
+A first fix ran a stopped seed once more with a 2 us step limit (commit 3b80af8). The seed then ran through, but signoff reads the stop in the run's log and still gives the run no value, rightly, so that was taken back. Each trickle switch's two nodes were then given 1 fF of estimated wiring, as the folding nodes of the 10 kHz OTAs carry theirs. The same two decks of sample 19, with the capacitors added, ran through with no stop (3575 and 3162 time points in their seeds).
 
 In the CI run of commit 1ed22f0, with 1 fF, sample 19 ran through, but the offset bench's sample 7 at tt stopped the same way at 1.165 ms, naming the shunt; its waveforms showed input_ota10k's and gm1's trickle nodes (ti, ta) falling from about 1 V as rampb rose. Both trickle capacitors of each branch are now 10 fF, which slows that fall. The offset bench's sample 7 and the ac10k bench's sample 19, run by hand with 10 fF for the first 3 ms of their seeds, ran through the point where they had stopped. No whole sign-off run has been made with 10 fF.
 
