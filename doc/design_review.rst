@@ -296,7 +296,7 @@ Cal bench run time
 ------------------
 
 The search transient of the cal bench, one thread per run, in the CI run of
-commit 1ed22f0 with the machine's 8 cores shared (times printed by the bench
+commit bec9b5b with the machine's 8 cores shared (times printed by the bench
 as search_run_s, on the extracted core). Each was one clean search of 100 ms
 with the double-sampled read. A search that restarts twice runs 296 ms, which
 took 689 s at tt and 0 C outside the sign-off run, on the circuits of an
@@ -310,15 +310,15 @@ gives each run's code and f0.
    * - Point
      - Search transient
    * - tt
-     - 579 s
+     - 703 s
    * - ss_cold
-     - 616 s
+     - 705 s
    * - ff_hot
-     - 604 s
+     - 682 s
    * - ff_hot at 0 C (fast crossing)
-     - 594 s
+     - 780 s
    * - ss_cold at 70 C (slow crossing)
-     - 530 s
+     - 734 s
 
 Balance of nodes A and B
 ------------------------

@@ -11,7 +11,7 @@ nonexcess is the 1 kHz band-pass current-sense channel of a battery fuel gauge i
 
 ## Results
 
-The datasheet (doc/datasheet.md) holds every figure, at each corner, with its source and its run: the sign-off runs `signoff run signoff/nonexcess.toml` and `signoff run signoff/gyrator.toml` at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). Every channel bench simulates the gyrator core from its extracted layout and the other blocks (input_ota, DAC, comparator, kit buffers) from their schematics. Each status below is from the CI run of commit 1ed22f0 unless its row names another run, and none comes from the model except the model and logic rows. Rows that are still open are in signoff/pending, and the crossings of the ranges beyond these three corners are in doc/crossings.rst.
+The datasheet (doc/datasheet.md) holds every figure, at each corner, with its source and its run: the sign-off runs `signoff run signoff/nonexcess.toml` and `signoff run signoff/gyrator.toml` at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). Every channel bench simulates the gyrator core from its extracted layout and the other blocks (input_ota, DAC, comparator, kit buffers) from their schematics. Each status below is from the CI run of commit bec9b5b, and none comes from the model except the model and logic rows. Rows that are still open are in signoff/pending, and the crossings of the ranges beyond these three corners are in doc/crossings.rst.
 
 | row | specification | status | bench, netlist |
 |---|---|---|---|
@@ -29,10 +29,10 @@ The datasheet (doc/datasheet.md) holds every figure, at each corner, with its so
 | search's bench around the model, reset test | 0 failures, 0 unknowns | met | logic bench, Icarus |
 | search through sg13g2_stdcell, slow and fast, 5% derate | no violation, slack at least 0 | met | flow bench, ORFS |
 | internal pole of gm1 and gm2 in the drawn core (own rows) | at least 200 kHz | met | model bench, extracted core |
-| residual of the double-sampled read at node B, 3 sigma, 30 seeds (own rows) | 1.5 mV, and 0.9 mV for noise room | met in `signoff run signoff/nonexcess.toml --only spec` on commit 3c3e368; no value in the CI run of commit 1ed22f0, whose sample 7 stopped in its power-up (design note on the 10 kHz power-up seeds) | offset bench, whole channel, extracted core |
+| residual of the double-sampled read at node B, 3 sigma, 30 seeds (own rows) | 1.5 mV, and 0.9 mV for noise room | met | offset bench, whole channel, extracted core |
 | comparator's tail headroom, coupling ratio, hold drift and decisions (own rows) | 4 UT, 10, 0.2 mV, 0 errors | met | comparator bench, inputs at the core's vcm, extracted core |
-| 10 kHz channel: f0 after the 1 kHz search, Q (also under mismatch), peak gain, THD, noise, power of both channels, CMFB phase margin, start-up, model | 4%, 6 to 11, 18.5 to 21.5 dB, -40 dBc, 40 uVrms, 1.8 uW, 45 deg, 50 mV, 1.5 dB | met in the CI run of commit 1ed22f0 | cal, ac10k, thd10k, noise10k, power, stab10k, startup and model benches, 10 kHz core from its schematic |
-| 10 kHz OTAs' DC gain, f0 after the search at both crossings, ib's excursion at the en10k edges (own rows) | 60 dB, 4%, 3 mV | met in the CI run of commit 1ed22f0 | ota_gain10k, cal and power benches |
+| 10 kHz channel: f0 after the 1 kHz search, Q (also under mismatch), peak gain, THD, noise, power of both channels, CMFB phase margin, start-up, model | 4%, 6 to 11, 18.5 to 21.5 dB, -40 dBc, 40 uVrms, 1.8 uW, 45 deg, 50 mV, 1.5 dB | met | cal, ac10k, thd10k, noise10k, power, stab10k, startup and model benches, 10 kHz core from its schematic |
+| 10 kHz OTAs' DC gain, f0 after the search at both crossings, ib's excursion at the en10k edges (own rows) | 60 dB, 4%, 3 mV | met | ota_gain10k, cal and power benches |
 | ratio of the two centres at code 16, 3 sigma of 30 seeds (own row f0_ratio) | within 1.5% | not met, pending; the CI run's figure (datasheet, 10 kHz channel) is one draw of 30 seeds | ac10k bench |
 | drawn core: DRC, LVS, core Q, own rule script | clean, 6 to 11 | met | `signoff run signoff/gyrator.toml`, `make layout_rules` |
 

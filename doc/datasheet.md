@@ -39,15 +39,15 @@ The search (rtl/calibration.sv) runs on the 32 kHz system clock with a 1 kHz ton
 
 ## Results
 
-The figures below come from the CI run of commit 1ed22f0 on a clean clone (`.ci/run`, which runs `signoff run signoff/gyrator.toml` and `signoff run signoff/nonexcess.toml`), at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). After that run the wiring on the 10 kHz core's trickle-switch nodes went from 1 fF to 10 fF (design note on the 10 kHz power-up seeds), and no whole run has been made since. Every bench that simulates the core or the channel reaches its operating point from a power-up transient that seeds Newton (benches/powerup.ngs). "Extracted" means the gyrator core was simulated from its extracted layout, with the 10 kHz channel, input_ota, the DAC, the comparator and the kit's buffers from their schematics; the 1 kHz benches hold en10k low. Model rows come from the SystemVerilog model in Icarus, whose parameters the same run measured at the same corner.
+The figures below come from the CI run of commit bec9b5b on a clean clone (`.ci/run`, which runs `signoff run signoff/gyrator.toml` and `signoff run signoff/nonexcess.toml`), at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). Every bench that simulates the core or the channel reaches its operating point from a power-up transient that seeds Newton (benches/powerup.ngs). "Extracted" means the gyrator core was simulated from its extracted layout, with the 10 kHz channel, input_ota, the DAC, the comparator and the kit's buffers from their schematics; the 1 kHz benches hold en10k low. Model rows come from the SystemVerilog model in Icarus, whose parameters the same run measured at the same corner.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | f0 after calibration (f0_calibrated, channel_typical) | within 4% | -1.15% (code 16) | -0.01% (code 16) | -0.41% (code 17) | cal bench, whole channel with the search in d_cosim, extracted |
 | pole Q, load -1, 0, +1 A (q) | 6 to 11 | 8.11 to 8.15 | 8.14 to 8.20 | 7.56 to 7.59 | ac bench, extracted |
-| pole Q under mismatch, 30 seeds (q_mismatch) | 6 to 11 | 7.90 to 8.67 | | | ac bench, extracted |
+| pole Q under mismatch, 30 seeds (q_mismatch) | 6 to 11 | 7.90 to 8.68 | | | ac bench, extracted |
 | peak gain, load -1, 0, +1 A (peak_gain) | 18.5 to 21.5 dB | 20.06 to 20.30 dB | 19.75 to 20.04 dB | 19.60 to 19.88 dB | ac bench, extracted |
-| THD at 1 mV peak, load -1, 0, +1 A (thd) | at most -40 dBc | -51.0 dBc | -49.9 dBc | -53.4 dBc | thd bench, extracted |
+| THD at 1 mV peak, load -1, 0, +1 A (thd) | at most -40 dBc | -51.0 dBc | -49.9 dBc | -53.3 dBc | thd bench, extracted |
 | THD at 2 mV peak, load -1, 0, +1 A (thd_2mv, stretch) | at most -40 dBc | -45.5 dBc | -44.6 dBc | -47.6 dBc | thd bench, extracted |
 | input noise, 900 to 1100 Hz (noise) | at most 40 uVrms | 15.24 uVrms | | | noise bench (.noise), extracted |
 | supply power, calibration idle, en10k low (power, power_low) | at most 1.8 uW, stretch 0.9 uW | 0.441 uW | | | power bench (transient), extracted |
@@ -60,13 +60,13 @@ The figures below come from the CI run of commit 1ed22f0 on a clean clone (`.ci/
 | largest step of f0 between adjacent codes over f0 at code 16 (f0_step, own row) | at most 2.5% | 2.18% | 2.18% | 2.06% | span bench, extracted |
 | CMFB phase margin, weaker loop (cmfb_stability) | at least 45 deg | 66.7 deg | 68.3 deg | 65.2 deg | stab bench, extracted |
 | common mode 10 ms after a supply ramp, both channels on (startup) | at most 50 mV | 4.7 mV | 7.9 mV | 24.3 mV | startup bench, extracted |
-| model against transistors, 500 Hz to 2 kHz (model_agreement) | at most 1.5 dB | 0.004 dB | 0.002 dB | 0.002 dB | model bench: model in Icarus against the .ac, extracted |
+| model against transistors, 500 Hz to 2 kHz (model_agreement) | at most 1.5 dB | 0.002 dB | 0.004 dB | 0.005 dB | model bench: model in Icarus against the .ac, extracted |
 | search's bench around the model (logic_bench) | 0 failures | 0 | | | logic bench, Icarus |
 | unknown outputs after reset (logic_reset) | 0 | 0 | | | logic bench, Icarus |
 | violations after routing (flow_routing) | 0 | 0 | | | flow bench, ORFS, sg13g2_stdcell |
 | setup slack, slow and fast, 5% derate (flow_setup) | at least 0 | 3124 ns | | | flow bench |
 | hold slack, slow and fast, 5% derate (flow_hold) | at least 0 | 0.162 ns | | | flow bench |
-| Q of the drawn core alone (core_q) | 6 to 11 | 8.21 | 8.21 | 7.61 | core_ac bench, the core fed by its DAC and loaded by the comparator, extracted, signoff/gyrator.toml |
+| Q of the drawn core alone (core_q) | 6 to 11 | 8.20 | 8.21 | 7.61 | core_ac bench, the core fed by its DAC and loaded by the comparator, extracted, signoff/gyrator.toml |
 
 The project adds these rows of its own:
 
@@ -75,8 +75,8 @@ The project adds these rows of its own:
 | peak gain at 1.08 V, ff at 70 C, load -1, 0, +1 A (peak_gain_low_supply) | 19 to 21.5 dB | | | 19.29 to 19.70 dB | ac bench, extracted |
 | f0 after calibration at the fast crossing, ff at 0 C, cap_cmim bcs (f0_calibrated_fast_crossing) | within 4% | | | -0.29% (code 8) | cal bench, extracted |
 | f0 after calibration at the slow crossing, ss at 70 C, cap_cmim wcs (f0_calibrated_slow_crossing) | within 4% | | -1.19% (code 28) | | cal bench, extracted |
-| residual of the double-sampled read at node B, 3 sigma of 30 seeds (node_b_offset) | within 1.5 mV | 0.31 mV | | | offset bench, whole channel, extracted; from `signoff run signoff/nonexcess.toml --only spec` on commit 3c3e368, as the CI run of 1ed22f0 gave no value (sample 7's power-up stopped) |
-| the same residual with room for noise (node_b_offset_noise) | within 0.9 mV | 0.31 mV | | | offset bench, the same run |
+| residual of the double-sampled read at node B, 3 sigma of 30 seeds (node_b_offset) | within 1.5 mV | 0.31 mV | | | offset bench, whole channel, extracted |
+| the same residual with room for noise (node_b_offset_noise) | within 0.9 mV | 0.31 mV | | | offset bench |
 | internal pole of gm1 in the drawn core (gm1_pole) | at least 200 kHz | 256 kHz | 277 kHz | 241 kHz | model bench, extracted |
 | internal pole of gm2 in the drawn core (gm2_pole) | at least 200 kHz | 994 kHz | 1113 kHz | 770 kHz | model bench, extracted |
 | model Q at code 16 (model_q) | 6 to 11 | 8.20 | 8.20 | 7.61 | model bench |
@@ -86,7 +86,7 @@ The project adds these rows of its own:
 | held difference's drift over 0.5 ms, referred to node B (comparator_hold_drift) | within 0.2 mV | 0.00000 mV | 0.00000 mV | -0.00001 mV | comparator bench, no mismatch |
 | wrong decisions in the double-sampled pattern (comparator_decisions) | 0 | 0 | 0 | 0 | comparator bench |
 
-In that run of commit 3c3e368 the residual's 30 seeds have a mean of +0.01 mV and a sigma of 0.10 mV, and every seed's residual is referred to node B's difference between the two edges. In the same runs node B's own DC, which the read cancels, spread from -1.82 to +1.04 mV (sigma 0.67 mV, mostly gm1's offset), and the preamplifier's tail kept 132 to 152 mV of Vsd in the channel (at least 5.10 UT at tt).
+In this run the residual's 30 seeds have a mean of +0.01 mV and a sigma of 0.10 mV, and every seed's residual is referred to node B's difference between the two edges. In the same run node B's own DC, which the read cancels, spread from -1.82 to +1.04 mV (sigma 0.67 mV, mostly gm1's offset), and the preamplifier's tail kept 132 to 152 mV of Vsd in the channel (at least 5.10 UT at tt).
 
 The DAC rows read its output current into the bank; the span rows beside them read f0 itself, from .ac of the whole channel at every code (load 0 A, calibration idle, en10k high), after a walk through the codes from the power-up at code 16. Each output unit of the core's bank sits under a cascode whose gate line is biased by a stack of cascode diodes, so every unit's drain sits near the diodes' Vds and the tails follow the DAC's output over the codes; what remains at ff_hot is a part of about 3.4 units that the tails carry whatever the code (code_offset in the model's table). The 10 kHz centre, printed by the same bench and judged by no row, spans 34.65% and 32.28% at tt, 34.67% and 32.31% at ss_cold, and 32.12% and 29.97% at ff_hot. The span rows at the crossings are in doc/crossings.rst.
 
@@ -117,24 +117,24 @@ A second core and input transconductor (gyrator10k with ota10k, ota_damp10k and 
 
 en10k switches the 10 kHz channel. Its bank's gates stay on ib, and switches on the source side of each branch follow a ramp of about 0.5 V/ms, so the 93 units' channel charge leaves and rejoins the ib line over about a millisecond. With en10k low each 10 kHz OTA runs on a trickle of a fraction of a unit and nodes A and B are clamped to vss. The channel is ready about 3 ms after en10k rises.
 
-Every figure in this table comes from the CI run of commit 1ed22f0 (`.ci/run` on a clean clone). The 10 kHz core and OTAs are schematics; the 1 kHz core beside them is extracted.
+Every figure in this table comes from the CI run of commit bec9b5b (`.ci/run` on a clean clone). The 10 kHz core and OTAs are schematics; the 1 kHz core beside them is extracted.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | f0 after calibration at the found code (f0_10k_calibrated) | within 4% | -1.29% (code 16) | +0.57% (code 16) | -0.92% (code 17) | cal bench: the search on the 1 kHz channel in d_cosim with en10k low, then .ac of both channels at the found code with en10k high |
 | the same at the fast crossing, ff at 0 C (f0_10k_calibrated_fast_crossing, own row) | within 4% | | | -1.90% (code 8) | cal bench |
-| the same at the slow crossing, ss at 70 C (f0_10k_calibrated_slow_crossing, own row) | within 4% | | +0.02% (code 28) | | cal bench |
+| the same at the slow crossing, ss at 70 C (f0_10k_calibrated_slow_crossing, own row) | within 4% | | +0.03% (code 28) | | cal bench |
 | pole Q, load -1, 0, +1 A (q_10k) | 6 to 11 | 8.50 to 8.55 | 8.41 to 8.47 | 8.51 to 8.56 | ac10k bench |
-| pole Q under mismatch, 30 seeds (q_10k_mismatch) | 6 to 11 | 8.09 to 8.68 | | | ac10k bench |
+| pole Q under mismatch, 30 seeds (q_10k_mismatch) | 6 to 11 | 8.09 to 8.67 | | | ac10k bench |
 | peak gain, load -1, 0, +1 A (peak_gain_10k) | 18.5 to 21.5 dB | 20.58 to 20.82 dB | 20.33 to 20.62 dB | 20.60 to 20.87 dB | ac10k bench |
 | THD at 1 mV peak, load -1, 0, +1 A (thd_10k) | at most -40 dBc | -51.0 dBc | -49.5 dBc | -53.1 dBc | thd10k bench |
 | input noise, 9 to 11 kHz (noise_10k) | at most 40 uVrms | 28.52 uVrms | | | noise10k bench (.noise) |
 | both channels and the DAC, calibration idle (power_both) | at most 1.8 uW | 1.095 uW | | | power bench (transient), en10k high |
 | CMFB phase margin, weaker loop (cmfb_stability_10k) | at least 45 deg | 64.0 deg | 62.1 deg | 64.7 deg | stab10k bench |
 | common mode 10 ms after a supply ramp (startup_10k) | at most 50 mV | 24.4 mV | 15.6 mV | 36.1 mV | startup bench, both channels on |
-| model against transistors, 5 to 20 kHz (model_agreement_10k) | at most 1.5 dB | 0.035 dB | 0.035 dB | 0.035 dB | model bench |
+| model against transistors, 5 to 20 kHz (model_agreement_10k) | at most 1.5 dB | 0.035 dB | 0.035 dB | 0.031 dB | model bench |
 | ratio of the centres at code 16, 30 seeds (f0_ratio, own row) | within 1.5% at 3 sigma | not met; -2.78% to +2.19% at 3 sigma (mean -0.30%, sigma 0.83%) in one draw of 30 seeds | | | ac10k bench |
-| ib's excursion when en10k rises, falls (en10k_ib_step_on, en10k_ib_step_off, own rows) | at most 3 mV | 1.51 mV, 1.79 mV | 1.59 mV, 1.76 mV | 0.83 mV, 0.92 mV | power bench |
+| ib's excursion when en10k rises, falls (en10k_ib_step_on, en10k_ib_step_off, own rows) | at most 3 mV | 1.51 mV, 1.79 mV | 1.59 mV, 1.76 mV | 0.83 mV, 0.91 mV | power bench |
 
 The f0_ratio figure is one draw of 30 seeds, and a sigma estimated from 30 seeds is itself uncertain by about 13%. A second draw of 30 seeds (`signoff sim signoff/nonexcess.toml ac10k --corner tt --samples 30 --seed 2`) gave a mean of -0.31% and a sigma of 0.70% (-2.43% to +1.80% at 3 sigma) on this landing's circuits, and a mean of +0.10% and a sigma of 0.86% (-2.48% to +2.68%) on the circuits before the bank's cascodes (commit 2261fd3, run with this landing's solver options and power-up retry). Summing the variances of the loop branches of both channels (bank units of 1.8% each, tail mirrors of 0.45% a tail) gives a sigma near 0.7%, about 2.2% at 3 sigma. The nominal ratio at tt is -0.14% (ac10k bench, load 0 A).
 
@@ -183,7 +183,7 @@ The model bench measures every parameter in the same run at the same corner. gm1
 
 | parameter at code 16 | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gm1 | 62.7 nS | 69.7 nS | 56.1 nS |
+| gm1 | 62.7 nS | 69.6 nS | 56.1 nS |
 | gm2 | 249.9 nS | 276.7 nS | 223.6 nS |
 | gm3 | 15.7 nS | 17.5 nS | 14.1 nS |
 | gin | 159.3 nS | 170.9 nS | 146.2 nS |
@@ -215,6 +215,6 @@ Records too long for CI run the search in Icarus around the model, with paramete
 
 ## Drawn core
 
-The gyrator core (gm1, gm2, gm3, the tail mirror bank with its cascodes, the vcm replica and the cap_cmim arrays of nodes A and B) is drawn by layout/gyrator.py and takes 0.144 mm2 (gyrator.area_um2 of `signoff run signoff/gyrator.toml` in the CI run of commit 1ed22f0). The bank's 77 units stand in one stack and their 77 cascodes, in the same common-centroid order, in a second stack above it, each with a dummy at both ends, so that each branch's cascode sources share one bus with its units' drains. Each OTA's tail mirror is about 500 um2 a device, drawn as interdigitated 2.8 um fingers. The two nets of nodes A and B have mirrored neighbours, within 10% of each other in the extracted netlist (design review, section on the balance of nodes A and B). It passes the kit's DRC and LVS in `signoff run signoff/gyrator.toml`, and our own rule script (LU.b and wide-line spacing) finds no violation.
+The gyrator core (gm1, gm2, gm3, the tail mirror bank with its cascodes, the vcm replica and the cap_cmim arrays of nodes A and B) is drawn by layout/gyrator.py and takes 0.144 mm2 (gyrator.area_um2 of `signoff run signoff/gyrator.toml` in the CI run of commit bec9b5b). The bank's 77 units stand in one stack and their 77 cascodes, in the same common-centroid order, in a second stack above it, each with a dummy at both ends, so that each branch's cascode sources share one bus with its units' drains. Each OTA's tail mirror is about 500 um2 a device, drawn as interdigitated 2.8 um fingers. The two nets of nodes A and B have mirrored neighbours, within 10% of each other in the extracted netlist (design review, section on the balance of nodes A and B). It passes the kit's DRC and LVS in `signoff run signoff/gyrator.toml`, and our own rule script (LU.b and wide-line spacing) finds no violation.
 
 ![drawn gyrator core](gyrator_layout.png)
