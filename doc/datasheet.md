@@ -55,8 +55,8 @@ The figures below come from the CI run of commit bec9b5b on a clean clone (`.ci/
 | bias at code 31 above code 16 (dac_span_high) | at least 30% | 32.5% | 32.5% | 31.4% | dac bench, schematic |
 | largest step (dac_step) | at most 2.5% | 2.19% | 2.20% | 2.12% | dac bench, schematic |
 | largest step under mismatch, 30 seeds (dac_step_mismatch) | at most 2.5% | 2.35% | | | dac bench, schematic |
-| f0 at code 0 below code 16, whole channel (f0_span_low, own row) | at least 30% | 34.66% | 34.66% | 32.36% | span bench, extracted |
-| f0 at code 31 above code 16, whole channel (f0_span_high, own row) | at least 30% | 32.30% | 32.29% | 30.48% | span bench, extracted |
+| f0 at code 0 below code 16, whole channel (f0_span_low, own row) | at least 30% | 34.66% | 34.65% | 32.36% | span bench, extracted |
+| f0 at code 31 above code 16, whole channel (f0_span_high, own row) | at least 30% | 32.30% | 32.30% | 30.49% | span bench, extracted |
 | largest step of f0 between adjacent codes over f0 at code 16 (f0_step, own row) | at most 2.5% | 2.18% | 2.18% | 2.06% | span bench, extracted |
 | CMFB phase margin, weaker loop (cmfb_stability) | at least 45 deg | 66.7 deg | 68.3 deg | 65.2 deg | stab bench, extracted |
 | common mode 10 ms after a supply ramp, both channels on (startup) | at most 50 mV | 4.7 mV | 7.9 mV | 24.3 mV | startup bench, extracted |
@@ -124,11 +124,11 @@ Every figure in this table comes from the CI run of commit bec9b5b (`.ci/run` on
 | f0 after calibration at the found code (f0_10k_calibrated) | within 4% | -1.29% (code 16) | +0.57% (code 16) | -0.92% (code 17) | cal bench: the search on the 1 kHz channel in d_cosim with en10k low, then .ac of both channels at the found code with en10k high |
 | the same at the fast crossing, ff at 0 C (f0_10k_calibrated_fast_crossing, own row) | within 4% | | | -1.90% (code 8) | cal bench |
 | the same at the slow crossing, ss at 70 C (f0_10k_calibrated_slow_crossing, own row) | within 4% | | +0.03% (code 28) | | cal bench |
-| pole Q, load -1, 0, +1 A (q_10k) | 6 to 11 | 8.50 to 8.55 | 8.41 to 8.47 | 8.51 to 8.56 | ac10k bench |
+| pole Q, load -1, 0, +1 A (q_10k) | 6 to 11 | 8.50 to 8.55 | 8.41 to 8.47 | 8.52 to 8.56 | ac10k bench |
 | pole Q under mismatch, 30 seeds (q_10k_mismatch) | 6 to 11 | 8.09 to 8.67 | | | ac10k bench |
 | peak gain, load -1, 0, +1 A (peak_gain_10k) | 18.5 to 21.5 dB | 20.58 to 20.82 dB | 20.33 to 20.62 dB | 20.60 to 20.87 dB | ac10k bench |
 | THD at 1 mV peak, load -1, 0, +1 A (thd_10k) | at most -40 dBc | -51.0 dBc | -49.5 dBc | -53.1 dBc | thd10k bench |
-| input noise, 9 to 11 kHz (noise_10k) | at most 40 uVrms | 28.52 uVrms | | | noise10k bench (.noise) |
+| input noise, 9 to 11 kHz (noise_10k) | at most 40 uVrms | 28.53 uVrms | | | noise10k bench (.noise) |
 | both channels and the DAC, calibration idle (power_both) | at most 1.8 uW | 1.095 uW | | | power bench (transient), en10k high |
 | CMFB phase margin, weaker loop (cmfb_stability_10k) | at least 45 deg | 64.0 deg | 62.1 deg | 64.7 deg | stab10k bench |
 | common mode 10 ms after a supply ramp (startup_10k) | at most 50 mV | 24.4 mV | 15.6 mV | 36.1 mV | startup bench, both channels on |
