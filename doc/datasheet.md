@@ -43,7 +43,7 @@ The figures below come from the CI run of commit bec9b5b on a clean clone (`.ci/
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| f0 after calibration (f0_calibrated, channel_typical) | within 4% | -1.15% (code 16) | -0.01% (code 16) | -0.41% (code 17) | cal bench, whole channel with the search in d_cosim, extracted |
+| f0 after calibration (f0_calibrated, channel_typical) | within 4% | -1.15% (code 16) | -0.01% (code 16) | -0.42% (code 17) | cal bench, whole channel with the search in d_cosim, extracted |
 | pole Q, load -1, 0, +1 A (q) | 6 to 11 | 8.11 to 8.15 | 8.14 to 8.20 | 7.56 to 7.59 | ac bench, extracted |
 | pole Q under mismatch, 30 seeds (q_mismatch) | 6 to 11 | 7.90 to 8.68 | | | ac bench, extracted |
 | peak gain, load -1, 0, +1 A (peak_gain) | 18.5 to 21.5 dB | 20.06 to 20.30 dB | 19.75 to 20.04 dB | 19.60 to 19.88 dB | ac bench, extracted |
@@ -138,7 +138,7 @@ Every figure in this table comes from the CI run of commit bec9b5b (`.ci/run` on
 
 The f0_ratio figure is one draw of 30 seeds, and a sigma estimated from 30 seeds is itself uncertain by about 13%. A second draw of 30 seeds (`signoff sim signoff/nonexcess.toml ac10k --corner tt --samples 30 --seed 2`) gave a mean of -0.31% and a sigma of 0.70% (-2.43% to +1.80% at 3 sigma) on this landing's circuits, and a mean of +0.10% and a sigma of 0.86% (-2.48% to +2.68%) on the circuits before the bank's cascodes (commit 2261fd3, run with this landing's solver options and power-up retry). Summing the variances of the loop branches of both channels (bank units of 1.8% each, tail mirrors of 0.45% a tail) gives a sigma near 0.7%, about 2.2% at 3 sigma. The nominal ratio at tt is -0.14% (ac10k bench, load 0 A).
 
-With en10k low the 1 kHz rows above hold, and the 1 kHz channel draws 0.441 uW with the idle 10 kHz channel in place. ib moves by -0.12 mV at tt when en10k rises (-0.05 mV at ss_cold, -0.39 mV at ff_hot), which moves both centres by about 0.3% (1% at ff_hot) against the state in which the search ran; the cal rows above carry it.
+With en10k low the 1 kHz rows above hold, and the 1 kHz channel draws 0.441 uW with the idle 10 kHz channel in place. ib moves by -0.12 mV at tt when en10k rises (-0.05 mV at ss_cold, -0.37 mV at ff_hot), which moves both centres by about 0.3% (1% at ff_hot) against the state in which the search ran; the cal rows above carry it.
 
 The startup_10k margin is smallest at ff_hot, where the 10 kHz core's node B settles 36 mV above vcm.
 
