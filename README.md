@@ -11,7 +11,7 @@ nonexcess is the 1 kHz band-pass current-sense channel of a battery fuel gauge i
 
 ## Results
 
-The datasheet (doc/datasheet.md) holds every figure, at each corner, with its source and its run: the sign-off runs `signoff run signoff/nonexcess.toml` and `signoff run signoff/gyrator.toml` at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). Every channel bench simulates the gyrator core from its extracted layout and the other blocks (input_ota, DAC, comparator, kit buffers) from their schematics. Each status below is from the CI run of commit bec9b5b, and none comes from the model except the model and logic rows. Rows that are still open are in signoff/pending, and the crossings of the ranges beyond these three corners are in doc/crossings.rst.
+The datasheet (doc/datasheet.md) holds every figure, at each corner, with its source and its run: the sign-off runs `signoff run signoff/nonexcess.toml` and `signoff run signoff/gyrator.toml` at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). Every channel bench simulates the gyrator core from its extracted layout and the other blocks (input_ota, DAC, comparator, kit buffers) from their schematics. Each status below is from the CI run of commit bec9b5b unless its row names another run, and none comes from the model except the model and logic rows. Rows that are still open are in signoff/pending, and the crossings of the ranges beyond these three corners are in doc/crossings.rst.
 
 | row | specification | status | bench, netlist |
 |---|---|---|---|

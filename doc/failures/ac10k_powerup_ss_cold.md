@@ -18,5 +18,5 @@ In `signoff run signoff/nonexcess.toml --only spec` on commit 3c3e368 (bank casc
 
 A first fix ran a stopped seed once more with a 2 us step limit (commit 3b80af8). The seed then ran through, but signoff reads the stop in the run's log and still gives the run no value, rightly, so that was taken back. Each trickle switch's two nodes were then given 1 fF of estimated wiring, as the folding nodes of the 10 kHz OTAs carry theirs. The same two decks of sample 19, with the capacitors added, ran through with no stop (3575 and 3162 time points in their seeds).
 
-In the CI run of commit 1ed22f0, with 1 fF, sample 19 ran through, but the offset bench's sample 7 at tt stopped the same way at 1.165 ms, naming the shunt; its waveforms showed input_ota10k's and gm1's trickle nodes (ti, ta) falling from about 1 V as rampb rose. Both trickle capacitors of each branch are now 10 fF, which slows that fall. The offset bench's sample 7 and the ac10k bench's sample 19, run by hand with 10 fF for the first 3 ms of their seeds, ran through the point where they had stopped, and in the CI run of commit bec9b5b, with 10 fF, every seed of every bench ran through its power-up with no stopped timestep.
+In the CI run of commit 1ed22f0, with 1 fF, sample 19 ran through, but the offset bench's sample 7 at tt stopped the same way at 1.165 ms, naming the shunt; its waveforms showed input_ota10k's and gm1's trickle nodes (ti, ta) falling from about 1 V as rampb rose. Both trickle capacitors of each branch are now 10 fF, which slows that fall. The offset bench's sample 7 and the ac10k bench's sample 19, run by hand with 10 fF for the first 3 ms of their seeds, ran through the point where they had stopped, and in the CI run of commit bec9b5b, with 10 fF, no run log of its spec check holds a stopped timestep and every seed gave its figures (the faults check's logs were not searched).
 
